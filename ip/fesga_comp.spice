@@ -20,8 +20,4 @@ xml    out    ibias  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=24  l=1    as=6.96 
 xmoffo out    en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58
 xmoff1 o1     en_b   vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58
 
-* ---------------------------------------------------------------- wire loads
-cwo1   o1     vss 2f $ wire load, estimate
-cwout  out    vss 5f $ wire load, estimate
-
 .ends fesga_comp

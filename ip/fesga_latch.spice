@@ -53,11 +53,4 @@ xno2   osc_out oa    vss  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 
 xpo3   ob     phib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xno3   ob     phib   vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* ---------------------------------------------------------------- wire loads
-cwpa   phia   vss 3f $ wire load, estimate
-cwpb   phib   vss 3f $ wire load, estimate
-cwga   gate_a vss 3f $ wire load, estimate
-cwgb   gate_b vss 3f $ wire load, estimate
-cwout  osc_out vss 10f $ wire load, estimate
-
 .ends fesga_latch

@@ -31,8 +31,4 @@ xmcq   pcas   pcas   nq  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 as=1.16 ad=1
 * ---------------------------------------------------------------- power-down
 xmoff  idrain en     vdd vdd sky130_fd_pr__pfet_01v8     w=1  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* ---------------------------------------------------------------- wire loads
-cwin   idrain vss 30f $ wire load, estimate
-cwcas  pcas   vss 20f $ wire load, estimate
-
 .ends fesga_mirror

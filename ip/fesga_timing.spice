@@ -15,8 +15,4 @@ xcb1   capb vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 xcb2   capb vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
 xsb    capb gate_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* ---------------------------------------------------------------- wire loads
-cwa    capa vss 20f $ wire load, estimate
-cwb    capb vss 20f $ wire load, estimate
-
 .ends fesga_timing
