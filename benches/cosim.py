@@ -75,15 +75,27 @@ def kit_cells():
     return "\n\n".join(cells)
 
 
+# A rise acts only once the reset synchroniser (two clocks) and the act_clk
+# synchroniser (three) have filled, and takes one more clock to be captured.
+# Six clocks at the lowest frequency of the row bound that time.
+RELEASE_SETTLE = 6 / 17e6
+
+
 def up_halves(timing):
     """Start times of the halves in which up_down is 1.
 
-    After reset vf is 0. The first act_clk rise after the release sets it and
-    the following fall hands it to up_down, so every second fall from then on
-    opens an up half.
+    After reset vf is 0. The first act_clk rise that the controller acts on
+    sets it and the following fall hands it to up_down, so every second fall
+    from then on opens an up half. The rule holds for either level of act_clk
+    at reset release, but not for a rise that lands while the synchronisers
+    fill, which is refused.
     """
-    rises = np.ceil((timing.reset_release - timing.act_first_rise) / timing.act_period)
-    first_rise = timing.act_first_rise + timing.act_period * rises
+    after = np.ceil((timing.reset_release - timing.act_first_rise) / timing.act_period)
+    first_rise = timing.act_first_rise + timing.act_period * after
+    if first_rise < timing.reset_release + RELEASE_SETTLE:
+        first_rise += timing.act_period
+        if first_rise - timing.act_period > timing.reset_release:
+            raise SystemExit("cosim: an act_clk rise falls within the reset settling time")
     return np.arange(first_rise + timing.act_period / 2, timing.stop, 2 * timing.act_period)
 
 
@@ -108,10 +120,10 @@ def deck(env, timing, rel_points, saved, rgauge=4000.0):
 * supply and references
 vsup vdd 0 {vdd}
 vrefg refg_source 0 0.4
-rrefg refg_source vref_g 10k
+rrefg refg_source vref_g 1k
 crefg vref_g 0 10p
 vvth vth_source 0 0.4
-rvth vth_source vth 10k
+rvth vth_source vth 1k
 cvth vth 0 10p
 
 * enable, reset, window

@@ -84,21 +84,27 @@ module fesga_ctrl (
   // measures and the edge the counter turns on are the same capture.
   logic act_sync1, act_sync2, act_sync3;
   logic enable_sync1, enable_sync2, enable_last;
+  logic [2:0] act_filled;
 
   always_ff @(posedge clk or negedge reset_clk_n)
     if (!reset_clk_n) begin
       {act_sync3, act_sync2, act_sync1}          <= 3'b000;
       {enable_last, enable_sync2, enable_sync1} <= 3'b000;
+      act_filled                                 <= 3'b000;
     end else begin
       {act_sync3, act_sync2, act_sync1}          <= {act_sync2, act_sync1, act_clk};
       {enable_last, enable_sync2, enable_sync1} <= {enable_sync2, enable_sync1, enable};
+      act_filled                                 <= {act_filled[1:0], 1'b1};
     end
 
   assign tdc_sync = act_sync1;
 
+  // The synchroniser resets to 0, so with act_clk high at release its first
+  // samples would read as a rising edge. Edges count only once act_sync3
+  // holds a true sample.
   logic act_rise, act_fall, enable_rise;
-  assign act_rise    =  act_sync2 & ~act_sync3;
-  assign act_fall    = ~act_sync2 &  act_sync3;
+  assign act_rise    = act_filled[2] &  act_sync2 & ~act_sync3;
+  assign act_fall    = act_filled[2] & ~act_sync2 &  act_sync3;
   assign enable_rise =  enable_sync2 & ~enable_last;
 
   // --------------------------------------------------------------------------

@@ -194,6 +194,26 @@ module tb_fesga_ctrl;
     end
 
   // --------------------------------------------------------------------------
+  // Drive phase after reset release
+  // --------------------------------------------------------------------------
+
+  real  release_ns = -1.0;
+  real  first_act_rise_ns = -1.0;
+  real  first_vf_rise_ns = -1.0;
+  logic act_at_release;
+
+  always @(posedge rst_n) begin
+    release_ns     = $realtime;
+    act_at_release = act_clk;
+  end
+
+  always @(posedge act_clk)
+    if (release_ns >= 0.0 && first_act_rise_ns < 0.0) first_act_rise_ns = $realtime;
+
+  always @(posedge vf)
+    if (release_ns >= 0.0 && first_vf_rise_ns < 0.0) first_vf_rise_ns = $realtime;
+
+  // --------------------------------------------------------------------------
   // Procedures
   // --------------------------------------------------------------------------
 
@@ -383,6 +403,15 @@ module tb_fesga_ctrl;
       report_common();
       verdict("osc_dead", !early && flagged >= 2.0 && flagged <= 3.0 && cleared <= 2.0
                           && unknown_outputs == 0);
+    end
+
+    // first drive edge after reset release, whatever the level of act_clk
+    else if (test_case == "release") begin
+      $display("act_clk_at_release = %0d", act_at_release);
+      $display("vf_lag_clocks = %0.3f", (first_vf_rise_ns - first_act_rise_ns) / clock_ns);
+      report_common();
+      verdict(test_case, first_act_rise_ns > 0.0 && first_vf_rise_ns > first_act_rise_ns
+                         && unknown_outputs == 0);
     end
 
     else begin
