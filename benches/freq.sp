@@ -14,10 +14,10 @@ vdd    vdd    0   {vdd}
 ven    en_src 0   pulse(0 {vdd} 20n 1n 1n 10u 20u)
 ren    en_src en  1k
 vref   ref_src 0  0.4
-rref   ref_src vref_g 10k
+rref   ref_src vref_g 1k
 cref   vref_g 0   10p
 vths   th_src 0   0.4
-rth    th_src vth 10k
+rth    th_src vth 1k
 cth    vth    0   10p
 vact   act_src 0  0
 ract   act_src act_clk 1k
