@@ -62,6 +62,14 @@ noise v(xncomp.o1) vnin dec 20 1k 100meg
 let noise_input_uv_rms_estimate = 1e6 * inoise_total
 print noise_input_uv_rms_estimate
 
+* ---------------------------------------------------------------- saturation margins
+* The standalone mirror and comparator stay schematic, so their devices can
+* be probed. The comparator sits at its threshold, near its highest tail.
+op
+let margin_mirror_in_mv = 1000 * (abs(@m.xnmir.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xnmir.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_tail_mv = 1000 * (abs(@m.xncomp.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xncomp.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print margin_mirror_in_mv margin_tail_mv
+
 * ---------------------------------------------------------------- delay in the loop
 save v(vdd) v(vth) v(xdut.xosc.xcore.capa) v(xdut.xosc.xcore.capb) v(xdut.xosc.xcore.trip_a)
 + v(xdut.xosc.xcore.gate_a) v(xdut.xosc.xcore.gate_b)

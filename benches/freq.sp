@@ -1,7 +1,7 @@
 fesga freq bench, oscillator at a 4.000 kOhm gauge
 * ----------------------------------------------------------------------------
 * freq.sp
-* Oscillator frequency, power and saturation margins
+* Oscillator frequency, power and follower margin
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/gauge.spice
@@ -42,29 +42,19 @@ set wr_vecnames
 save osc_out vdd#branch
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xosc.xcore.xmirror.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]
-+ @m.xdut.xosc.xcore.xmirror.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xosc.xcore.xcompa.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]
-+ @m.xdut.xosc.xcore.xcompa.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xosc.xcore.xcompb.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]
-+ @m.xdut.xosc.xcore.xcompb.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 20p 2.5u 0 100p
 
 * ---------------------------------------------------------------- waveforms
 let isupply = -vdd#branch
 wrdata freq.txt osc_out isupply
 
-* ---------------------------------------------------------------- saturation margins
-* Margins are the worst over the second half of the record, where the
-* comparator tails swing with their inputs.
+* ---------------------------------------------------------------- follower margin
+* The margin is the worst over the second half of the record. The mirror
+* input and comparator tails sit inside the drawn core, whose devices the
+* extracted netlist renumbers, so benches/comp.sp prints their margins.
 let late = time ge 1.25u
 let follower = abs(@m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let mirror_in = abs(@m.xdut.xosc.xcore.xmirror.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xosc.xcore.xmirror.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_a = abs(@m.xdut.xosc.xcore.xcompa.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xosc.xcore.xcompa.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_b = abs(@m.xdut.xosc.xcore.xcompb.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xosc.xcore.xcompb.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_follower_mv = 1000 * vecmin(follower + 10 * (1 - late))
-let margin_mirror_in_mv = 1000 * vecmin(mirror_in + 10 * (1 - late))
-let margin_tail_mv = 1000 * min(vecmin(tail_a + 10 * (1 - late)), vecmin(tail_b + 10 * (1 - late)))
-print margin_follower_mv margin_mirror_in_mv margin_tail_mv
+print margin_follower_mv
 .endc
 .end
