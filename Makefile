@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup demo check test signoff bench-% ctrl crossings plots clean
+.PHONY: setup layout demo check test signoff bench-% ctrl crossings tdc-mismatch plots clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -19,30 +19,46 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# ---------------------------------------------------------------- benches
-demo: setup
-	$(SIGNOFF) sim signoff/fesga.toml system --corner tt --samples 0
+# ---------------------------------------------------------------- layout
+layout: build/gds/fesga_core.gds
 
-bench-%: setup
+build/gds/fesga_core.gds: layout/fesga_core.py
+	$(PYTHON) layout/fesga_core.py
+
+# ---------------------------------------------------------------- benches
+# The demo succeeds once the whole circuit has latched its count. Its model
+# row has no figure until the model exists, which signoff reports as an
+# error, so the demo reads the count from the bench's own output.
+demo: setup layout
+	@echo "The whole circuit runs at typical for about fifteen minutes."
+	@mkdir -p build/demo
+	-$(SIGNOFF) sim signoff/fesga.toml system --corner tt --samples 0 --out build/demo/run \
+	  | tee build/demo/system.log
+	@grep -E "^count = " build/demo/run/spec/system/tt/command.log \
+	  || { echo "demo: the whole circuit latched no count"; exit 1; }
+
+bench-%: setup layout
 	$(SIGNOFF) sim signoff/fesga.toml $* --corner tt --samples 0
 
 ctrl: setup
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
 
-# ---------------------------------------------------------------- crossing runs
-# Outside CI. The locked corners give fast and hot at low supply, and slow
-# transistors with low passives when cold, through --at.
-CROSS_BENCHES := vtoi_loop freq startup comp tdc
-CROSSINGS     := ff_hot_low:ff_cold:125:1.62 ss_cold_rclow:ss_hot_rclow:-40:1.62
+# ---------------------------------------------------------------- runs outside CI
+# Each block's shortest bench at the crossing corners of benches/crossings.toml
+CROSS_BENCHES := vtoi_loop startup freq comp tdc
+CROSS_CORNERS := tt_rchigh,tt_rclow,ss_cold_rclow,ff_hot_low
 
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
-	@for bench in $(CROSS_BENCHES); do for crossing in $(CROSSINGS); do \
-	  set -- $$(echo $$crossing | tr : ' '); \
-	  $(SIGNOFF) sim signoff/fesga.toml $$bench --corner $$2 --samples 0 \
-	    --at temp=$$3 --at vdd=$$4 --out build/crossings/$$bench-$$1 \
-	    | tee build/crossings/$$bench-$$1.log; \
-	done; done
+	@for bench in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSS_CORNERS) --samples 0 \
+	    -j 4 --out build/crossings/$$bench | tee build/crossings/$$bench.log; \
+	done
+
+# Ten fixed-seed mismatch samples of the interpolator at typical
+tdc-mismatch: setup layout
+	$(SIGNOFF) sim benches/mismatch.toml tdc --corner tt --samples 10 -j 4 \
+	  --out build/mismatch | tee build/mismatch.log
 
 plots:
 	$(PYTHON) doc/plots.py
@@ -51,7 +67,7 @@ plots:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 check: test signoff

@@ -97,6 +97,7 @@ def main():
         print(f"channel{channel}_codes_per_period = {gain:.2f}")
         print(f"channel{channel}_calibrated_codes = {calibrated}")
         print(f"channel{channel}_zero_code = {zero[0]}")
+        print(f"channel{channel}_offset_periods = {offsets[-1]:.4f}")
 
     worst = int(np.argmax(np.abs(errors)))
     print(f"oscillator_period_ns = {period * 1e9:.3f}")

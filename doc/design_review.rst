@@ -10,13 +10,20 @@ FESGA design review
 1 Findings
 ==========
 
-The plan was reviewed twice before design work, by reading and by arithmetic.
-Findings 1 to 9 come from the first review and 10 to 12 from the second.
-Findings 13 to 15 were met in the first-cut runs of the blocks. Each finding
-was worked through a concrete case. The table gives the failing case, its
+The plan was reviewed twice before design work, by reading and by arithmetic,
+and the first cut was reviewed once its blocks met every schematic row.
+Findings 1 to 9 come from the first review of the plan and 10 to 17 from the
+review of the first cut. Findings 18 to 20 come from the second review of the
+plan, and 21 to 23 were met in the first-cut runs of the blocks. Each finding
+was worked through a concrete case. The tables give the failing case, its
 severity, the fix now in the design, and the run or test that covers it in
 this project. Where the cover does not exist yet, the row says so and the item
 stands in signoff/pending.
+
+1.1 Plan review
+---------------
+
+The first review of the plan found the following faults.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +98,108 @@ stands in signoff/pending.
      - en forces the latch to charge capacitor A first, capacitors held
        discharged, osc_out low.
      - startup bench from a transient with en low, at every corner.
+1.2 Review of the first cut
+---------------------------
+
+The review of the first cut read its netlists, benches and waveforms, ran the
+gauge current path in .noise, ran the controller at act_clk phases that its
+tests did not use, and took the chopped comparator proposed for its noise
+through one more review. It found the following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
    * - 10
+     - The comparators' 250 to 335 nV/rtHz at 8.6 kHz move the threshold by a
+       fractional frequency noise of about 4.8e-7/rtHz, which the count
+       demodulates to about 6 counts rms in 1 s. The gauge current path adds
+       about 2 counts. The budget is 0.7 counts.
+     - serious
+     - A noise bench prints every share and the sum in counts rms, an
+       estimate. The comparator's flicker noise was lowered by sizing where
+       no row is lost, in three recorded attempts.
+     - benches/noise.sp at every corner, doc/notes/comparator_noise.rst. The
+       model's count_noise_rms waits for the model (pending).
+   * - 11
+     - Chopping each comparator once per own ramp makes the periods alternate
+       between T + d and T - d. At an odd f0 / (2 f_res) every boundary meets
+       the same parity with alternating weight, 97 counts for 5 mV of offset
+       difference.
+     - serious
+     - Chopping is deferred. A chopped design must put every boundary on a
+       completed chop pair.
+     - No run, because no chopped comparator is built.
+   * - 12
+     - Reference sources of 10 kOhm add 12.9 nV/rtHz each on vref_g and vth,
+       nearly the whole noise budget, and comparator kick-back on vth moves
+       the threshold.
+     - serious
+     - Every bench feeds vref_g and vth through 1 kOhm, and the datasheet
+       states the source resistance and noise that the references need.
+     - Every bench, benches/noise.sp lists both references.
+   * - 13
+     - A chopped comparator's exclusive-or, input switches and wait for the
+       exchange add 0.8 to 1.5 ns a half, which takes ss_hot from 17.75 MHz
+       to under 17 MHz.
+     - serious
+     - Deferred with chopping. The discharge switch of a chopped design opens
+       on the latch edge and closes after the chop state has toggled.
+     - freq_4k on the extracted core at ss_hot keeps the margin measured.
+   * - 14
+     - The planned cancellation test of a chopped comparator would pass a
+       chopper that does nothing, because 5 mV in one threshold moves the
+       frequency by 0.56 % and not 1 %.
+     - minor
+     - Deferred with chopping. The test source sits between a switch and its
+       gate, with a 0.06 % bar and periods taken in pairs.
+     - No run, because no chopped comparator is built.
+   * - 15
+     - The act_clk synchroniser resets to 0. With act_clk high at reset
+       release the edge detector saw a rise that never happened, vf toggled
+       early as a runt pulse and up_down took the opposite phase.
+     - serious
+     - The edge detector acts only once the synchroniser has been filled
+       since reset. The system bench releases reset with act_clk high and
+       refuses a release whose next rise lands while the synchronisers fill.
+     - tests/cases/ctrl_cases.csv, cases release_act_high and
+       release_act_low; tests/test_cosim.py; system bench at every corner.
+   * - 16
+     - The pending list held the tt crossing with high and low passives as a
+       limit of signoff, but a configuration that includes the sign-off
+       configuration and adds such a corner runs under signoff sim.
+     - minor
+     - benches/crossings.toml adds the crossing corners, and
+       ``make crossings`` runs each block's shortest bench there.
+     - make crossings, recorded in the datasheet.
+   * - 17
+     - The bench gauge is a behavioural source that makes no noise, so a
+       noise run leaves out its 8.1 nV/rtHz.
+     - minor
+     - The noise bench uses a plain 4 kOhm resistor for the gauge.
+     - benches/noise.sp.
+
+1.3 Second plan review and first-cut runs
+-----------------------------------------
+
+The second review of the plan and the first-cut runs of the blocks found the
+following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 18
      - Two interpolator channels that alternate always meet opposite signs of
        dw_k, so their offset difference is demodulated as signal (134 counts
        for one step in a 1 s window).
@@ -102,7 +210,7 @@ stands in signoff/pending.
        0.0015 to 0.0060 of a period), and tests/test_ctrl.py runs the
        rotation. The model's offset run with unequal channels is not built yet
        (pending).
-   * - 11
+   * - 19
      - No bench measured the interpolator, so a 5 % gain error would pass every
        row and miss the offset row by 3.8 counts rms.
      - serious
@@ -115,7 +223,7 @@ stands in signoff/pending.
        single 8-bit calibration misses the 0.7 % stretch limit at ss_cold and
        ff_cold (pending). Feeding the transfer to the model waits for the
        model (pending).
-   * - 12
+   * - 20
      - Eight SAR steps clocked by osc_out do not fit in a 500 ns half at
        ss_hot (about eight edges), and a shared comparator is still busy at
        the next boundary.
@@ -125,15 +233,15 @@ stands in signoff/pending.
        result is latched after the closing conversion.
      - system bench at every corner (row system_corners, 34 counts at
        ss_hot), controller cases with act_clk down to 420 ns.
-   * - 13
+   * - 21
      - The comparator's input-referred noise at 8.6 kHz is 250 to 335 nV/rtHz
        against the 20 nV/rtHz budget, mostly flicker noise of its NMOS load.
      - serious
-     - None yet. Longer loads lower the noise but push t_d past 3 ns at
-       ss_hot. A comparator chopped once per cycle is the candidate and needs
-       its own review.
-     - benches/comp.sp (.noise estimate). Open in signoff/pending.
-   * - 14
+     - Longer loads lower the noise but push t_d past 3 ns at ss_hot. The
+       chopped comparator proposed next was reviewed and deferred (findings 10,
+       11 and 13).
+     - benches/comp.sp and benches/noise.sp (.noise estimates).
+   * - 22
      - At an exact odd ratio and a constant frequency the 8-bit codes repeat
        at every boundary, and the residue grows by about 0.005 counts a
        period, tens of counts over 1 s.
@@ -142,7 +250,7 @@ stands in signoff/pending.
        leaves 0.13 counts after 400 periods.
      - tb/tb_fesga_ctrl.sv with 400 periods, run by hand. The model's
        offset run must show it (pending).
-   * - 15
+   * - 23
      - The follower current limit followed the bias current, so a shorted
        gauge drew 166 to 311 uA over the corners, and the oscillator could
        leave the 40 MHz the controller is timed for.
