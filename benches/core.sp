@@ -1,0 +1,46 @@
+fesga core bench, comparator, latch and switch delay of the core alone
+* ----------------------------------------------------------------------------
+* core.sp
+* Delay of the oscillator core on its own
+* ----------------------------------------------------------------------------
+
+.include $ROOT/ip/fesga_core.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ---------------------------------------------------------------- supply and inputs
+* The mirror input sinks about 100 uA into the resistor at typical.
+vdd    vdd     0   {vdd}
+ven    en_src  0   pulse(0 {vdd} 20n 1n 1n 10u 20u)
+ren    en_src  en  1k
+vths   th_src  0   0.4
+rth    th_src  vth 1k
+cth    vth     0   10p
+rbias  idrain  0   10.4k
+rramp  iramp   0   1k
+
+* ---------------------------------------------------------------- core and its clock load
+xdut   vdd 0 en vth idrain iramp osc_out fesga_core
+xbuf   osc_out 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+cclk   clk     0   5f
+
+.control
+save v(vdd) v(vth) v(xdut.capa) v(xdut.capb) v(xdut.trip_a) v(xdut.gate_b)
+tran 20p 1.2u 0 100p
+let half = v(vdd)[0] / 2
+let capa = v(xdut.capa)
+let capb = v(xdut.capb)
+let over = capa - v(vth)
+meas tran t_cross when over=0 rise=12
+meas tran t_trip  when v(xdut.trip_a)=half fall=12
+meas tran t_gate  when v(xdut.gate_b)=half fall=12
+meas tran t_low   when capb=0.1 rise=12
+meas tran t_high  when capb=0.3 rise=12
+let ramp = 0.2 / (t_high - t_low)
+let t_start = t_low - 0.1 / ramp
+let t_comp_ns = 1e9 * (t_trip - t_cross)
+let t_latch_ns = 1e9 * (t_gate - t_trip)
+let t_switch_ns = 1e9 * (t_start - t_gate)
+let t_d_ns = t_comp_ns + t_latch_ns + t_switch_ns
+print t_comp_ns t_latch_ns t_switch_ns t_d_ns
+.endc
+.end

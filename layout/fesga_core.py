@@ -1,0 +1,582 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# fesga_core.py
+# Layout of the oscillator core
+# ----------------------------------------------------------------------------
+
+import os
+import statistics
+
+import klayout.db as db
+
+# ---------------------------------------------------------------- comparator sizes
+# Devices of ip/fesga_comp.spice as total w, l, finger w and lvt flavour.
+# Every w must give an even number of fingers, because fingers are drawn in
+# pairs on one drain.
+COMP = {
+    "xmt":  (40.0, 1.0, 4.0, True),
+    "xmp":  (40.0, 0.5, 4.0, True),
+    "xmn":  (8.0,  0.5, 2.0, True),
+    "xmcs": (9.6,  0.5, 4.8, True),
+    "xml":  (24.0, 1.0, 4.0, True),
+}
+
+# ---------------------------------------------------------------- layers
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "met3_label": (70, 5),
+}
+
+# ---------------------------------------------------------------- rules, um
+SD          = 0.46    # diffusion of one contact column
+CONT        = 0.17
+CONT_PITCH  = 0.36
+POLY_EXT    = 0.13
+PAD         = 0.33
+PAD_DROP    = 0.55    # gate pad centre below the diffusion
+M1          = 0.26    # stubs carry a via1 with 0.055 each side
+SEG_GAP     = 0.5
+VT_GAP      = 1.0     # between lvt and standard strips
+RING_GAP    = 0.6
+RING        = 0.5
+TRACK       = 0.3
+POWER       = 1.2
+TRACK_GAP   = 0.45
+SPINE       = 0.4
+POWER_SPINE = 2.0
+SPINE_GAP   = 0.8
+ROW_GAP     = 1.5
+
+MIM         = 26.6
+MIM_GAP     = 4.0
+MIM_PITCH   = MIM + MIM_GAP
+SHEET_EDGE  = 2.5     # met3 sheet beyond the outer units
+POWER_NETS  = ("vdd", "vss")
+FAST        = ("o1_", "trip_", "phi", "gate_", "d1_")   # nets of the delay path, nearest their rows
+PORTS       = ("vdd", "vss", "en", "vth", "idrain", "iramp", "osc_out")
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("fesga_core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+# ---------------------------------------------------------------- shapes
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(x0, y0, x1, y1):
+    return db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(box(x0, y0, x1, y1))
+
+
+def square(name, x, y, size):
+    cx, cy, half = nm(x), nm(y), nm(size / 2)
+    top.shapes(layer[name]).insert(db.Box(cx - half, cy - half, cx + half, cy + half))
+
+
+def frame(name, x0, y0, x1, y1, width):
+    outer = db.Region(box(x0 - width / 2, y0 - width / 2, x1 + width / 2, y1 + width / 2))
+    inner = db.Region(box(x0 + width / 2, y0 + width / 2, x1 - width / 2, y1 - width / 2))
+    top.shapes(layer[name]).insert(outer - inner)
+
+
+# ---------------------------------------------------------------- strips of fingers
+def chain(w, l, nets, lvt=True):
+    """Diffusion strip whose nets alternate column, gate, column, left to right."""
+    gates = len(nets) // 2
+    lengths = list(l) if isinstance(l, (list, tuple)) else [l] * gates
+    return {"w": w, "l": lengths, "lvt": lvt, "nets": list(nets)}
+
+
+def paired(pattern, devices, rail, dummy, w, l, lvt=True):
+    """Fingers in pairs on one drain, rail between pairs, a dummy finger at each end."""
+    nets = [rail, dummy, rail]
+    for key in pattern:
+        gate, drain = devices[key]
+        nets += [gate, drain, gate, rail]
+    nets += [dummy, rail]
+    return chain(w, l, nets, lvt)
+
+
+def abba(count):
+    return "".join("a" if i % 4 in (0, 3) else "b" for i in range(2 * count))
+
+
+def pairs(w, finger):
+    count = w / finger / 2
+    assert abs(count - round(count)) < 1e-6, "finger count must be even"
+    return int(round(count))
+
+
+def strip_width(strip):
+    return sum(strip["l"]) + (len(strip["l"]) + 1) * SD
+
+
+def group_width(group):
+    width, previous = 0.0, None
+    for strip in group["strips"]:
+        if previous is not None:
+            width += VT_GAP if previous["lvt"] != strip["lvt"] else SEG_GAP
+        width += strip_width(strip)
+        previous = strip
+    return width
+
+
+def group(strips, ring, centre, well=None):
+    return {"strips": strips, "ring": ring, "well": well, "centre": centre}
+
+
+# ---------------------------------------------------------------- circuit
+def comparator(side, centre):
+    inp, out = ("capa", "trip_a") if side == "a" else ("capb", "trip_b")
+    tail, d1, o1 = "tail_" + side, "d1_" + side, "o1_" + side
+    wt, lt, ft, vt = COMP["xmt"]
+    wp, lp, fp, vp = COMP["xmp"]
+    wn, ln, fn, vn = COMP["xmn"]
+    wc, lc, fc, vc = COMP["xmcs"]
+    wl, ll, fl, vl = COMP["xml"]
+    assert lt == ll and ft == fl and vt == vl, "tail and output load share one strip"
+
+    pair = paired(abba(pairs(wp, fp)), {"a": (inp, d1), "b": ("vth", o1)}, tail, tail, fp, lp, vp)
+    load = paired(abba(pairs(wn, fn)), {"a": (d1, d1), "b": (d1, o1)}, "vss", "vss", fn, ln, vn)
+    stage = chain(fc, lc, ["vss"] + [o1, out, o1, "vss"] * pairs(wc, fc), vc)
+    idle = chain(1, 0.15, ["vss", "en_b", o1], lvt=False)
+    bias = ["vdd"] + ["idrain", tail, "idrain", "vdd"] * pairs(wt, ft)
+    bias += ["idrain", out, "idrain", "vdd"] * pairs(wl, fl)
+    rest = chain(1, 0.15, [out, "en", "vdd"], lvt=False)
+    return (group([load, stage, idle], "vss", centre),
+            group([pair], tail, centre, well=tail),
+            group([chain(ft, lt, bias, vt), rest], "vdd", centre, well="vdd"))
+
+
+# Common centroid of the mirror legs: I input, A and B timing capacitors,
+# R interpolator ramp, Q cascode bias. The cascode row repeats it without Q.
+MIRROR_ORDER = "IABIRIABIRIABIQIBAIRIBAI"
+MIRROR_LEGS = {"I": ("idrain", "nin"), "A": ("idrain", "na"), "B": ("idrain", "nb"),
+               "R": ("idrain", "nr"), "Q": ("idrain", "nbias")}
+CASCODE_LEGS = {"I": ("nin", "idrain"), "A": ("na", "capa"), "B": ("nb", "capb"),
+                "R": ("nr", "iramp")}
+
+
+def mirror(centre):
+    return group([paired(MIRROR_ORDER, MIRROR_LEGS, "vdd", "vdd", 4.0, 2.0)], "vdd", centre, "vdd")
+
+
+def cascode(centre):
+    strips = [chain(2.0, 0.5, ["vdd", "vdd", "vdd"])]
+    for key in MIRROR_ORDER.replace("Q", ""):
+        source, drain = CASCODE_LEGS[key]
+        piece = [source, "pcas", drain, "pcas", source]
+        if strips[-1]["nets"][-1] == source:
+            strips[-1] = chain(2.0, 0.5, strips[-1]["nets"] + piece[1:])
+        else:
+            strips.append(chain(2.0, 0.5, piece))
+    strips.append(chain(2.0, 0.5, ["vdd", "vdd", "vdd"]))
+    strips.append(chain(4.0, [4.0, 0.5], ["vdd", "pcas", "nq", "pcas", "pcas"]))
+    strips.append(chain(1.0, 0.15, ["idrain", "en", "vdd"], lvt=False))
+    return group(strips, "vdd", centre, "vdd")
+
+
+def bias_nmos(centre):
+    return group([chain(2.0, 2.0, ["nbias", "nbias", "vss", "nbias", "pcas"], lvt=False)], "vss", centre)
+
+
+def switch(side, centre):
+    cap, gate = ("capa", "gate_a") if side == "a" else ("capb", "gate_b")
+    return group([chain(4.0, 0.15, ["vss", gate, cap], lvt=False)], "vss", centre)
+
+
+def latch(centre):
+    nmos = [
+        chain(2, 0.15, ["phia", "trip_a", "na1", "phib", "na2", "vdd", "vss",
+                        "en", "nb2", "phia", "nb1", "trip_b", "phib"]),
+        chain(2, 0.15, ["gate_a", "phia_b", "nga", "en", "vss", "en", "ngb", "phib_b", "gate_b"]),
+        chain(1, 0.15, ["en_b", "en", "vss", "phia", "phia_b"]),
+        chain(1, 0.15, ["ob", "phib", "vss", "phib", "phib_b"]),
+        chain(1, 0.15, ["oa", "phia", "vss"]),
+        chain(3, 0.15, ["vss", "oa", "osc_out"]),
+    ]
+    pmos = [
+        chain(1.5, 0.15, ["phia", "trip_a", "vdd", "phib", "phia", "vdd", "vdd",
+                          "en", "phib", "phia", "vdd", "trip_b", "phib"]),
+        chain(2, 0.15, ["en_b", "en", "vdd", "phia", "phia_b"]),
+        chain(2, 0.15, ["gate_a", "phia_b", "vdd", "en", "gate_a"]),
+        chain(2, 0.15, ["gate_b", "phib_b", "vdd", "en", "gate_b"]),
+        chain(2, 0.15, ["phib_b", "phib", "vdd", "phia", "oa"]),
+        chain(2, 0.15, ["ob", "phib", "vdd"]),
+        chain(6, 0.15, ["vdd", "oa", "osc_out"]),
+    ]
+    for strip in pmos:
+        strip["lvt"] = False
+    for strip in nmos:
+        strip["lvt"] = False
+    return group(nmos, "vss", centre), group(pmos, "vdd", centre, "vdd")
+
+
+# ---------------------------------------------------------------- floorplan
+X_B      = MIM_PITCH - MIM_GAP / 2
+X_MID    = 2 * MIM_PITCH - MIM_GAP / 2
+X_A      = 3 * MIM_PITCH - MIM_GAP / 2
+ARRAY    = 4 * MIM_PITCH - MIM_GAP
+
+EXIT_A   = X_MID + 0.9
+EXIT_B   = X_MID - 0.9
+COMP_SHIFT = 15.5     # comparators either side of the centre, over the latch
+
+comp_a = comparator("a", X_MID + COMP_SHIFT)
+comp_b = comparator("b", X_MID - COMP_SHIFT)
+latch_n, latch_p = latch(X_MID)
+
+# The latch sits between the switches and the comparators, and each
+# comparator has rows of its own so that its first-stage output stays short.
+ROWS = [
+    ("n", [bias_nmos(8.0), switch("b", X_MID - 5.0), switch("a", X_MID + 5.0)]),
+    ("n", [latch_n]),
+    ("p", [latch_p]),
+    ("n", [comp_b[0], comp_a[0]]),
+    ("p", [comp_b[1], comp_a[1]]),
+    ("p", [comp_b[2], comp_a[2]]),
+    ("p", [cascode(X_MID)]),
+    ("p", [mirror(X_MID)]),
+]
+
+# ---------------------------------------------------------------- net census
+# A column whose net meets nothing but its neighbour in the same strip gets
+# no contact, which keeps the stacked latch inputs free of stubs.
+uses = {}
+for _, groups in ROWS:
+    for item in groups:
+        for strip in item["strips"]:
+            for net in strip["nets"]:
+                uses[net] = uses.get(net, 0) + 1
+contacted = {net for net, count in uses.items() if count > 1 or net in PORTS}
+contacted |= set(POWER_NETS)
+
+terminals = []   # (channel, net, x, stub end y)
+tracks = {}      # (channel, net) -> (y, height)
+
+
+# ---------------------------------------------------------------- one finger strip
+def draw_strip(strip, kind, x, yd, channel):
+    w = strip["w"]
+    count = max(1, int((w - 0.24 - CONT) / CONT_PITCH + 1e-6) + 1)
+    span = (count - 1) * CONT_PITCH + CONT
+    first = yd + (w - span) / 2 + CONT / 2
+    rect("diff", x, yd, x + strip_width(strip), yd + w)
+    pad = yd - PAD_DROP
+
+    cursor = x
+    for index, net in enumerate(strip["nets"]):
+        if index % 2 == 0:
+            centre = cursor + SD / 2
+            if net in contacted:
+                for k in range(count):
+                    square("licon", centre, first + k * CONT_PITCH, CONT)
+                    square("mcon", centre, first + k * CONT_PITCH, CONT)
+                last = first + (count - 1) * CONT_PITCH
+                rect("li", centre - CONT / 2, first - CONT / 2 - 0.08, centre + CONT / 2, last + CONT / 2 + 0.08)
+                terminals.append((channel + "sd", net, centre, first - CONT / 2 - 0.06))
+            cursor += SD
+        else:
+            length = strip["l"][index // 2]
+            centre = cursor + length / 2
+            width = max(length, PAD)
+            rect("poly", cursor, pad - PAD / 2, cursor + length, yd + w + POLY_EXT)
+            rect("poly", centre - width / 2, pad - PAD / 2, centre + width / 2, pad + PAD / 2)
+            square("licon", centre, pad, CONT)
+            square("mcon", centre, pad, CONT)
+            rect("li", centre - CONT / 2, pad - 0.185, centre + CONT / 2, pad + 0.185)
+            terminals.append((channel + "gate", net, centre, pad + CONT / 2 + 0.06))
+            cursor += length
+
+
+def draw_group(item, kind, yd, wmax, channel):
+    width = group_width(item)
+    x0 = item["centre"] - width / 2
+    x = x0
+    previous = None
+    lvt_runs = []
+    for strip in item["strips"]:
+        if previous is not None:
+            x += VT_GAP if previous["lvt"] != strip["lvt"] else SEG_GAP
+        draw_strip(strip, kind, x, yd, channel)
+        if strip["lvt"]:
+            if previous is not None and previous["lvt"]:
+                lvt_runs[-1][1] = x + strip_width(strip)
+            else:
+                lvt_runs.append([x, x + strip_width(strip)])
+        x += strip_width(strip)
+        previous = strip
+    x1 = x
+
+    implant = "psdm" if kind == "p" else "nsdm"
+    rect(implant, x0 - 0.125, yd - 0.125, x1 + 0.125, yd + wmax + 0.125)
+    for start, end in lvt_runs:
+        rect("lvtn", start - 0.18, yd - 0.18, end + 0.18, yd + wmax + 0.18)
+    pad = yd - PAD_DROP
+    rect("npc", x0, pad - 0.185, x1, pad + 0.185)
+
+    # guard ring on its own net, tied from both upper corners
+    left, right = x0 - RING_GAP - RING / 2, x1 + RING_GAP + RING / 2
+    bottom, upper = pad - 0.2 - RING_GAP - RING / 2, yd + wmax + POLY_EXT + RING_GAP + RING / 2
+    frame("tap", left, bottom, right, upper, RING)
+    frame("nsdm" if kind == "p" else "psdm", left, bottom, right, upper, RING + 0.25)
+    frame("li", left, bottom, right, upper, 0.33)
+    steps = int((right - left) / 0.8)
+    for k in range(steps + 1):
+        for y in (bottom, upper):
+            square("licon", left + k * (right - left) / steps, y, CONT)
+    steps = int((upper - bottom) / 0.8)
+    for k in range(1, steps):
+        for xs in (left, right):
+            square("licon", xs, bottom + k * (upper - bottom) / steps, CONT)
+    for xs in (left, right):
+        square("mcon", xs, upper, CONT)
+        terminals.append((channel + "sd", item["ring"], xs, upper - CONT / 2 - 0.06))
+    if kind == "p":
+        margin = RING / 2 + 0.18
+        rect("nwell", left - margin, bottom - margin, right + margin, upper + margin)
+    return bottom - RING / 2, upper + RING / 2
+
+
+def slots(groups, side):
+    """Track slots of one channel, nearest the row first.
+
+    A net met by one group only takes a slot of that group, and groups side
+    by side reuse the same slots. Shared nets follow, and the supplies come
+    last, so their stubs lie between the signal stubs.
+    """
+    per_group = []
+    for item in groups:
+        nets = {}
+        if side == "sd":
+            nets[item["ring"]] = 2
+        for strip in item["strips"]:
+            picked = strip["nets"][1::2] if side == "gate" else strip["nets"][0::2]
+            for net in picked:
+                if side == "gate" or net in contacted:
+                    nets[net] = nets.get(net, 0) + 1
+        per_group.append(nets)
+    count = {}
+    for nets in per_group:
+        for net in nets:
+            count[net] = count.get(net, 0) + 1
+    placed, local = {}, 0
+    for index, nets in enumerate(per_group):
+        mine = [n for n in nets if count[n] == 1 and n not in POWER_NETS and n not in spanning]
+        mine.sort(key=lambda n: (not n.startswith(FAST), -nets[n], n))
+        for slot, net in enumerate(mine):
+            placed[net] = slot
+            owner[net] = owner.get(net, []) + [index_range[index]]
+        local = max(local, len(mine))
+    shared = sorted((n for n in count if (count[n] > 1 or n in spanning) and n not in POWER_NETS),
+                    key=lambda n: (not n.startswith(FAST), n))
+    power = sorted(n for n in count if n in POWER_NETS)
+    for slot, net in enumerate(shared + power):
+        placed[net] = local + slot
+    heights = [TRACK] * (local + len(shared)) + [POWER] * len(power)
+    return placed, heights
+
+
+def positions(placed, heights, y, upward):
+    centres, edge = [], y
+    for height in heights:
+        edge += TRACK_GAP if upward else -TRACK_GAP
+        centres.append(edge + height / 2 if upward else edge - height / 2)
+        edge += height if upward else -height
+    return {net: (centres[slot], heights[slot]) for net, slot in placed.items()}, edge
+
+
+owner = {}         # net -> x ranges of the groups where it is local
+index_range = []
+spanning = set()   # nets local to groups that share no x range
+
+
+def draw_row(number, kind, groups, y):
+    channel = "r%d" % number
+    group_ranges(groups)
+    wmax = max(strip["w"] for item in groups for strip in item["strips"])
+
+    gate_slots, gate_heights = slots(groups, "gate")
+    sd_slots, sd_heights = slots(groups, "sd")
+    height = sum(gate_heights) + TRACK_GAP * len(gate_heights)
+    gate_tracks, _ = positions(gate_slots, gate_heights, y + height + TRACK_GAP, upward=False)
+    ring_bottom = y + height + TRACK_GAP + 0.5
+    yd = ring_bottom + RING + RING_GAP + 0.2 + PAD_DROP
+    ring_top = ring_bottom
+    for item in groups:
+        _, ring_top = draw_group(item, kind, yd, wmax, channel)
+    sd_tracks, y_end = positions(sd_slots, sd_heights, ring_top + 0.5 - TRACK_GAP, upward=True)
+    for net, place in gate_tracks.items():
+        tracks[(channel + "gate", net)] = place
+    for net, place in sd_tracks.items():
+        tracks[(channel + "sd", net)] = place
+    return y_end + TRACK_GAP + ROW_GAP
+
+
+# ---------------------------------------------------------------- timing capacitors
+def mim_unit(i, j):
+    x, y = i * MIM_PITCH, j * MIM_PITCH
+    rect("capm", x, y, x + MIM, y + MIM)
+    rect("met4", x, y, x + MIM, y + MIM)
+    count = int((MIM - 2.0) / 1.6) + 1
+    start = (MIM - (count - 1) * 1.6) / 2
+    for p in range(count):
+        for q in range(count):
+            square("via3", x + start + p * 1.6, y + start + q * 1.6, 0.2)
+    return x, y
+
+
+def draw_capacitors():
+    roles = {(1, 1): "a", (2, 2): "a", (2, 1): "b", (1, 2): "b"}
+    for i in range(4):
+        for j in range(4):
+            x, y = mim_unit(i, j)
+            if (i, j) in roles:
+                continue
+            # dummy top plate to the vss sheet just outside the unit
+            cx, cy = x + MIM / 2, y + MIM / 2
+            if j in (0, 3):
+                edge = y + MIM if j == 3 else y
+                step = 1 if j == 3 else -1
+                rect("met4", cx - 0.5, edge, cx + 0.5, edge + step * 1.6)
+                square("via3", cx, edge + step * 1.0, 0.2)
+            else:
+                edge = x + MIM if i == 3 else x
+                step = 1 if i == 3 else -1
+                rect("met4", edge, cy - 0.5, edge + step * 1.6, cy + 0.5)
+                square("via3", edge + step * 1.0, cy, 0.2)
+
+    # A across the centre in met4, B under it in met3
+    y_mid = X_MID
+    rect("met4", MIM_PITCH + MIM, 40.0, X_MID + 0.5, 46.0)
+    rect("met4", X_MID - 0.5, 40.0, X_MID + 0.5, 75.0)
+    rect("met4", X_MID - 0.5, 69.0, 2 * MIM_PITCH, 75.0)
+    b_right, b_left = 2 * MIM_PITCH + MIM / 2, MIM_PITCH + MIM / 2
+    rect("met4", b_right - 0.5, MIM_PITCH + MIM, b_right + 0.5, y_mid + 0.4)
+    rect("met4", b_left - 0.5, y_mid - 0.4, b_left + 0.5, 2 * MIM_PITCH)
+    square("via3", b_right, y_mid, 0.2)
+    square("via3", b_left, y_mid, 0.2)
+    # the bridge keeps 1.2 um from the bottom plates
+    bridge = box(b_left - 0.3, y_mid - 0.3, b_right + 0.3, y_mid + 0.3)
+    sheet = db.Region(box(-SHEET_EDGE, -SHEET_EDGE, ARRAY + SHEET_EDGE, ARRAY + SHEET_EDGE))
+    sheet -= db.Region(bridge.enlarged(db.Vector(nm(1.2), nm(1.2))))
+    sheet += db.Region(bridge)
+    top.shapes(layer["met3"]).insert(sheet)
+
+    # exits side by side up the centre gap above A's crossing
+    exit_y = ARRAY + SHEET_EDGE + 1.5
+    rect("met4", X_MID + 0.5, 69.0, EXIT_A + 0.4, exit_y)
+    rect("met4", 2 * MIM_PITCH - MIM_GAP, 80.0, EXIT_B + 0.4, 86.0)
+    rect("met4", EXIT_B - 0.4, 80.0, EXIT_B + 0.4, exit_y)
+    for x in (EXIT_A, EXIT_B):
+        square("via3", x, exit_y - 0.4, 0.2)
+    return exit_y - 0.9
+
+
+# ---------------------------------------------------------------- spines
+def draw_spines(exit_bottom):
+    channels = {}
+    for channel, net, x, _ in terminals:
+        channels.setdefault(net, set()).add(channel)
+    fixed = {"vdd": [-6.0, X_MID + 24.0, ARRAY + 6.0], "vss": [-3.0, X_MID - 24.0, ARRAY + 3.0],
+             "capa": [EXIT_A], "capb": [EXIT_B]}
+    spines = dict(fixed)
+    taken = [(x, POWER_SPINE if net in POWER_NETS else SPINE) for net, xs in fixed.items() for x in xs]
+    def allowed(net):
+        ranges = owner.get(net, [(-1e9, 1e9)])
+        return max(r[0] for r in ranges), min(r[1] for r in ranges)
+
+    wanted = [net for net in channels if net not in spines and (len(channels[net]) > 1 or net in PORTS)]
+    for net in sorted(wanted, key=lambda net: (allowed(net)[1] - allowed(net)[0], net)):
+        target = round(statistics.median(x for _, n, x, _ in terminals if n == net), 1)
+        low, high = allowed(net)
+        target = min(max(target, low), high)
+        if high - low > 1e8:
+            low, high = target - 60.0, target + 60.0
+        candidates = sorted((round(low + k * 0.1, 2) for k in range(int((high - low) / 0.1) + 1)),
+                            key=lambda x: (abs(x - target), x))
+        free = [x for x in candidates
+                if all(abs(x - other) >= (SPINE + width) / 2 + SPINE_GAP for other, width in taken)]
+        assert free, "no room for the spine of " + net
+        x = free[0]
+        spines[net] = [x]
+        taken.append((x, SPINE))
+
+    # tracks reach every stub and spine of their net
+    extents = {}
+    for (channel, net), (y, height) in tracks.items():
+        reach = 1.0 if net in POWER_NETS else 0.0
+        xs = [x for c, n, x, _ in terminals if c == channel and n == net]
+        xs += [x + side * reach for x in spines.get(net, []) for side in (-1, 1)]
+        for (other, y_other), (start, end) in extents.items():
+            clash = other[0] == channel and abs(y_other - y) < 0.01
+            assert not (clash and min(xs) - 1.0 < end and max(xs) + 1.0 > start), (channel, net, other)
+        extents[((channel, net), y)] = (min(xs), max(xs))
+        rect("met2", min(xs) - 0.2, y - height / 2, max(xs) + 0.2, y + height / 2)
+    for channel, net, x, y_end in terminals:
+        y, _ = tracks[(channel, net)]
+        reach = y + 0.16 if channel.endswith("sd") else y - 0.16
+        rect("met1", x - M1 / 2, y_end, x + M1 / 2, reach)
+        square("via", x, y, 0.15)
+
+    for net, xs in spines.items():
+        levels = [y for (c, n), (y, _) in tracks.items() if n == net]
+        low, high = min(levels) - 0.4, max(levels) + 0.4
+        if net in ("capa", "capb"):
+            low = exit_bottom
+        for x in xs:
+            width = POWER_SPINE if net in POWER_NETS else SPINE
+            inside = -SHEET_EDGE - 1.0 < x < ARRAY + SHEET_EDGE + 1.0
+            bottom = ARRAY + SHEET_EDGE - 1.0 if net == "vss" and inside else low
+            rect("met3", x - width / 2, bottom, x + width / 2, high)
+            for level in levels:
+                for dx in ((-0.6, 0.0, 0.6) if net in POWER_NETS else (0.0,)):
+                    square("via2", x + dx, level, 0.2)
+            if net in PORTS and x == xs[0]:
+                top.shapes(layer["met3_label"]).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(high - 0.3)))))
+    return spines
+
+
+# ---------------------------------------------------------------- build
+def group_ranges(groups):
+    index_range[:] = []
+    for item in groups:
+        width = group_width(item)
+        index_range.append((item["centre"] - width / 2 - 4.0, item["centre"] + width / 2 + 4.0))
+
+
+def find_spanning():
+    for _, groups in ROWS:
+        group_ranges(groups)
+        slots(groups, "gate")
+        slots(groups, "sd")
+    for net, ranges in owner.items():
+        if max(r[0] for r in ranges) > min(r[1] for r in ranges):
+            spanning.add(net)
+    owner.clear()
+
+
+def main():
+    find_spanning()
+    exit_bottom = draw_capacitors()
+    y = ARRAY + SHEET_EDGE + 2.5
+    for number, (kind, groups) in enumerate(ROWS):
+        y = draw_row(number, kind, groups, y)
+    draw_spines(exit_bottom)
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/fesga_core.gds")
+    bbox = top.dbbox()
+    print("build/gds/fesga_core.gds %.1f x %.1f um" % (bbox.width(), bbox.height()))
+
+
+if __name__ == "__main__":
+    main()
