@@ -9,11 +9,11 @@
 xmt    tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=40  l=1    as=11.6  ad=11.6  ps=80.58 pd=80.58
 xmp1   d1     inp    tail tail sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  as=11.6  ad=11.6  ps=80.58 pd=80.58
 xmp2   o1     inn    tail tail sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5  as=11.6  ad=11.6  ps=80.58 pd=80.58
-xmn1   d1     d1     vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=0.5  as=2.32  ad=2.32  ps=16.58 pd=16.58
-xmn2   o1     d1     vss  vss  sky130_fd_pr__nfet_01v8     w=8   l=0.5  as=2.32  ad=2.32  ps=16.58 pd=16.58 $ longer loads cut flicker but slow ss_hot past 3 ns
+xmn1   d1     d1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  as=2.32  ad=2.32  ps=16.58 pd=16.58 $ lvt, far less flicker and more pair headroom
+xmn2   o1     d1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  as=2.32  ad=2.32  ps=16.58 pd=16.58
 
 * ---------------------------------------------------------------- output stage
-xmcs   out    o1     vss  vss  sky130_fd_pr__nfet_01v8     w=9.6 l=0.5  as=2.784 ad=2.784 ps=19.78 pd=19.78
+xmcs   out    o1     vss  vss  sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5  as=2.784 ad=2.784 ps=19.78 pd=19.78 $ same flavour as the loads, 60 uA
 xml    out    ibias  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=24  l=1    as=6.96  ad=6.96  ps=48.58 pd=48.58
 
 * ---------------------------------------------------------------- idle levels
