@@ -6,8 +6,8 @@
 .subckt fesga_mirror vdd vss en idrain capa capb iramp
 
 * ---------------------------------------------------------------- input
-xmin   nin    idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2   as=23.2 ad=23.2 ps=160.58 pd=160.58
-xmcin  idrain pcas   nin vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmin   nin    idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2   as=23.2 ad=23.2 ps=160.58 pd=160.58 $ l=2 for matching and low flicker noise
+xmcin  idrain pcas   nin vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ W/L of 80 keeps the cascode overdrive small
 
 * ---------------------------------------------------------------- timing capacitor legs, k = 1/2
 xma    na     idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2   as=11.6 ad=11.6 ps=80.58 pd=80.58
@@ -23,9 +23,9 @@ xmcr   iramp  pcas   nr  vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 as=3.48 ad=3
 * The quarter-strength device sets the drain of every mirror device about
 * 1.2 overdrives below vdd and tracks the cascodes' body effect.
 xmbi   nbias  idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=2   as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmnd   nbias  nbias  vss vss sky130_fd_pr__nfet_01v8     w=2  l=2   as=0.58 ad=0.58 ps=4.58  pd=4.58
+xmnd   nbias  nbias  vss vss sky130_fd_pr__nfet_01v8     w=2  l=2   as=0.58 ad=0.58 ps=4.58  pd=4.58 $ returns the bias leg to the cascode line, 1:1
 xmns   pcas   nbias  vss vss sky130_fd_pr__nfet_01v8     w=2  l=2   as=0.58 ad=0.58 ps=4.58  pd=4.58
-xmq    nq     pcas   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=4   as=1.16 ad=1.16 ps=8.58  pd=8.58
+xmq    nq     pcas   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=4   as=1.16 ad=1.16 ps=8.58  pd=8.58 $ quarter strength, so pcas sits below the mirror gates
 xmcq   pcas   pcas   nq  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 as=1.16 ad=1.16 ps=8.58  pd=8.58
 
 * ---------------------------------------------------------------- power-down
