@@ -122,3 +122,27 @@ comparator and any further load change costs delay at ss_hot. Chopping the
 comparators, which the architecture defers, is the next step, and the op-amp
 and mirror shares must follow.
 
+
+6 Rows after the change
+-----------------------
+
+The rows that the comparator can move were run again with the lvt loads
+(``signoff sim`` on the schematic, one corner a run). The table gives them
+with the comparator's t_d and its noise at o1 from the comp bench.
+
+============  ========  =====  ==========  ========  ==============
+Corner        freq_mhz  slope  t_start_ns  t_d, ns   Noise, nV/rtHz
+============  ========  =====  ==========  ========  ==============
+tt            20.08     0.983  191         1.51      78
+ss_cold       18.19     0.986  312         not run   62
+ss_hot        17.99     1.026  274         1.40      88
+ss_hot_rclow  22.27     1.021  221         not run   88
+ff_cold       22.69     0.992  105         not run   not run
+============  ========  =====  ==========  ========  ==============
+
+Power at tt is 1.084 mW. The system bench at ss_hot stopped with 19 results
+latched against the 20 it needs, so system_corners has no figure there, and
+the run at tt reached the bench's 20 minute limit on a loaded machine. That
+bench's timing changed with the synchroniser-fill release of the controller,
+and no run with the first-cut comparator at ss_hot after that change exists
+to separate the two causes.
