@@ -128,15 +128,17 @@ and mirror shares must follow.
 
 The rows that the comparator can move were run again with the lvt loads
 (``signoff sim`` on the schematic, one corner a run). The table gives them
-with the comparator's t_d and its noise at o1 from the comp bench.
+with the comparator's t_d and its noise at o1 from the comp bench. The t_d
+runs at ss_cold and ss_hot_rclow were made on a netlist with other timing
+capacitor and latch sizes, so their t_d is left out.
 
 ============  ========  =====  ==========  ========  ==============
 Corner        freq_mhz  slope  t_start_ns  t_d, ns   Noise, nV/rtHz
 ============  ========  =====  ==========  ========  ==============
 tt            20.08     0.983  191         1.51      78
-ss_cold       18.19     0.986  312         not run   62
+ss_cold       18.19     0.986  312         left out  62
 ss_hot        17.99     1.026  274         1.40      88
-ss_hot_rclow  22.27     1.021  221         not run   88
+ss_hot_rclow  22.27     1.021  221         left out  88
 ff_cold       22.69     0.992  105         not run   not run
 ============  ========  =====  ==========  ========  ==============
 
