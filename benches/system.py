@@ -13,14 +13,14 @@ STEP = 0.10
 
 # Reset is released while act_clk is high, an eighth of a period after its
 # rise, so the next rise comes well after the synchronisers have filled.
-# The window opens after calibration at an up half at most about 2.5 us
-# after enable, so this record holds 20 periods and the closing conversion
-# at every corner.
+# After the calibration the first result is latched about 6 us after
+# enable (5.9 us at tt, 6.0 us at ss_hot), so this record holds 20 periods
+# and the closing conversion at every corner.
 ACT_PERIOD = 500e-9
 ACT_FIRST_RISE = 250e-9
 RESET_RELEASE = ACT_FIRST_RISE + 2 * ACT_PERIOD + ACT_PERIOD / 8
 ENABLE_RISE = RESET_RELEASE + 50e-9
-STOP = ENABLE_RISE + 3.5e-6 + PERIODS * 1e-6 + 1.5e-6
+STOP = ENABLE_RISE + 5.5e-6 + PERIODS * 1e-6 + 1.5e-6
 TIMING = cosim.Timing(stop=STOP, enable_rise=ENABLE_RISE, enable_fall=STOP - 1.2e-6,
                       act_period=ACT_PERIOD, act_first_rise=ACT_FIRST_RISE,
                       reset_release=RESET_RELEASE)
