@@ -122,8 +122,9 @@ through one more review. It found the following faults.
        about 2 counts. The budget is 0.7 counts.
      - serious
      - A noise bench prints every share and the sum in counts rms, an
-       estimate. The comparator's flicker noise was lowered by sizing where
-       no row is lost, in three recorded attempts.
+       estimate. The comparator loads moved to lvt devices at unchanged
+       sizes, which lowers its noise about fourfold with no row lost. The
+       sum stays about four times over the budget.
      - benches/noise.sp at every corner, doc/notes/comparator_noise.rst. The
        model's count_noise_rms waits for the model (pending).
    * - 11
