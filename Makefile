@@ -67,8 +67,19 @@ plots:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each to its own log, and the logs are
+# printed in turn once both have finished.
 signoff: setup layout
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 check: test signoff
 
