@@ -8,14 +8,18 @@ fesga core bench, comparator, latch and switch delay of the core alone
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---------------------------------------------------------------- supply and inputs
-* The mirror input sinks about 100 uA into the resistor at typical.
+* The mirror input moves by about 0.5 V over the corners, so idrain sinks
+* into 40 kOhm from a -3.3 V bench rail. That holds 99 to 112 uA at every
+* corner, as the V-to-I converter does, where a resistor to vss starved the
+* core at ss_cold.
 vdd    vdd     0   {vdd}
+vsink  sink    0   -3.3
 ven    en_src  0   pulse(0 {vdd} 20n 1n 1n 10u 20u)
 ren    en_src  en  1k
 vths   th_src  0   0.4
 rth    th_src  vth 1k
 cth    vth     0   10p
-rbias  idrain  0   10.4k
+rbias  idrain  sink 40k
 rramp  iramp   0   1k
 
 * ---------------------------------------------------------------- core and its clock load
@@ -24,7 +28,7 @@ xbuf   osc_out 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 cclk   clk     0   5f
 
 .control
-save v(vdd) v(vth) v(xdut.capa) v(xdut.capb) v(xdut.trip_a) v(xdut.gate_b)
+save v(vdd) v(vth) v(idrain) v(xdut.capa) v(xdut.capb) v(xdut.trip_a) v(xdut.gate_b)
 tran 20p 1.2u 0 100p
 let half = v(vdd)[0] / 2
 let capa = v(xdut.capa)
@@ -41,6 +45,8 @@ let t_comp_ns = 1e9 * (t_trip - t_cross)
 let t_latch_ns = 1e9 * (t_gate - t_trip)
 let t_switch_ns = 1e9 * (t_start - t_gate)
 let t_d_ns = t_comp_ns + t_latch_ns + t_switch_ns
-print t_comp_ns t_latch_ns t_switch_ns t_d_ns
+meas tran v_idrain avg v(idrain) from=1.0u to=1.2u
+let i_drain_ua = 1e6 * (v_idrain + 3.3) / 40e3
+print t_comp_ns t_latch_ns t_switch_ns t_d_ns i_drain_ua
 .endc
 .end

@@ -11,37 +11,37 @@ xne    en_b   en     vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 as=0.29 
 
 * ---------------------------------------------------------------- latch side A
 * The spare input is tied high so that both sides carry the same load and delay.
-xpa1   phia   trip_a vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xpa2   phia   phib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xpa3   phia   vdd    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xna1   phia   trip_a na1  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
-xna2   na1    phib   na2  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
-xna3   na2    vdd    vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
+xpa1   phia   trip_a vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
+xpa2   phia   phib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
+xpa3   phia   vdd    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches the other inputs
+xna1   phia   trip_a na1  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring
+xna2   na1    phib   na2  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring
+xna3   na2    vdd    vss  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring
 
 * ---------------------------------------------------------------- latch side B
 * en enters this side only, so the latch rests with capacitor A charging first.
-xpb1   phib   trip_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xpb2   phib   phia   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xpb3   phib   en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xnb1   phib   trip_b nb1  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
-xnb2   nb1    phia   nb2  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
-xnb3   nb2    en     vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
+xpb1   phib   trip_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
+xpb2   phib   phia   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
+xpb3   phib   en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches the other inputs
+xnb1   phib   trip_b nb1  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring
+xnb2   nb1    phia   nb2  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring
+xnb3   nb2    en     vss  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring
 
 * ---------------------------------------------------------------- switch driver A
-xpda   phia_b phia   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnda   phia_b phia   vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpda   phia_b phia   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, drives the gate stage and its wiring
+xnda   phia_b phia   vss  vss  sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ keeps the driver ratio
 xpga1  gate_a phia_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpga2  gate_a en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnga1  gate_a phia_b nga  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnga2  nga    en     vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnga1  gate_a phia_b nga  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the switch gate falls through its wiring
+xnga2  nga    en     vss  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the switch gate falls through its wiring
 
 * ---------------------------------------------------------------- switch driver B
-xpdb   phib_b phib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xndb   phib_b phib   vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdb   phib_b phib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, drives the gate stage and its wiring
+xndb   phib_b phib   vss  vss  sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ keeps the driver ratio
 xpgb1  gate_b phib_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpgb2  gate_b en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xngb1  gate_b phib_b ngb  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xngb2  ngb    en     vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xngb1  gate_b phib_b ngb  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the switch gate falls through its wiring
+xngb2  ngb    en     vss  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the switch gate falls through its wiring
 
 * ---------------------------------------------------------------- output buffer
 xpo1   oa     phia   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -50,12 +50,13 @@ POWER_SPINE = 2.0
 SPINE_GAP   = 0.8
 ROW_GAP     = 1.5
 
-MIM         = 26.6
+MIM         = 25.6
 MIM_GAP     = 4.0
 MIM_PITCH   = MIM + MIM_GAP
 SHEET_EDGE  = 2.5     # met3 sheet beyond the outer units
 POWER_NETS  = ("vdd", "vss")
 FAST        = ("o1_", "trip_", "phi", "gate_", "d1_")   # nets of the delay path, nearest their rows
+APART       = {"capa": -1, "capb": 1}   # the ramps take the first and last slots
 PORTS       = ("vdd", "vss", "en", "vth", "idrain", "iramp", "osc_out")
 
 layout = db.Layout()
@@ -148,13 +149,22 @@ def comparator(side, centre):
     pair = paired(abba(pairs(wp, fp)), {"a": (inp, d1), "b": ("vth", o1)}, tail, tail, fp, lp, vp)
     load = paired(abba(pairs(wn, fn)), {"a": (d1, d1), "b": (d1, o1)}, "vss", "vss", fn, ln, vn)
     stage = chain(fc, lc, ["vss"] + [o1, out, o1, "vss"] * pairs(wc, fc), vc)
-    idle = chain(1, 0.15, ["vss", "en_b", o1], lvt=False)
+    idle = chain(1, 0.15, [o1, "en_b", "vss"], lvt=False)
     bias = ["vdd"] + ["idrain", tail, "idrain", "vdd"] * pairs(wt, ft)
     bias += ["idrain", out, "idrain", "vdd"] * pairs(wl, fl)
-    rest = chain(1, 0.15, [out, "en", "vdd"], lvt=False)
-    return (group([load, stage, idle], "vss", centre),
+    rest = chain(1, 0.15, ["vdd", "en", out], lvt=False)
+    first = [idle, load, stage]
+    second = [chain(ft, lt, bias, vt), rest]
+    if side == "b":
+        first = [flip(strip) for strip in reversed(first)]
+        second = [flip(strip) for strip in reversed(second)]
+    return (group(first, "vss", centre),
             group([pair], tail, centre, well=tail),
-            group([chain(ft, lt, bias, vt), rest], "vdd", centre, well="vdd"))
+            group(second, "vdd", centre, well="vdd"))
+
+
+def flip(strip):
+    return chain(strip["w"], list(reversed(strip["l"])), list(reversed(strip["nets"])), strip["lvt"])
 
 
 # Common centroid of the mirror legs: I input, A and B timing capacitors,
@@ -196,22 +206,22 @@ def switch(side, centre):
 
 def latch(centre):
     nmos = [
-        chain(2, 0.15, ["phia", "trip_a", "na1", "phib", "na2", "vdd", "vss",
+        chain(3, 0.15, ["phia", "trip_a", "na1", "phib", "na2", "vdd", "vss",
                         "en", "nb2", "phia", "nb1", "trip_b", "phib"]),
-        chain(2, 0.15, ["gate_a", "phia_b", "nga", "en", "vss", "en", "ngb", "phib_b", "gate_b"]),
-        chain(1, 0.15, ["en_b", "en", "vss", "phia", "phia_b"]),
-        chain(1, 0.15, ["ob", "phib", "vss", "phib", "phib_b"]),
-        chain(1, 0.15, ["oa", "phia", "vss"]),
+        chain(3, 0.15, ["gate_a", "phia_b", "nga", "en", "vss", "en", "ngb", "phib_b", "gate_b"]),
+        chain(1.5, 0.15, ["phia_b", "phia", "vss", "phib", "phib_b"]),
+        chain(1, 0.15, ["oa", "phia", "vss", "phib", "ob"]),
+        chain(1, 0.15, ["en_b", "en", "vss"]),
         chain(3, 0.15, ["vss", "oa", "osc_out"]),
     ]
     pmos = [
-        chain(1.5, 0.15, ["phia", "trip_a", "vdd", "phib", "phia", "vdd", "vdd",
-                          "en", "phib", "phia", "vdd", "trip_b", "phib"]),
-        chain(2, 0.15, ["en_b", "en", "vdd", "phia", "phia_b"]),
+        chain(2, 0.15, ["phia", "trip_a", "vdd", "phib", "phia", "vdd", "vdd",
+                        "en", "phib", "phia", "vdd", "trip_b", "phib"]),
         chain(2, 0.15, ["gate_a", "phia_b", "vdd", "en", "gate_a"]),
+        chain(3, 0.15, ["phia_b", "phia", "vdd", "phib", "phib_b"]),
         chain(2, 0.15, ["gate_b", "phib_b", "vdd", "en", "gate_b"]),
-        chain(2, 0.15, ["phib_b", "phib", "vdd", "phia", "oa"]),
-        chain(2, 0.15, ["ob", "phib", "vdd"]),
+        chain(2, 0.15, ["oa", "phia", "vdd", "phib", "ob"]),
+        chain(2, 0.15, ["en_b", "en", "vdd"]),
         chain(6, 0.15, ["vdd", "oa", "osc_out"]),
     ]
     for strip in pmos:
@@ -227,23 +237,40 @@ X_MID    = 2 * MIM_PITCH - MIM_GAP / 2
 X_A      = 3 * MIM_PITCH - MIM_GAP / 2
 ARRAY    = 4 * MIM_PITCH - MIM_GAP
 
-EXIT_A   = X_MID + 0.9
-EXIT_B   = X_MID - 0.9
-COMP_SHIFT = 15.5     # comparators either side of the centre, over the latch
+# Each exit runs beside a unit of its own net, 0.4 um from its top plate, to
+# keep the two ramps apart.
+EXIT_A   = X_MID + 1.2
+EXIT_B   = X_MID - 1.2
 
-comp_a = comparator("a", X_MID + COMP_SHIFT)
-comp_b = comparator("b", X_MID - COMP_SHIFT)
+comp_a = comparator("a", 0.0)
+comp_b = comparator("b", 0.0)
 latch_n, latch_p = latch(X_MID)
 
-# The latch sits between the switches and the comparators, and each
-# comparator has rows of its own so that its first-stage output stays short.
+
+def pack(groups, gap):
+    """Groups left to right, rings gap apart, centred on the array."""
+    widths = [group_width(item) + 2 * (RING_GAP + RING) for item in groups]
+    x = X_MID - (sum(widths) + gap * (len(groups) - 1)) / 2
+    for item, width in zip(groups, widths):
+        item["centre"] = x + width / 2
+        x += width + gap
+
+
+stage_row = [comp_a[0], switch("a", 0.0), latch_n, switch("b", 0.0), comp_b[0]]
+pack(stage_row, 1.0)
+pack([comp_a[2], latch_p, comp_b[2]], 1.8)   # separate n-wells, 1.27 apart
+for side in (0, 1):
+    pair, stage = (comp_a, comp_b)[side][1], stage_row[4 * side]
+    outer = group_width(pair) / 2 - group_width(stage) / 2
+    pair["centre"] = stage["centre"] + (-outer if side == 0 else outer)
+
+# Each comparator's output stage, its switch and the latch share two rows, so
+# the delay path stays within those rows and their channels. The input pairs sit under
+# them, next to the capacitor array, with o1 one channel away.
 ROWS = [
-    ("n", [bias_nmos(8.0), switch("b", X_MID - 5.0), switch("a", X_MID + 5.0)]),
-    ("n", [latch_n]),
-    ("p", [latch_p]),
-    ("n", [comp_b[0], comp_a[0]]),
-    ("p", [comp_b[1], comp_a[1]]),
-    ("p", [comp_b[2], comp_a[2]]),
+    ("p", [comp_a[1], comp_b[1]]),
+    ("n", [bias_nmos(stage_row[0]["centre"] - 17.0)] + stage_row),
+    ("p", [comp_a[2], latch_p, comp_b[2]]),
     ("p", [cascode(X_MID)]),
     ("p", [mirror(X_MID)]),
 ]
@@ -372,13 +399,13 @@ def slots(groups, side):
     placed, local = {}, 0
     for index, nets in enumerate(per_group):
         mine = [n for n in nets if count[n] == 1 and n not in POWER_NETS and n not in spanning]
-        mine.sort(key=lambda n: (not n.startswith(FAST), -nets[n], n))
+        mine.sort(key=lambda n: (not n.startswith(FAST), APART.get(n, 0), -nets[n], n))
         for slot, net in enumerate(mine):
             placed[net] = slot
             owner[net] = owner.get(net, []) + [index_range[index]]
         local = max(local, len(mine))
     shared = sorted((n for n in count if (count[n] > 1 or n in spanning) and n not in POWER_NETS),
-                    key=lambda n: (not n.startswith(FAST), n))
+                    key=lambda n: (not n.startswith(FAST), APART.get(n, 0), n))
     power = sorted(n for n in count if n in POWER_NETS)
     for slot, net in enumerate(shared + power):
         placed[net] = local + slot
@@ -397,7 +424,9 @@ def positions(placed, heights, y, upward):
 
 owner = {}         # net -> x ranges of the groups where it is local
 index_range = []
-spanning = set()   # nets local to groups that share no x range
+# The ramp spines are fixed at the array exits, so the ramps never take a
+# group's own slot.
+spanning = {"capa", "capb"}   # and nets local to groups that share no x range
 
 
 def draw_row(number, kind, groups, y):
@@ -457,9 +486,9 @@ def draw_capacitors():
 
     # A across the centre in met4, B under it in met3
     y_mid = X_MID
-    rect("met4", MIM_PITCH + MIM, 40.0, X_MID + 0.5, 46.0)
-    rect("met4", X_MID - 0.5, 40.0, X_MID + 0.5, 75.0)
-    rect("met4", X_MID - 0.5, 69.0, 2 * MIM_PITCH, 75.0)
+    rect("met4", MIM_PITCH + MIM, MIM_PITCH + 9.4, X_MID + 0.5, MIM_PITCH + 15.4)
+    rect("met4", X_MID - 0.5, MIM_PITCH + 9.4, X_MID + 0.5, 2 * MIM_PITCH + 13.8)
+    rect("met4", X_MID - 0.5, 2 * MIM_PITCH + 7.8, 2 * MIM_PITCH, 2 * MIM_PITCH + 13.8)
     b_right, b_left = 2 * MIM_PITCH + MIM / 2, MIM_PITCH + MIM / 2
     rect("met4", b_right - 0.5, MIM_PITCH + MIM, b_right + 0.5, y_mid + 0.4)
     rect("met4", b_left - 0.5, y_mid - 0.4, b_left + 0.5, 2 * MIM_PITCH)
@@ -474,9 +503,9 @@ def draw_capacitors():
 
     # exits side by side up the centre gap above A's crossing
     exit_y = ARRAY + SHEET_EDGE + 1.5
-    rect("met4", X_MID + 0.5, 69.0, EXIT_A + 0.4, exit_y)
-    rect("met4", 2 * MIM_PITCH - MIM_GAP, 80.0, EXIT_B + 0.4, 86.0)
-    rect("met4", EXIT_B - 0.4, 80.0, EXIT_B + 0.4, exit_y)
+    rect("met4", X_MID + 0.5, 2 * MIM_PITCH + 7.8, EXIT_A + 0.4, exit_y)
+    rect("met4", 2 * MIM_PITCH - MIM_GAP, 2 * MIM_PITCH + 18.8, EXIT_B + 0.4, 2 * MIM_PITCH + 24.8)
+    rect("met4", EXIT_B - 0.4, 2 * MIM_PITCH + 18.8, EXIT_B + 0.4, exit_y)
     for x in (EXIT_A, EXIT_B):
         square("via3", x, exit_y - 0.4, 0.2)
     return exit_y - 0.9
