@@ -17,7 +17,12 @@ ren    en_src  en 1k
 vref   ref_src 0  0.4
 rref   ref_src vref_g 1k
 cref   vref_g  0  10p
-vths   th_src  0  0.4
+* A relaxation oscillator has no stable operating point, and the solver can
+* stall looking for the unstable one. vth at vdd holds the core with one
+* capacitor discharged and the other at the mirror's compliance, while the
+* mirror input, the comparator tails and the ramp leg load idrain as in
+* operation.
+vths   th_src  0  {vdd}
 rth    th_src  vth 1k
 cth    vth     0  10p
 vact   act_src 0  0
