@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cosim  # noqa: E402
 import measure  # noqa: E402
 
-SYSTEM_RUN = ROOT / "build/signoff/fesga.sim.system/spec/system/tt"
-TDC_RUN = ROOT / "build/signoff/fesga.sim.tdc/spec/tdc/tt"
+SYSTEM_RUN = ROOT / "build/signoff/fesga/spec/system/tt"
+TDC_RUN = ROOT / "build/signoff/fesga/spec/tdc/tt"
 VDD = 1.8
 
 
@@ -38,7 +38,7 @@ def system_curve(run, target):
     lower = upper.twinx()
     lower.step(valid * 1e6, counts, where="post", color="tab:red")
     lower.set_ylabel("result (counts)", color="tab:red")
-    upper.set_title("System bench at tt, +-10 % gauge steps (schematic)")
+    upper.set_title("System bench at tt, +-10 % gauge steps (extracted core)")
     figure.tight_layout()
     figure.savefig(target)
 
@@ -63,7 +63,7 @@ def tdc_curve(run, target):
         axis.plot(phase, codes, "o", ms=4, label=f"channel {channel}")
     axis.set_xlabel("act_clk fall to capturing osc_out edge (periods)")
     axis.set_ylabel("code")
-    axis.set_title("Interpolator transfer at tt (schematic)")
+    axis.set_title("Interpolator transfer at tt (extracted core)")
     axis.legend()
     figure.tight_layout()
     figure.savefig(target)
