@@ -30,7 +30,7 @@ build/gds/fesga_core.gds: layout/fesga_core.py
 # row has no figure until the model exists, which signoff reports as an
 # error, so the demo reads the count from the bench's own output.
 demo: setup layout
-	@echo "The whole circuit runs at typical for about fifteen minutes."
+	@echo "The whole circuit runs at typical for about twenty minutes."
 	@mkdir -p build/demo
 	-$(SIGNOFF) sim signoff/fesga.toml system --corner tt --samples 0 --out build/demo/run \
 	  | tee build/demo/system.log

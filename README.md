@@ -11,13 +11,15 @@ oscillator's phase at every change of direction, so the count carries no
 whole-cycle quantisation.
 
 ```
-make demo     # set-up, then the whole circuit at typical; prints the count
-make check    # set-up, tests and sign-off
+make demo     # set-up, then the whole circuit at typical, about 20 minutes; prints the count
+make check    # set-up, tests and sign-off, about 60 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
 Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
-failure is listed in `signoff/pending`, which CI prints.
+failure is listed in `signoff/pending`, which CI prints. `make demo` ends with
+success once the whole circuit has latched its count, although signoff reports
+the model row of the same bench as not measured until the model exists.
 
 ## Block diagram
 
