@@ -81,16 +81,17 @@ The first review of the plan found the following faults.
      - The lowest slope is at ss with cap low, which no corner held.
      - minor
      - Corner ss_hot_rclow.
-     - slope and vtoi_pm at ss_hot_rclow. Crossing runs are not recorded yet
-       (pending).
+     - slope and vtoi_pm at ss_hot_rclow, crossing runs of ``make crossings``
+       recorded in the datasheet.
    * - 8
      - An open gauge stops osc_out and hangs the controller; a shorted gauge
        runs the oscillator far above 40 MHz.
      - minor
      - Watchdog of 4096 clocks, osc_dead clocked by act_clk, op-amp output
        clamp.
-     - tests/test_ctrl.py (no act_clk, no clk). The open and shorted gauge
-       runs of the system bench are not recorded yet (pending).
+     - tests/test_ctrl.py (no act_clk, no clk), rows short_current and
+       short_osc, and open and shorted gauge runs of the system bench on the
+       first cut, recorded in the datasheet.
    * - 9
      - With en low the NAND latch has no defined state and osc_out idles near
        mid-rail.
