@@ -101,15 +101,17 @@ still to come.
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | fesga_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks and the command benches of the whole circuit and the interpolator |
+| layout/ | klayout.db script of the drawn core |
+| benches/ | ngspice decks, the command benches of the whole circuit and the interpolator, and the crossing and mismatch configurations |
 | model/ | bench measurements (model/measure.py) |
 | tb/ | Icarus benches of the controller and a behavioural interpolator |
-| tests/ | pytest: measurements, controller cases, the planted fault |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest: measurements, controller cases, bench timing; planted faults |
+| signoff/ | sign-off configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
 
 ## Tools
 
 ngspice 45 with d_cosim, Icarus Verilog 13, the sky130A PDK under $PDK_ROOT,
-Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), and
-`signoff`. `.ci/run` installs what is missing and runs `make check`.
+KLayout's Python module (klayout.db) for the layout, Magic and Netgen through
+`signoff`, Python 3 with numpy, scipy, matplotlib and pytest
+(requirements.txt), and `signoff`. `.ci/run` installs what is missing and runs `make check`.
