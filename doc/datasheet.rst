@@ -14,8 +14,8 @@ FESGA converts the resistance modulation of a 4 kOhm polysilicon gauge on a
 beam driven at its 8.6 kHz resonance into a signed 16-bit count. A two-stage
 Miller op-amp and an NMOS follower hold 0.4 V across the gauge through Kelvin
 pins, so the gauge current is vref_g / R_g. A wide-swing cascoded
-pfet_01v8_lvt mirror copies half of that current into each of two 2.9 pF MIM
-capacitors. While one capacitor charges, its partner is held at vss. When the
+pfet_01v8_lvt mirror copies half of that current into each of two MIM
+capacitors of two 25.6 um units each. While one capacitor charges, its partner is held at vss. When the
 charging capacitor reaches vth, its comparator sets a NAND latch, which
 releases the partner and discharges the first. Each half period is
 
@@ -23,12 +23,16 @@ releases the partner and discharges the first. Each half period is
 
 with k = 1/2 and t_d the comparator, latch and switch delay. The comparator
 tails are biased from the gauge current, so t_d grows with R_g and the slope
-of frequency against gauge stays close to one.
+of frequency against gauge stays close to one. The comparator loads are
+nfet_01v8_lvt devices, which have far less flicker noise than the standard
+devices at the same size.
 
 The oscillator clocks fesga_ctrl. The controller synchronises the actuation
 clock act_clk through two flops, derives vf at the resonance and up_down a
-quarter period later, and counts every rising oscillator edge up or down. Each
-half is counted twice, once in an up-down window and once in the down-up
+quarter period later, and acts on act_clk edges only once its synchroniser
+has been filled since reset, so the phase of vf does not depend on the level
+of act_clk at reset release. It counts every rising oscillator edge up or
+down. Each half is counted twice, once in an up-down window and once in the down-up
 window that straddles the next period, with weights 1, -2, 2, ..., -2, 1, so a
 linear drift of the frequency cancels. The result is half the weighted sum.
 
@@ -65,28 +69,28 @@ tdc_*      both       interpolator lines to and from fesga_ctrl
 
 fesga_ctrl has the following pins. act_clk and enable are asynchronous to clk.
 
-============  =========  ==================================================
-Pin           Direction  Description
-============  =========  ==================================================
-clk           input      osc_out
-rst_n         input      asynchronous assert, synchronised release
-act_clk       input      actuation clock at twice the resonance
-enable        input      measurement window
-tdc_dec[2:0]  input      comparator decision of each interpolator channel
-tdc_sync      output     first synchroniser flop, stops the ramp
-tdc_meas      output     boundary ramps enabled
-tdc_cal       output     one-clock calibration ramp
-tdc_arm[2:0]  output     channel that takes the next ramp
-tdc_clr[2:0]  output     discharge of each channel
-tdc_dac[23:0] output     SAR bits, eight for each channel
-vf            output     actuation drive at the resonance
-up_down       output     vf delayed by a quarter period, 1 counts up
-result[15:0]  output     signed count, rounded and saturating
-valid         output     one clock pulse at each latch
-done          output     the window has closed and result is final
-overflow      output     result saturated, or no act_clk edge for 4096 clocks
-osc_dead      output     act_clk-clocked flag, no clk edge for two act_clk periods
-============  =========  ==================================================
+==============  =========  ==================================================
+Pin             Direction  Description
+==============  =========  ==================================================
+clk             input      osc_out
+rst_n           input      asynchronous assert, synchronised release
+act_clk         input      actuation clock at twice the resonance
+enable          input      measurement window
+tdc_dec[2:0]    input      comparator decision of each interpolator channel
+tdc_sync        output     first synchroniser flop, stops the ramp
+tdc_meas        output     boundary ramps enabled
+tdc_cal         output     one-clock calibration ramp
+tdc_arm[2:0]    output     channel that takes the next ramp
+tdc_clr[2:0]    output     discharge of each channel
+tdc_dac[23:0]   output     SAR bits, eight for each channel
+vf              output     actuation drive at the resonance
+up_down         output     vf delayed by a quarter period, 1 counts up
+result[15:0]    output     signed count, rounded and saturating
+valid           output     one clock pulse at each latch
+done            output     the window has closed and result is final
+overflow        output     result saturated, or no act_clk edge for 4096 clocks
+osc_dead        output     act_clk-clocked flag, no clk edge for two act_clk periods
+==============  =========  ==================================================
 
 3 Operating conditions
 ======================
@@ -104,6 +108,23 @@ ss_hot         ss       1.62 V  125 C        high
 ss_hot_rclow   ss       1.62 V  125 C        low
 ff_cold        ff       1.98 V  -40 C        low
 =============  =======  ======  ===========  ===========
+
+The references vref_g and vth are high-impedance inputs, but their noise
+at the 8.6 kHz resonance enters the count directly, because the frequency
+follows vref_g / vth. The IP needs the following of each reference.
+
+===========================  =================  =====================================
+Parameter                    Value              Note
+===========================  =================  =====================================
+Voltage                      0.4 V
+Source resistance            at most 1 kOhm     every bench feeds both through 1 kOhm
+Noise density at 8.6 kHz     at most 4 nV/rtHz  about 0.13 counts rms in 1 s each
+===========================  =================  =====================================
+
+4.07 nV/rtHz is the thermal noise of the 1 kOhm source itself. The noise
+bench gives 4.1 and 3.8 nV/rtHz for the vref_g and vth sources at tt
+(schematic, .noise estimate). Noise common to both references cancels to
+first order, so a divider from one reference is preferred to two sources.
 
 4 Results
 =========
