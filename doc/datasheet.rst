@@ -122,62 +122,144 @@ Noise density at 8.6 kHz     at most 4 nV/rtHz  about 0.13 counts rms in 1 s eac
 ===========================  =================  =====================================
 
 4.07 nV/rtHz is the thermal noise of the 1 kOhm source itself. The noise
-bench gives 4.1 and 3.8 nV/rtHz for the vref_g and vth sources at tt
-(schematic, .noise estimate). Noise common to both references cancels to
+bench gives 4.1 and 3.7 nV/rtHz for the vref_g and vth sources at tt
+(.noise estimate, run named in section 4). Noise common to both references cancels to
 first order, so a divider from one reference is preferred to two sources.
 
 4 Results
 =========
 
-Every figure below is from the schematic with estimated wire loads, made by
-``signoff run signoff/fesga.toml`` on the commit named in the README. The core
-is not drawn, so no figure is extracted yet. Rows of the specification that
-rest on the model stand in signoff/pending.
+Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
+clean clone of commit 3232d05, which runs ``signoff run`` on
+signoff/fesga.toml and signoff/fesga_core.toml. In that run every bench
+simulates the core from its extracted layout (Magic, capacitance only), and
+the bias, op-amp, V-to-I converter and interpolator from their schematics.
+Its fesga_core configuration ended with SIGNOFF PASS. Its fesga
+configuration had not reached its verdict line when the figures were read,
+so figures it had not yet printed are given as n/a. The shorted-gauge rows
+come from ``signoff sim signoff/fesga.toml vtoi_short --corner ss_hot,tt``
+at the same commit, and the noise shares and headroom from ``signoff sim
+signoff/fesga.toml comp noise`` at commit c349c28, whose blocks differ only
+in the current limit. The schematic rows come from ``signoff sim
+signoff/fesga.toml freq slope startup comp --schematic --samples 0`` on the
+same design, with no wiring load on the core. Rows of the specification
+that rest on the model stand in signoff/pending.
 
-The following table gives the rows at each corner from that run.
+The following table gives the rows at each corner, extracted (ext) from the
+sign-off run and from the schematic (sch) where that was run.
 
-=====================  =======  =======  =======  ============  =======
-Row                    tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
-=====================  =======  =======  =======  ============  =======
-freq_4k, MHz           19.68    17.84    17.75    21.92         22.14
-slope                  0.983    0.980    0.986    0.981         0.980
-vtoi_pm worst, deg     97.8     95.5     97.7     92.5          99.1
-startup, ns            243      314      275      176           195
-power, mW              1.085
-system count           38       34       34       42            43
-short_current, uA      154      150      133      179           176
-short_osc, MHz         30.2     26.5     23.7     39.0          38.5
-=====================  =======  =======  =======  ============  =======
+=====================  =====  =======  =======  =======  ============  =======
+Row                    Run    tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
+=====================  =====  =======  =======  =======  ============  =======
+freq_4k, MHz           ext    19.53    17.76    17.79    21.58         21.81
+freq_4k, MHz           sch    21.53    19.51    19.25    23.82         24.34
+slope                  ext    0.973    0.967    0.990    0.970         1.002
+slope                  sch    0.980    0.984    1.009    0.996         0.971
+startup, ns            ext    196      315      285      182           155
+startup, ns            sch    186      306      317      214           104
+vtoi_pm worst, deg     ext    97.9     95.7     97.9     92.5          99.0
+power, mW              ext    1.108
+system count           ext    n/a      n/a      n/a      n/a           n/a
+short_current, uA      ext    152.7    n/a      130.6    n/a           n/a
+short_osc, MHz         ext    29.5     n/a      23.2     n/a           n/a
+core_delay, ns         ext    2.13     2.48     1.90     2.02          1.98
+=====================  =====  =======  =======  =======  ============  =======
 
-The commit is 78a1f30, run by ``bash .ci/run`` on a clean clone. The mismatch
-run of the freq bench (30 fixed seeds at tt) gives a frequency sigma of
-1.18 % of the mean, against the 1.5 % stretch row.
+vtoi_pm is judged on the schematic op-amp, here with the extracted core as
+its load. freq_4k, slope and startup are extracted rows of the specification, and the
+schematic, which carries no wiring load once the core is drawn, runs about
+10 % faster (24.34 MHz at ff_cold, outside 17 to 23 MHz). Magic also counts
+about 56 fF of met4 over met3 inside each MIM unit, 4 % of the timing
+capacitance, which the capm top plate probably shields in silicon. The
+extracted window of 17.76 to 21.81 MHz keeps the silicon under 23 MHz if
+that part is a double count. The mismatch run of the freq bench (30 fixed
+seeds at tt, extracted) gives a frequency sigma of 1.30 % of the mean,
+against the 1.5 % stretch row. core_delay is the comparator, latch and
+switch delay t_d of the core alone (benches/core.sp, about 100 uA into the
+mirror input at every corner).
 
-The interpolator's own transfer is measured by the design bench
-``signoff sim signoff/fesga.toml tdc --corner C``, which walks act_clk through
-the oscillator period and fits the boundary codes against the phase taken
-from the waveforms. Its figures are given in the following table.
+Noise
+-----
+
+The noise bench (benches/noise.sp) runs .noise at 8.6 kHz on standalone
+schematic blocks at their operating points and takes the ramp timing from a
+transient of the whole oscillator on the extracted core. ngspice has no
+periodic noise analysis, so every figure is an estimate. Each share is
+given as the noise at vref_g that gives the same fractional frequency
+noise.
+
+==============================  =======  =======  =======  ============  =======
+Share at 8.6 kHz, nV/rtHz       tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
+==============================  =======  =======  =======  ============  =======
+Comparators, both               50.5     39.7     58.2     57.0          45.4   
+Op-amp, follower and bias       52.8     42.6     60.3     62.3          47.2   
+Mirror input                    26.2     27.1     26.0     26.0          26.1   
+Mirror timing legs              23.3     24.3     24.3     23.7          22.7   
+vref_g source, 1 kOhm           4.1      3.6      4.7      4.7           3.6    
+vth source, 1 kOhm              3.7      3.3      4.4      4.3           3.2    
+Gauge, 4 kOhm                   8.2      7.2      9.4      9.4           7.2    
+Sum                             81.6     69.2     91.8     92.2          74.5   
+Sum, counts rms in 1 s          2.54     1.96     2.60     3.17          2.59   
+White period jitter, ps rms     7.8      6.0      12.4     10.0          5.7    
+==============================  =======  =======  =======  ============  =======
+
+The budget is 20 nV/rtHz, 0.7 counts rms and 6 ps, so the noise misses it
+by a factor of about four at every corner. Offset and noise are separate
+figures: the offset row is the model's zero-field count, still to be built.
+
+Interpolator
+------------
+
+The interpolator's own transfer is measured by the tdc bench, which walks
+act_clk through the oscillator period and fits the boundary codes against
+the phase taken from the waveforms. Its figures from the sign-off run are
+given in the following table.
 
 =========================================  =======  =======  =======  ============  =======
 Figure                                     tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
 =========================================  =======  =======  =======  ============  =======
-codes per oscillator period, channel 0     155.8    151.5    154.0    196.4         159.8
-calibrated gain against fit, %             0.64     -0.71    0.48     0.52          -0.73
-largest residual, codes                    0.56     0.61     0.93     0.99          0.91
-channel offset spread, periods             0.0037   0.0045   0.0060   0.0022        0.0015
+codes per oscillator period, channel 0     n/a      n/a      n/a      n/a           n/a    
+zero code, channel 0                       n/a      n/a      n/a      n/a           n/a    
+calibrated gain against fit, %             n/a      n/a      n/a      n/a           n/a    
+largest residual, codes                    n/a      n/a      n/a      n/a           n/a    
+channel offset spread, periods             n/a      n/a      n/a      n/a           n/a    
 =========================================  =======  =======  =======  ============  =======
 
-These come from the same CI run, in which the stretch row tdc_gain runs the
-bench at every corner. The calibration is a single difference of two 8-bit
-codes, so its resolution is one code in 150 to 197, and the gain misses the
-0.7 % stretch limit at ss_cold and ff_cold.
+The fixed-seed mismatch run (``make tdc-mismatch``, ten samples at tt,
+schematic core, commit 85078b8 of the interpolator, which is unchanged
+since) gives the following per-channel figures.
+
+======  ==================  ==================  ==================  ==============
+Sample  Channel 0           Channel 1           Channel 2           Gain error, %
+        zero, codes/period  zero, codes/period  zero, codes/period
+======  ==================  ==================  ==================  ==============
+none    14, 154.1           14, 153.8           14, 153.9           0.12
+1       1, 152.3            0, 149.7            68, 152.8           -1.80
+2       0, 150.2            19, 150.5           0, 125.1            -5.46
+3       0, 131.6            25, 158.9           71, 158.4           -11.86
+4       0, 131.3            0, 146.0            30, 155.2           -10.30
+5       72, 155.7           0, 127.0            36, 157.4           4.75
+6       0, 152.8            22, 154.4           0, 146.8            -5.75
+7       23, 155.4           0, 155.6            0, 162.1            -13.01
+8       0, 145.9            0, 139.1            3, 156.1            -10.89
+9       0, 152.7            26, 154.0           48, 153.6           -1.78
+10      2, 153.2            39, 153.0           54, 155.8           -0.53
+======  ==================  ==================  ==================  ==============
+
+In several samples a channel's zero-length conversion clips at code 0,
+because the comparator's trip point spreads 40 to 60 mV under mismatch
+against a 16-code pedestal, so the calibration is wrong by up to 13 %.
+doc/notes/tdc_comparator_offset.rst gives the cause, and the item stands in
+signoff/pending.
 
 Gauge faults
 ------------
 
-The system bench was run by hand at tt with a failed gauge
-(``signoff sim signoff/fesga.toml system --corner tt --at rgauge=...``). The
-results are given in the following table.
+The system bench was run by hand at tt with a failed gauge on the first
+cut, whose core was schematic
+(``signoff sim signoff/fesga.toml system --corner tt --at rgauge=...``). It
+was not run again on the extracted core. The results are given in the
+following table.
 
 ==================  ==========================================================
 Gauge               Result
@@ -191,59 +273,79 @@ shorted (1 Ohm)     osc_out runs at 30.2 MHz, the window runs normally with 21
 Crossing runs
 -------------
 
-Each block's shortest bench was run once outside CI (``make crossings``) at
-fast transistors, 125 C and 1.62 V with low passives, and at slow transistors,
--40 C and 1.62 V with low passives. The freq and startup decks were also run
-as plain ngspice at tt with high and low passives, because ``signoff sim``
-cannot set res and cap apart from a locked corner. Every row held. The figures
-are given in the following table.
+Each block's shortest bench was run once outside CI at the crossing corners
+of benches/crossings.toml (``make crossings``, extracted core, commit
+3232d05). The corners are tt with high and with low passives, ss at
+-40 C and 1.62 V with low passives, and ff at 125 C and 1.62 V with low
+passives, the op-amp's largest bias. The figures are given in the following
+table.
 
-====================================  ========  =======  =========  =========  ==========
-Crossing                              freq_mhz  t_start  pm_deg     t_d        tdc gain
-====================================  ========  =======  =========  =========  ==========
-ff, 125 C, 1.62 V, passives low       21.89     211 ns   93.6       1.65 ns    -0.88 %
-ss, -40 C, 1.62 V, passives low       22.15     188 ns   91.8       1.74 ns    -0.25 %
-tt, 27 C, 1.80 V, passives high       17.74     282 ns   not run    not run    not run
-tt, 27 C, 1.80 V, passives low        21.96     210 ns   not run    not run    not run
-====================================  ========  =======  =========  =========  ==========
+===============================  ========  =======  ========  =======  ===========
+Crossing                         freq_mhz  t_start  pm_deg    t_d      tdc gain
+===============================  ========  =======  ========  =======  ===========
+tt, 27 C, 1.80 V, passives high  17.73     228 ns   100.4     2.25 ns  not run    
+tt, 27 C, 1.80 V, passives low   21.60     121 ns   94.9      2.26 ns  not run    
+ss, -40 C, 1.62 V, passives low  21.68     236 ns   91.7      2.46 ns  not run    
+ff, 125 C, 1.62 V, passives low  22.31     212 ns   93.7      1.48 ns  not run    
+===============================  ========  =======  ========  =======  ===========
 
-At ff, 125 C and 1.62 V the op-amp's loop gain at 100 Hz falls to 49 dB, and
-g_sense sits 0.76 mV below vref_g, a gain error of 0.19 % that is common to
-every period. The comparator noise there is 561 nV/rtHz (.noise estimate).
-The tdc column comes from a 30-boundary version of the tdc bench.
+pm_deg is the worst of 3.6, 4.0 and 4.4 kOhm, and t_d comes from the comp
+bench with the core in its loop. Every row held at every crossing, and tt with high passives gives the lowest frequency. The tdc bench was not run at the crossings of this design, because its runs did not fit beside the sign-off run. On the first cut it gave -0.88 % at ff, 125 C, 1.62 V and -0.25 % at ss, -40 C, 1.62 V with low passives (schematic).
 
 5 Curves
 ========
 
 The first figure shows the oscillator frequency and the latched result in the
-system bench at tt (schematic, ``signoff sim signoff/fesga.toml system
---corner tt``). The gauge steps by -10 % in every up half and +10 % in every
-down half.
+system bench at tt. The gauge steps by -10 % in every up half and +10 % in
+every down half.
 
 .. image:: system_tt.png
 
 The second figure shows the interpolator codes of the three channels against
-the measured phase at tt (schematic, ``signoff sim signoff/fesga.toml tdc
---corner tt``).
+the measured phase at tt.
 
 .. image:: tdc_tt.png
 
-Both are written by doc/plots.py from the runs of the CI run named in
-section 4, which are the same decks at tt.
+Both were written by doc/plots.py from the system and tdc runs at tt of the
+CI run of commit 78a1f30, whose core was schematic. They have not been
+written again from the extracted core, because the system and tdc runs of
+the present sign-off run were still running.
 
 6 Layout
 ========
 
-The core (mirror, capacitors, switches, comparators and latch) is not drawn
-yet.
+The core (mirror, timing capacitors, discharge switches, both comparators
+and the latch) is drawn by layout/fesga_core.py, a klayout.db script that
+writes build/gds/fesga_core.gds. Its area is 30365 um^2 (128.8 x 235.8 um),
+and its extracted wiring capacitance is 1387 fF in all. The timing
+capacitors are a 4 x 4 array of 25.6 um units with A and B on the diagonals
+of the inner four and shorted dummies around them. Each discharge switch
+sits beside its capacitor's exit. The mirror is one row of two-finger units
+in centroid order with dummies at both ends, with the cascodes above in the
+same order. Each comparator's input pair and loads are interdigitated ABBA
+with end dummies, and side A and side B are placed alike about the latch.
+Every group has its own guard ring, and all seven ports are labelled on met3
+in the top cell.
+
+signoff/fesga_core.toml signs the core off on its own: drc in KLayout and
+Magic, lvs, pex and the row core_delay at the five corners. It ends with
+SIGNOFF PASS in the sign-off run. The planted fault
+tests/faults/layout_ramp_leg_via.patch leaves out one via2 of the ramp
+leg's mirror drain, and lvs catches it in the same run.
+
+.. image:: fesga_core_layout.png
+
+The picture is written by doc/layout_plot.py from the GDS.
 
 7 Not yet met
 =============
 
 signoff/pending is the list of what is not met or not built, with the reason
 for each row, and CI prints it. The model and its three rows, the logic bench
-under signoff and the controller's flow are not built. The core is not drawn,
-so there is no extracted figure, no layout fault and no analog configuration
-yet. The comparator's 8.6 kHz noise is far above its budget, the interpolator
-gain calibration misses its own stretch row at two corners, and the residue of
-the interpolator at an exact odd ratio waits for the model's offset run.
+under signoff and the controller's flow are not built, nor the model and
+logic faults. The oscillator's noise at the resonance misses its budget by a
+factor of about four, and the period jitter misses its 6 ps at four corners.
+The interpolator's comparator offset under mismatch breaks the calibration,
+the interpolator gain stretch row is missed where section 4 says, and the
+residue of the interpolator at an exact odd ratio waits for the model's
+offset run.

@@ -56,44 +56,67 @@ the model row of the same bench as not measured until the model exists.
 ## Results
 
 The table gives every row of the specification with its worst figure over
-the five corners, from `bash .ci/run` on a clean clone of commit 78a1f30
-(`signoff run signoff/fesga.toml`, SIGNOFF OPEN). Every figure is from the
-schematic with estimated wire loads. The core is not drawn, so none is
-extracted yet.
+the five corners. Every extracted figure simulates the core from its drawn
+layout. The figures come from these runs of the present design:
 
-| Row | Limit | Result, worst corner | Range over corners | Source | Status |
+| Figures | Run |
+|---|---|
+| freq_4k, slope, vtoi_pm, startup, power, freq_sigma, system | `bash .ci/run` on a clean clone of commit 3232d05 |
+| core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
+| mirror and tail headroom, noise | `signoff sim signoff/fesga.toml comp noise --samples 0` at commit c349c28, whose blocks are those of 3232d05 except the current limit |
+| short_current, short_osc | `signoff sim signoff/fesga.toml vtoi_short --corner ss_hot,tt --samples 0` at 3232d05 |
+| schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0`, with no wiring load on the core |
+
+The clean-clone run of signoff/fesga.toml had not reached its verdict line
+when these figures were read, and figures it had not yet printed are given
+as n/a. The CI run of the landing prints them all.
+
+| Row | Limit | Extracted, worst corner | Extracted range | Schematic range | Status |
 |---|---|---|---|---|---|
-| freq_4k | 17 to 23 MHz | 17.75 MHz, ss_hot | 17.75 to 22.14 MHz | schematic | met |
-| slope | at least 0.85 | 0.980, ss_cold | 0.980 to 0.986 | schematic | met |
-| vtoi_pm | at least 55 deg | 92.5 deg, ss_hot_rclow, 4.4 kOhm | 92.5 to 99.5 deg | schematic | met |
-| startup | at most 1000 ns | 314 ns, ss_cold | 176 to 314 ns | schematic | met |
-| power | at most 1.5 mW, tt | 1.085 mW | | schematic | met |
-| freq_sigma (stretch) | at most 1.5 % | 1.18 %, 30 samples at tt | | schematic | met |
-| system_tt | 26 to 48 counts | 38 counts | | schematic, logic in Icarus | met |
-| system_corners | 26 to 48 counts | 34 counts, ss_cold and ss_hot | 34 to 43 counts | schematic, logic in Icarus | met |
-| model_agreement | at most 15 % | | | model | not built, pending |
-| sensitivity | at least 2000 counts | | | model | not built, pending |
-| offset | within +-2 counts | | | model | not built, pending |
-| logic_bench, logic_reset | 0 | | | logic | not built under signoff, pending |
-| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | | | flow | not built, pending |
+| freq_4k | 17 to 23 MHz | 17.76 MHz, ss_cold | 17.76 to 21.81 MHz | 19.25 to 24.34 MHz | met extracted |
+| slope | at least 0.85 | 0.967, ss_cold | 0.967 to 1.002 | 0.971 to 1.009 | met |
+| vtoi_pm | at least 55 deg | 92.5 deg, ss_hot_rclow rgauge=4400 | 92.5 to 99.4 deg | same, schematic row | met |
+| startup | at most 1000 ns | 315 ns, ss_cold | 155 to 315 ns | 104 to 317 ns | met |
+| power | at most 1.5 mW, tt | 1.108 mW | | 1.087 mW | met |
+| freq_sigma (stretch) | at most 1.5 % | 1.30 %, 30 samples at tt | | | met |
+| system_tt | 26 to 48 counts | n/a | | 38 counts (before the layout) | see table |
+| system_corners | 26 to 48 counts | n/a | n/a | | see table |
+| model_agreement | at most 15 % | | | | not built, pending |
+| sensitivity | at least 2000 counts | | | | not built, pending |
+| offset | within +-2 counts | | | | not built, pending |
+| logic_bench, logic_reset | 0 | | | | not built under signoff, pending |
+| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | | | | not built, pending |
 
 The project adds the following rows of its own.
 
-| Row | Limit | Result, worst corner | Range over corners | Status |
+| Row | Limit | Worst corner | Range | Status |
 |---|---|---|---|---|
-| short_current | 130 to 200 uA | 133 uA, ss_hot | 133 to 179 uA | met |
-| short_osc | at most 40 MHz | 39.0 MHz, ss_hot_rclow | 23.7 to 39.0 MHz | met |
-| tdc_gain (stretch) | within +-0.7 % | -0.73 %, ff_cold | -0.73 to 0.64 % | missed at ss_cold and ff_cold, listed |
+| core_delay (core alone) | at most 3.0 ns | 2.48 ns, ss_cold | 1.90 to 2.48 ns | met |
+| short_current | 130 to 200 uA | 130.6 uA, ss_hot | 130.6 to 152.7 uA | met |
+| short_osc | at most 40 MHz | 29.5 MHz, tt | 23.2 to 29.5 MHz | met |
+| mirror_headroom | at least 50 mV | 98 mV, ss_cold | 98 to 124 mV | met |
+| tail_headroom | at least 50 mV | 278 mV, ss_cold | 278 to 685 mV | met |
+| noise_counts (stretch, estimate) | at most 0.7 counts rms | 3.17 counts, ss_hot_rclow | 1.96 to 3.17 counts | missed, listed |
+| period_jitter (stretch, estimate) | at most 6 ps | 12.4 ps, ss_hot | 5.7 to 12.4 ps | missed, listed |
+| tdc_gain (stretch) | within +-0.7 % | n/a | n/a | not measured |
 
-The planted fault tests/faults/opamp_compensation.patch (Miller capacitor ten
-times too small) makes vtoi_pm fail, as the faults check of the same run shows.
-The datasheet, doc/datasheet.rst, gives the block figures, the interpolator's
-transfer, the gauge fault runs and the crossing runs.
+The drawn core measures 30365 um^2. Its drc (KLayout and Magic), lvs and
+pex pass, and the planted fault tests/faults/layout_ramp_leg_via.patch (one
+via2 of the ramp leg left out) makes lvs fail in the same run.
+tests/faults/opamp_compensation.patch (Miller capacitor ten times too small)
+makes vtoi_pm fail in the faults check of signoff/fesga.toml. The noise estimate at the resonance
+is 1.96 to 3.17 counts rms in 1 s, about 0.7 to 1.1 uT rms, against a budget
+of 0.7 counts. The datasheet, doc/datasheet.rst, gives every figure at each
+corner, the noise shares, the interpolator's transfer and its mismatch run,
+the crossing runs and the layout.
 
 ## Layout
 
-The core is not drawn yet. `signoff/pending` lists it with the other parts
-still to come.
+layout/fesga_core.py draws the oscillator core with klayout.db: the timing
+capacitors as a common-centroid MIM array with dummies, interdigitated
+mirror and comparator pairs, the latch, and guard rings. `make layout`
+writes build/gds/fesga_core.gds, and `python3 doc/layout_plot.py` draws
+doc/fesga_core_layout.png from it.
 
 ## Repository
 
