@@ -155,7 +155,7 @@ xflop2 clk_tree 0 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
 aadc [osc_out rst_n act_clk enable dec0 dec1 dec2 spare] [d_clk d_rst_n d_act_clk d_enable d_dec0 d_dec1 d_dec2 d_spare] to_logic
 .model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p
 actrl [d_spare d_dec2 d_dec1 d_dec0 d_enable d_act_clk d_rst_n d_clk] [{outputs}] controller
-.model controller d_cosim simulation="ivlng" sim_args=["{env['SIGNOFF_DIR']}/ctrl.vvp"] delay=10p
+.model controller d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=10p
 adac [{outputs}] [{analog}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 {ties}
