@@ -136,7 +136,9 @@ simulates the core from its extracted layout (Magic, capacitance only), and
 the bias, op-amp, V-to-I converter and interpolator from their schematics.
 Its fesga_core configuration ended with SIGNOFF PASS. Its fesga
 configuration had not reached its verdict line when the figures were read,
-so figures it had not yet printed are given as n/a. The shorted-gauge rows
+so figures it had not yet printed are given as n/a. Its system runs could
+not load the controller (doc/notes/cosim_path_case.rst), so the system
+count on the drawn core is not shown yet. The shorted-gauge rows
 come from ``signoff sim signoff/fesga.toml vtoi_short --corner ss_hot,tt``
 at the same commit, and the noise shares and headroom from ``signoff sim
 signoff/fesga.toml comp noise`` at commit c349c28, whose blocks differ only

@@ -79,8 +79,8 @@ as n/a. The CI run of the landing prints them all.
 | startup | at most 1000 ns | 315 ns, ss_cold | 155 to 315 ns | 104 to 317 ns | met |
 | power | at most 1.5 mW, tt | 1.108 mW | | 1.087 mW | met |
 | freq_sigma (stretch) | at most 1.5 % | 1.30 %, 30 samples at tt | | | met |
-| system_tt | 26 to 48 counts | n/a | | 38 counts (before the layout) | see table |
-| system_corners | 26 to 48 counts | n/a | n/a | | see table |
+| system_tt | 26 to 48 counts | n/a | | 38 counts (before the layout) | not run on the drawn core, pending |
+| system_corners | 26 to 48 counts | n/a | n/a | | not run on the drawn core, pending |
 | model_agreement | at most 15 % | | | | not built, pending |
 | sensitivity | at least 2000 counts | | | | not built, pending |
 | offset | within +-2 counts | | | | not built, pending |
