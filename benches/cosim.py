@@ -180,6 +180,29 @@ def build_controller(env):
         raise SystemExit(f"cosim: iverilog failed\n{run.stderr}")
 
 
+# The Icarus shim reports an error whenever ngspice shortens a step after the
+# controller has run ahead of it. The controller then waits for ngspice, so
+# its inputs arrive a few picoseconds late. Back-steps up to REVERSAL_LIMIT are
+# accepted and counted, because they lie far below the 10 ps bridge delay and
+# the clock's 25 ns half period. Any larger one, or any other error, fails.
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
+REVERSAL_LIMIT = 100e-12
+
+
+def shim_reversals(log):
+    """Back-steps of the shim's time reversals, and the log without them."""
+    steps, kept = [], []
+    for line in log.splitlines():
+        if "time reversal" not in line:
+            kept.append(line)
+            continue
+        found = REVERSAL.match(line.strip())
+        if not found:
+            raise SystemExit(f"cosim: unread shim line: {line.strip()}")
+        steps.append(float(found.group(1)) - float(found.group(2)))
+    return np.array(steps), "\n".join(kept)
+
+
 def simulate(env, text):
     folder = Path(env["SIGNOFF_DIR"])
     build_controller(env)
@@ -188,8 +211,15 @@ def simulate(env, text):
                          capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "ngspice.log").write_text(log)
-    if run.returncode != 0 or re.search(r"simulation interrupted|error", log, re.I):
+    steps, rest = shim_reversals(log)
+    if run.returncode != 0 or re.search(r"simulation interrupted|error", rest, re.I):
         raise SystemExit("cosim: ngspice failed, see ngspice.log")
+    worst = steps.max() if steps.size else 0.0
+    print(f"shim_reversals = {steps.size}")
+    print(f"shim_reversal_max_ps = {worst * 1e12:.2f}")
+    if worst > REVERSAL_LIMIT or (steps.size and steps.min() <= 0):
+        raise SystemExit(f"cosim: shim time reversal of {worst * 1e12:.1f} ps, "
+                         f"limit {REVERSAL_LIMIT * 1e12:.0f} ps")
     return measure.drop_repeated_times(measure.read_wrdata(folder / "cosim.dat"))
 
 

@@ -32,3 +32,27 @@ def test_release_with_act_clk_low_takes_the_next_rise():
 def test_rise_while_the_synchronisers_fill_is_refused():
     with pytest.raises(SystemExit):
         cosim.up_halves(timing(1.05e-6))
+
+
+# ---------------------------------------------------------------- shim time reversals
+
+def shim_line(ahead, behind):
+    return f"Error: time reversal ({ahead}->{behind}) in Icarus Shim VPI!"
+
+
+def test_reversals_are_counted_and_removed_from_the_log():
+    log = "\n".join(["Note: tran", shim_line("2.96413e-07", "2.964059351e-07"),
+                     "Warning: Eta0 is negative", shim_line("5.21839e-07", "5.218369530e-07")])
+    steps, rest = cosim.shim_reversals(log)
+    assert steps * 1e12 == pytest.approx([7.0649, 2.047], abs=1e-3)
+    assert "reversal" not in rest and "Eta0" in rest
+
+
+def test_a_garbled_reversal_line_fails():
+    with pytest.raises(SystemExit):
+        cosim.shim_reversals("Error: time reversal (2.9e-07 to 2.8e-07) in Icarus Shim VPI!")
+
+
+def test_a_log_without_reversals_gives_none():
+    steps, rest = cosim.shim_reversals("Note: tran\nDone")
+    assert steps.size == 0 and rest == "Note: tran\nDone"
