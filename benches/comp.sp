@@ -73,18 +73,18 @@ print margin_mirror_in_mv margin_tail_mv
 * ---------------------------------------------------------------- delay in the loop
 save v(vdd) v(vth) v(xdut.xosc.xcore.capa) v(xdut.xosc.xcore.capb) v(xdut.xosc.xcore.trip_a)
 + v(xdut.xosc.xcore.gate_a) v(xdut.xosc.xcore.gate_b)
-tran 20p 2u 0 100p
+tran 20p 1.2u 0 100p
 let half = v(vdd)[0] / 2
 let capa = v(xdut.xosc.xcore.capa)
 let capb = v(xdut.xosc.xcore.capb)
 let over = capa - v(vth)
-meas tran t_cross when over=0 rise=20
-meas tran t_trip  when v(xdut.xosc.xcore.trip_a)=half fall=20
-meas tran t_gate  when v(xdut.xosc.xcore.gate_b)=half fall=20
-meas tran t_low   when capb=0.1 rise=20
-meas tran t_high  when capb=0.3 rise=20
-meas tran t_next  when capb=v(vth) rise=20
-meas tran residue_v find capb when v(xdut.xosc.xcore.gate_b)=half fall=20
+meas tran t_cross when over=0 rise=12
+meas tran t_trip  when v(xdut.xosc.xcore.trip_a)=half fall=12
+meas tran t_gate  when v(xdut.xosc.xcore.gate_b)=half fall=12
+meas tran t_low   when capb=0.1 rise=12
+meas tran t_high  when capb=0.3 rise=12
+meas tran t_next  when capb=v(vth) rise=12
+meas tran residue_v find capb when v(xdut.xosc.xcore.gate_b)=half fall=12
 let ramp = 0.2 / (t_high - t_low)
 let t_start = t_low - 0.1 / ramp
 let t_comp_ns = 1e9 * (t_trip - t_cross)

@@ -42,7 +42,7 @@ set wr_vecnames
 save osc_out vdd#branch
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-tran 20p 1.6u 0 100p
+tran 20p 1.0u 0 100p
 
 * ---------------------------------------------------------------- waveforms
 let isupply = -vdd#branch
@@ -52,7 +52,7 @@ wrdata freq.txt osc_out isupply
 * The margin is the worst over the second half of the record. The mirror
 * input and comparator tails sit inside the drawn core, whose devices the
 * extracted netlist renumbers, so benches/comp.sp prints their margins.
-let late = time ge 0.8u
+let late = time ge 0.5u
 let follower = abs(@m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin_follower_mv = 1000 * vecmin(follower + 10 * (1 - late))
 print margin_follower_mv

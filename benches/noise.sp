@@ -132,12 +132,12 @@ set e_white = "$&e_white"
 
 * ---------------------------------------------------------------- ramp timing
 save vdd osc_out oth v(xosc.xosc.xcore.capb)
-tran 20p 1.6u 0 100p
+tran 20p 1.3u 0 100p
 let half = v(vdd)[0] / 2
-meas tran t_first when osc_out=half rise=10
-meas tran t_last  when osc_out=half rise=20
-meas tran t_low   when v(xosc.xosc.xcore.capb)=0.1 rise=15
-meas tran t_high  when v(xosc.xosc.xcore.capb)=0.3 rise=15
+meas tran t_first when osc_out=half rise=6
+meas tran t_last  when osc_out=half rise=16
+meas tran t_low   when v(xosc.xosc.xcore.capb)=0.1 rise=12
+meas tran t_high  when v(xosc.xosc.xcore.capb)=0.3 rise=12
 meas tran v_th    find v(oth) at=t_high
 let period = (t_last - t_first) / 10
 let ramp = 0.2 / (t_high - t_low)

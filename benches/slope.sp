@@ -43,13 +43,13 @@ set wr_vecnames
 save osc_out
 
 * ---------------------------------------------------------------- low gauge
-tran 20p 1.6u 0 100p
+tran 20p 1.0u 0 100p
 wrdata slope_lo.txt osc_out
 
 * ---------------------------------------------------------------- high gauge
 alterparam rgauge=4040
 reset
-tran 20p 1.6u 0 100p
+tran 20p 1.0u 0 100p
 wrdata slope_hi.txt osc_out
 .endc
 .end

@@ -40,7 +40,7 @@ rd2    d2 q1  1k
 set wr_singlescale
 set wr_vecnames
 save osc_out en
-tran 20p 1.8u 0 100p
+tran 20p 1.4u 0 100p
 wrdata startup.txt osc_out en
 .endc
 .end

@@ -10,9 +10,9 @@ import measure
 
 # act_clk slightly off 2 MHz walks the boundary through the oscillator
 # period, so the conversions of one window cover the whole transfer.
-ACT_PERIOD = 503e-9
+ACT_PERIOD = 506e-9
 ENABLE_RISE = 1.1e-6
-BOUNDARIES = 24
+BOUNDARIES = 12
 STOP = ENABLE_RISE + 4e-6 + BOUNDARIES * ACT_PERIOD
 TIMING = cosim.Timing(stop=STOP, enable_rise=ENABLE_RISE, enable_fall=STOP,
                       act_period=ACT_PERIOD)

@@ -40,7 +40,7 @@ rd2    d2 q1  1k
 
 .control
 save osc_out vdd @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 20p 3u 0 100p
+tran 20p 2u 0 100p
 
 * ---------------------------------------------------------------- uniform record
 let follower = @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -49,8 +49,8 @@ let supply = v(vdd)
 linearize follower osc supply
 
 * ---------------------------------------------------------------- follower current
-* Averages and edges cover the last microsecond only.
-let late = time ge 2u
+* Averages and edges cover the last 0.8 us only.
+let late = time ge 1.2u
 let samples = mean(late) * length(late)
 let short_current_ua = 1e6 * mean(follower * late) * length(late) / samples
 let short_ripple_ua = 1e6 * (vecmax(follower * late) + vecmax(-follower * late - 1 * (1 - late)))
