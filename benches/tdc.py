@@ -10,9 +10,10 @@ import measure
 
 # act_clk slightly off 2 MHz walks the boundary through the oscillator
 # period, so the conversions of one window cover the whole transfer.
-ACT_PERIOD = 506e-9
+ACT_PERIOD = 503e-9
 ENABLE_RISE = 1.1e-6
-BOUNDARIES = 12
+BOUNDARIES = 24
+MIN_PHASE_SPAN = 0.3
 STOP = ENABLE_RISE + 4e-6 + BOUNDARIES * ACT_PERIOD
 TIMING = cosim.Timing(stop=STOP, enable_rise=ENABLE_RISE, enable_fall=STOP,
                       act_period=ACT_PERIOD)
@@ -88,6 +89,11 @@ def main():
         starts = np.array([ramp for _, ramp in boundary])
         stops = sync_fall[np.searchsorted(sync_fall, starts)]
         phase = (measure.last_before(osc_edges, stops) - starts) / period
+        # An act_clk period near a whole number of oscillator periods leaves
+        # the boundary standing, and the fit then reads noise as gain.
+        if np.ptp(phase) < MIN_PHASE_SPAN:
+            raise SystemExit(f"tdc: channel {channel} phases span only {np.ptp(phase):.3f} "
+                             f"of a period, {MIN_PHASE_SPAN} needed")
         gain, offset, residual = measure.transfer_fit(phase, codes)
         calibrated = cal[0] - zero[0]
         gains.append(gain)
