@@ -130,22 +130,21 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit 3232d05, which runs ``signoff run`` on
-signoff/fesga.toml and signoff/fesga_core.toml. In that run every bench
-simulates the core from its extracted layout (Magic, capacitance only), and
-the bias, op-amp, V-to-I converter and interpolator from their schematics.
-Its fesga_core configuration ended with SIGNOFF PASS. Its fesga
-configuration had not reached its verdict line when the figures were read,
-so figures it had not yet printed are given as n/a. Its system runs could
-not load the controller (doc/notes/cosim_path_case.rst), so the system
-count on the drawn core is not shown yet. The shorted-gauge rows
-come from ``signoff sim signoff/fesga.toml vtoi_short --corner ss_hot,tt``
-at the same commit, and the noise shares and headroom from ``signoff sim
-signoff/fesga.toml comp noise`` at commit c349c28, whose blocks differ only
-in the current limit. The schematic rows come from ``signoff sim
-signoff/fesga.toml freq slope startup comp --schematic --samples 0`` on the
-same design, with no wiring load on the core. Rows of the specification
-that rest on the model stand in signoff/pending.
+clean clone of commit 923c68c, which runs ``signoff run`` on
+signoff/fesga.toml and signoff/fesga_core.toml in 64.5 minutes on 8 cores.
+In that run every bench simulates the core from its extracted layout
+(Magic, capacitance only), and the bias, op-amp, V-to-I converter and
+interpolator from their schematics. Its fesga_core configuration ended with
+SIGNOFF PASS and its fesga configuration with SIGNOFF OPEN. The run stopped
+the system bench at ff_cold at its 45-minute time-out, so that count comes
+from ``signoff sim signoff/fesga.toml system --corner ff_cold`` at commit
+3d5a52a, and the interpolator figures come from ``signoff sim
+signoff/fesga.toml tdc`` at every corner at the same commit, whose sweep of
+24 boundaries replaces the 12 boundaries of 923c68c. The schematic rows come
+from ``signoff sim signoff/fesga.toml freq slope startup comp --schematic
+--samples 0`` at commit 3232d05, whose blocks are unchanged, with no wiring
+load on the core. Rows of the specification that rest on the model stand in
+signoff/pending.
 
 The following table gives the rows at each corner, extracted (ext) from the
 sign-off run and from the schematic (sch) where that was run.
@@ -153,17 +152,17 @@ sign-off run and from the schematic (sch) where that was run.
 =====================  =====  =======  =======  =======  ============  =======
 Row                    Run    tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
 =====================  =====  =======  =======  =======  ============  =======
-freq_4k, MHz           ext    19.53    17.76    17.79    21.58         21.81
+freq_4k, MHz           ext    19.53    17.76    17.79    21.58         21.82
 freq_4k, MHz           sch    21.53    19.51    19.25    23.82         24.34
-slope                  ext    0.973    0.967    0.990    0.970         1.002
+slope                  ext    0.973    0.968    0.983    0.972         0.993
 slope                  sch    0.980    0.984    1.009    0.996         0.971
 startup, ns            ext    196      315      285      182           155
 startup, ns            sch    186      306      317      214           104
 vtoi_pm worst, deg     ext    97.9     95.7     97.9     92.5          99.0
 power, mW              ext    1.108
-system count           ext    n/a      n/a      n/a      n/a           n/a
-short_current, uA      ext    152.7    n/a      130.6    n/a           n/a
-short_osc, MHz         ext    29.5     n/a      23.2     n/a           n/a
+system count           ext    37       33       34       41            n/a
+short_current, uA      ext    152.7    146.3    130.6    175.4         176.8
+short_osc, MHz         ext    29.5     25.6     23.2     37.4          37.8
 core_delay, ns         ext    2.13     2.48     1.90     2.02          1.98
 =====================  =====  =======  =======  =======  ============  =======
 
@@ -173,9 +172,9 @@ schematic, which carries no wiring load once the core is drawn, runs about
 10 % faster (24.34 MHz at ff_cold, outside 17 to 23 MHz). Magic also counts
 about 56 fF of met4 over met3 inside each MIM unit, 4 % of the timing
 capacitance, which the capm top plate probably shields in silicon. The
-extracted window of 17.76 to 21.81 MHz keeps the silicon under 23 MHz if
+extracted window of 17.76 to 21.82 MHz keeps the silicon under 23 MHz if
 that part is a double count. The mismatch run of the freq bench (30 fixed
-seeds at tt, extracted) gives a frequency sigma of 1.30 % of the mean,
+seeds at tt, extracted) gives a frequency sigma of 1.32 % of the mean,
 against the 1.5 % stretch row. core_delay is the comparator, latch and
 switch delay t_d of the core alone (benches/core.sp, about 100 uA into the
 mirror input at every corner).
@@ -196,7 +195,7 @@ Share at 8.6 kHz, nV/rtHz       tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
 Comparators, both               50.5     39.7     58.2     57.0          45.4   
 Op-amp, follower and bias       52.8     42.6     60.3     62.3          47.2   
 Mirror input                    26.2     27.1     26.0     26.0          26.1   
-Mirror timing legs              23.3     24.3     24.3     23.7          22.7   
+Mirror timing legs              23.3     24.3     24.2     23.7          22.7   
 vref_g source, 1 kOhm           4.1      3.6      4.7      4.7           3.6    
 vth source, 1 kOhm              3.7      3.3      4.4      4.3           3.2    
 Gauge, 4 kOhm                   8.2      7.2      9.4      9.4           7.2    
@@ -308,10 +307,9 @@ the measured phase at tt.
 
 .. image:: tdc_tt.png
 
-Both were written by doc/plots.py from the system and tdc runs at tt of the
-CI run of commit 78a1f30, whose core was schematic. They have not been
-written again from the extracted core, because the system and tdc runs of
-the present sign-off run were still running.
+Both were written by doc/plots.py on the extracted core, the first from the
+system run at tt of the clean-clone run of commit 923c68c, the second from a
+tdc run at tt with the 24-boundary sweep of the present bench.
 
 6 Layout
 ========

@@ -12,7 +12,7 @@ whole-cycle quantisation.
 
 ```
 make demo     # set-up, then the whole circuit at typical, about 20 minutes; prints the count
-make check    # set-up, tests and sign-off, about 60 minutes on 8 cores
+make check    # set-up, tests and sign-off, about 65 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
@@ -57,30 +57,27 @@ the model row of the same bench as not measured until the model exists.
 
 The table gives every row of the specification with its worst figure over
 the five corners. Every extracted figure simulates the core from its drawn
-layout. The figures come from these runs of the present design:
+layout, and the bias, op-amp, V-to-I converter and interpolator from their
+schematics. The figures come from these runs:
 
 | Figures | Run |
 |---|---|
-| freq_4k, slope, vtoi_pm, startup, power, freq_sigma, system | `bash .ci/run` on a clean clone of commit 3232d05 |
-| core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
-| mirror and tail headroom, noise | `signoff sim signoff/fesga.toml comp noise --samples 0` at commit c349c28, whose blocks are those of 3232d05 except the current limit |
-| short_current, short_osc | `signoff sim signoff/fesga.toml vtoi_short --corner ss_hot,tt --samples 0` at 3232d05 |
-| schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0`, with no wiring load on the core |
-
-The clean-clone run of signoff/fesga.toml had not reached its verdict line
-when these figures were read, and figures it had not yet printed are given
-as n/a. The CI run of the landing prints them all.
+| every row but those below | `bash .ci/run` on a clean clone of commit 923c68c, 64.5 minutes on 8 cores |
+| system_corners at ff_cold | `signoff sim signoff/fesga.toml system --corner ff_cold` at commit 3d5a52a, because the clean-clone run stopped it at its 45-minute time-out |
+| tdc_gain | `signoff sim signoff/fesga.toml tdc` at every corner at commit 3d5a52a, whose 24-boundary sweep replaces the 12-boundary sweep of 923c68c (doc/notes/ci_time.rst) |
+| core_delay, area, drc, lvs, pex, layout fault | the clean-clone run, signoff/fesga_core.toml, SIGNOFF PASS |
+| schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, with no wiring load on the core |
 
 | Row | Limit | Extracted, worst corner | Extracted range | Schematic range | Status |
 |---|---|---|---|---|---|
-| freq_4k | 17 to 23 MHz | 17.76 MHz, ss_cold | 17.76 to 21.81 MHz | 19.25 to 24.34 MHz | met extracted |
-| slope | at least 0.85 | 0.967, ss_cold | 0.967 to 1.002 | 0.971 to 1.009 | met |
+| freq_4k | 17 to 23 MHz | 17.76 MHz, ss_cold | 17.76 to 21.82 MHz | 19.25 to 24.34 MHz | met extracted |
+| slope | at least 0.85 | 0.968, ss_cold | 0.968 to 0.993 | 0.971 to 1.009 | met |
 | vtoi_pm | at least 55 deg | 92.5 deg, ss_hot_rclow rgauge=4400 | 92.5 to 99.4 deg | same, schematic row | met |
 | startup | at most 1000 ns | 315 ns, ss_cold | 155 to 315 ns | 104 to 317 ns | met |
 | power | at most 1.5 mW, tt | 1.108 mW | | 1.087 mW | met |
-| freq_sigma (stretch) | at most 1.5 % | 1.30 %, 30 samples at tt | | | met |
-| system_tt | 26 to 48 counts | n/a | | 38 counts (before the layout) | not run on the drawn core, pending |
-| system_corners | 26 to 48 counts | n/a | n/a | | not run on the drawn core, pending |
+| freq_sigma (stretch) | at most 1.5 % | 1.32 %, 30 samples at tt | | | met |
+| system_tt | 26 to 48 counts | 37 counts | | 38 counts (before the layout) | met |
+| system_corners | 26 to 48 counts | 33 counts, ss_cold | 33 to 41 counts at four corners | | met at four corners, ff_cold stopped at the time-out of the run |
 | model_agreement | at most 15 % | | | | not built, pending |
 | sensitivity | at least 2000 counts | | | | not built, pending |
 | offset | within +-2 counts | | | | not built, pending |
@@ -92,13 +89,18 @@ The project adds the following rows of its own.
 | Row | Limit | Worst corner | Range | Status |
 |---|---|---|---|---|
 | core_delay (core alone) | at most 3.0 ns | 2.48 ns, ss_cold | 1.90 to 2.48 ns | met |
-| short_current | 130 to 200 uA | 130.6 uA, ss_hot | 130.6 to 152.7 uA | met |
-| short_osc | at most 40 MHz | 29.5 MHz, tt | 23.2 to 29.5 MHz | met |
+| short_current | 130 to 200 uA | 130.6 uA, ss_hot | 130.6 to 176.8 uA | met |
+| short_osc | at most 40 MHz | 37.8 MHz, ff_cold | 23.2 to 37.8 MHz | met |
 | mirror_headroom | at least 50 mV | 98 mV, ss_cold | 98 to 124 mV | met |
 | tail_headroom | at least 50 mV | 278 mV, ss_cold | 278 to 685 mV | met |
 | noise_counts (stretch, estimate) | at most 0.7 counts rms | 3.17 counts, ss_hot_rclow | 1.96 to 3.17 counts | missed, listed |
 | period_jitter (stretch, estimate) | at most 6 ps | 12.4 ps, ss_hot | 5.7 to 12.4 ps | missed, listed |
-| tdc_gain (stretch) | within +-0.7 % | n/a | n/a | not measured |
+| tdc_gain (stretch) | within +-0.7 % | -0.87 %, tt | n/a | missed, listed |
+
+The sign-off run takes about 65 minutes on 8 cores, over the 30 minutes
+aimed at, because each whole-circuit run of the system bench takes 35 to 50
+minutes with the other benches beside it and starts after about 15 minutes
+of block runs (doc/notes/ci_time.rst, listed in signoff/pending).
 
 The drawn core measures 30365 um^2. Its drc (KLayout and Magic), lvs and
 pex pass, and the planted fault tests/faults/layout_ramp_leg_via.patch (one
