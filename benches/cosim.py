@@ -183,8 +183,8 @@ def build_controller(env):
 # The Icarus shim reports an error whenever ngspice shortens a step after the
 # controller has run ahead of it. The controller then waits for ngspice, so
 # its inputs arrive a few picoseconds late. Back-steps up to REVERSAL_LIMIT are
-# accepted and counted, because they lie far below the 10 ps bridge delay and
-# the clock's 25 ns half period. Any larger one, or any other error, fails.
+# accepted and counted, because a delay of that size is negligible against the
+# clock's 25 ns half period. Any larger one, or any other error, fails.
 REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
 REVERSAL_LIMIT = 100e-12
 

@@ -262,3 +262,38 @@ following faults.
        alone. It lies at 133 to 179 uA over the corners.
      - benches/vtoi_short.sp at every corner, rows short_current and
        short_osc (38.9 MHz at most).
+
+1.4 Drawn core runs
+-------------------
+
+The runs of the whole circuit on the extracted core found the following
+faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 24
+     - The Icarus shim prints "Error: time reversal" whenever ngspice shortens
+       a step after the controller has run ahead, 200 to 800 times a run, and
+       the cosimulated benches failed on every one of those lines.
+     - serious
+     - The back-steps (at most 8.8 ps) are read, counted and printed, and only
+       a back-step over 100 ps, an unread reversal line or any other error
+       fails the bench (doc/notes/cosim_time_reversal.rst).
+     - tests/test_cosim.py, and shim_reversals and shim_reversal_max_ps
+       printed by the system and tdc benches at every corner.
+   * - 25
+     - The CPU time of the longest run: one system run on the extracted core
+       takes 34 minutes at tt and over 45 minutes at ff_cold beside the other
+       benches, so the sign-off run cannot end within 30 minutes on 8 cores.
+     - minor
+     - Block records shortened to what settles at every corner, and the
+       system bench's time-out raised to 80 minutes. A looser reltol moved
+       the period by 0.5 % and was not taken (doc/notes/ci_time.rst).
+     - The CI log, listed in signoff/pending as ci-time.

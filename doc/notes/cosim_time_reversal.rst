@@ -8,8 +8,8 @@ Icarus Shim VPI!", and the bench treated every line holding "error" as a
 failure. The lines come from steps that ngspice shortens after the
 controller has run ahead to an output event. The shim then waits until
 ngspice catches up, so the controller's next inputs arrive a few picoseconds
-late. No back-step in either log exceeded 8.8 ps, against a 10 ps bridge
-delay and a 25 ns half period of the clock.
+late. No back-step in either log exceeded 8.8 ps, against a 25 ns half
+period of the clock.
 
 benches/cosim.py now reads every reversal line, prints their number and
 the largest back-step (shim_reversals, shim_reversal_max_ps), and fails on a
