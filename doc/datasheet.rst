@@ -130,21 +130,19 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit 923c68c, which runs ``signoff run`` on
-signoff/fesga.toml and signoff/fesga_core.toml in 64.5 minutes on 8 cores.
+clean clone of commit 5e100a0, which runs ``signoff run`` on
+signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
 (Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. Its fesga_core configuration ended with
-SIGNOFF PASS and its fesga configuration with SIGNOFF OPEN. The run stopped
-the system bench at ff_cold at its 45-minute time-out, so that count comes
-from ``signoff sim signoff/fesga.toml system --corner ff_cold`` at commit
-3d5a52a, and the interpolator figures come from ``signoff sim
-signoff/fesga.toml tdc`` at every corner at the same commit, whose sweep of
-24 boundaries replaces the 12 boundaries of 923c68c. The schematic rows come
-from ``signoff sim signoff/fesga.toml freq slope startup comp --schematic
---samples 0`` at commit 3232d05, whose blocks are unchanged, with no wiring
-load on the core. Rows of the specification that rest on the model stand in
-signoff/pending.
+interpolator from their schematics. The figures were read 72 minutes after
+the run's start, when its system and tdc runs at ff_cold had not ended, so
+those are given as n/a. The first clean-clone run, of commit 923c68c, gave the
+same figures at the other corners and ended in 64.5 minutes with SIGNOFF PASS
+for fesga_core and SIGNOFF OPEN for fesga. The schematic
+rows come from ``signoff sim signoff/fesga.toml freq slope startup comp
+--schematic --samples 0`` at commit 3232d05, whose blocks are unchanged,
+with no wiring load on the core. Rows of the specification that rest on
+the model stand in signoff/pending.
 
 The following table gives the rows at each corner, extracted (ext) from the
 sign-off run and from the schematic (sch) where that was run.
@@ -219,11 +217,11 @@ given in the following table.
 =========================================  =======  =======  =======  ============  =======
 Figure                                     tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
 =========================================  =======  =======  =======  ============  =======
-codes per oscillator period, channel 0     n/a      n/a      n/a      n/a           n/a    
-zero code, channel 0                       n/a      n/a      n/a      n/a           n/a    
-calibrated gain against fit, %             n/a      n/a      n/a      n/a           n/a    
-largest residual, codes                    n/a      n/a      n/a      n/a           n/a    
-channel offset spread, periods             n/a      n/a      n/a      n/a           n/a    
+codes per oscillator period, channel 0     157.5    153.6    154.2    199.5         n/a
+zero code, channel 0                       14       15       14       13            n/a
+calibrated gain against fit, %             -0.87    -0.42    0.53     0.92          n/a
+largest residual, codes                    0.73     0.61     1.06     0.99          n/a
+channel offset spread, periods             0.0024   0.0014   0.0040   0.0048        n/a
 =========================================  =======  =======  =======  ============  =======
 
 The fixed-seed mismatch run (``make tdc-mismatch``, ten samples at tt,
@@ -307,9 +305,8 @@ the measured phase at tt.
 
 .. image:: tdc_tt.png
 
-Both were written by doc/plots.py on the extracted core, the first from the
-system run at tt of the clean-clone run of commit 923c68c, the second from a
-tdc run at tt with the 24-boundary sweep of the present bench.
+Both were written by doc/plots.py on the extracted core from the system and
+tdc runs at tt of the clean-clone run of commit 5e100a0.
 
 6 Layout
 ========
@@ -348,4 +345,5 @@ factor of about four, and the period jitter misses its 6 ps at four corners.
 The interpolator's comparator offset under mismatch breaks the calibration,
 the interpolator gain stretch row is missed where section 4 says, and the
 residue of the interpolator at an exact odd ratio waits for the model's
-offset run.
+offset run. The sign-off run takes over 65 minutes on 8 cores, over the 30
+minutes aimed at, because of the system bench's long runs.

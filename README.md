@@ -12,7 +12,7 @@ whole-cycle quantisation.
 
 ```
 make demo     # set-up, then the whole circuit at typical, about 20 minutes; prints the count
-make check    # set-up, tests and sign-off, about 65 minutes on 8 cores
+make check    # set-up, tests and sign-off, about 75 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
@@ -62,10 +62,8 @@ schematics. The figures come from these runs:
 
 | Figures | Run |
 |---|---|
-| every row but those below | `bash .ci/run` on a clean clone of commit 923c68c, 64.5 minutes on 8 cores |
-| system_corners at ff_cold | `signoff sim signoff/fesga.toml system --corner ff_cold` at commit 3d5a52a, because the clean-clone run stopped it at its 45-minute time-out |
-| tdc_gain | `signoff sim signoff/fesga.toml tdc` at every corner at commit 3d5a52a, whose 24-boundary sweep replaces the 12-boundary sweep of 923c68c (doc/notes/ci_time.rst) |
-| core_delay, area, drc, lvs, pex, layout fault | the clean-clone run, signoff/fesga_core.toml, SIGNOFF PASS |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 5e100a0, read 72 minutes after its start, when its system and tdc runs at ff_cold had not ended (n/a below) |
+| core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, with no wiring load on the core |
 
 | Row | Limit | Extracted, worst corner | Extracted range | Schematic range | Status |
@@ -77,7 +75,7 @@ schematics. The figures come from these runs:
 | power | at most 1.5 mW, tt | 1.108 mW | | 1.087 mW | met |
 | freq_sigma (stretch) | at most 1.5 % | 1.32 %, 30 samples at tt | | | met |
 | system_tt | 26 to 48 counts | 37 counts | | 38 counts (before the layout) | met |
-| system_corners | 26 to 48 counts | 33 counts, ss_cold | 33 to 41 counts at four corners | | met at four corners, ff_cold stopped at the time-out of the run |
+| system_corners | 26 to 48 counts | 33 counts, ss_cold | 33 to 41 counts at four corners, ff_cold n/a | | met at four corners |
 | model_agreement | at most 15 % | | | | not built, pending |
 | sensitivity | at least 2000 counts | | | | not built, pending |
 | offset | within +-2 counts | | | | not built, pending |
@@ -95,9 +93,9 @@ The project adds the following rows of its own.
 | tail_headroom | at least 50 mV | 278 mV, ss_cold | 278 to 685 mV | met |
 | noise_counts (stretch, estimate) | at most 0.7 counts rms | 3.17 counts, ss_hot_rclow | 1.96 to 3.17 counts | missed, listed |
 | period_jitter (stretch, estimate) | at most 6 ps | 12.4 ps, ss_hot | 5.7 to 12.4 ps | missed, listed |
-| tdc_gain (stretch) | within +-0.7 % | -0.87 %, tt | n/a | missed, listed |
+| tdc_gain (stretch) | within +-0.7 % | 0.92 %, ss_hot_rclow | -0.87 to 0.92 % at four corners, ff_cold n/a | missed, listed |
 
-The sign-off run takes about 65 minutes on 8 cores, over the 30 minutes
+The sign-off run takes over 65 minutes on 8 cores, over the 30 minutes
 aimed at, because each whole-circuit run of the system bench takes 35 to 50
 minutes with the other benches beside it and starts after about 15 minutes
 of block runs (doc/notes/ci_time.rst, listed in signoff/pending).
