@@ -134,9 +134,9 @@ clean clone of commit 5e100a0, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
 (Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. The figures were read 72 minutes after
-the run's start, when its system and tdc runs at ff_cold had not ended, so
-those are given as n/a. The first clean-clone run, of commit 923c68c, gave the
+interpolator from their schematics. The figures were read 79 minutes after
+the run's start, when its tdc run at ff_cold had not ended, so that column
+is given as n/a. Its system run at ff_cold took about 61 minutes. The first clean-clone run, of commit 923c68c, gave the
 same figures at the other corners and ended in 64.5 minutes with SIGNOFF PASS
 for fesga_core and SIGNOFF OPEN for fesga. The schematic
 rows come from ``signoff sim signoff/fesga.toml freq slope startup comp
@@ -158,7 +158,7 @@ startup, ns            ext    196      315      285      182           155
 startup, ns            sch    186      306      317      214           104
 vtoi_pm worst, deg     ext    97.9     95.7     97.9     92.5          99.0
 power, mW              ext    1.108
-system count           ext    37       33       34       41            n/a
+system count           ext    37       33       34       41            42
 short_current, uA      ext    152.7    146.3    130.6    175.4         176.8
 short_osc, MHz         ext    29.5     25.6     23.2     37.4          37.8
 core_delay, ns         ext    2.13     2.48     1.90     2.02          1.98

@@ -62,7 +62,7 @@ schematics. The figures come from these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 5e100a0, read 72 minutes after its start, when its system and tdc runs at ff_cold had not ended (n/a below) |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 5e100a0, read 79 minutes after its start, when its tdc run at ff_cold had not ended (n/a below) |
 | core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, with no wiring load on the core |
 
@@ -75,7 +75,7 @@ schematics. The figures come from these runs:
 | power | at most 1.5 mW, tt | 1.108 mW | | 1.087 mW | met |
 | freq_sigma (stretch) | at most 1.5 % | 1.32 %, 30 samples at tt | | | met |
 | system_tt | 26 to 48 counts | 37 counts | | 38 counts (before the layout) | met |
-| system_corners | 26 to 48 counts | 33 counts, ss_cold | 33 to 41 counts at four corners, ff_cold n/a | | met at four corners |
+| system_corners | 26 to 48 counts | 33 counts, ss_cold | 33 to 42 counts | | met |
 | model_agreement | at most 15 % | | | | not built, pending |
 | sensitivity | at least 2000 counts | | | | not built, pending |
 | offset | within +-2 counts | | | | not built, pending |
