@@ -134,9 +134,9 @@ clean clone of commit 5e100a0, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
 (Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. The figures were read 79 minutes after
-the run's start, when its tdc run at ff_cold had not ended, so that column
-is given as n/a. Its system run at ff_cold took about 61 minutes. The first clean-clone run, of commit 923c68c, gave the
+interpolator from their schematics. The figures were read 81 minutes after
+the run's start, before its verdict lines. Its system run at ff_cold took
+about 61 minutes. The first clean-clone run, of commit 923c68c, gave the
 same figures at the other corners and ended in 64.5 minutes with SIGNOFF PASS
 for fesga_core and SIGNOFF OPEN for fesga. The schematic
 rows come from ``signoff sim signoff/fesga.toml freq slope startup comp
@@ -217,11 +217,11 @@ given in the following table.
 =========================================  =======  =======  =======  ============  =======
 Figure                                     tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
 =========================================  =======  =======  =======  ============  =======
-codes per oscillator period, channel 0     157.5    153.6    154.2    199.5         n/a
-zero code, channel 0                       14       15       14       13            n/a
-calibrated gain against fit, %             -0.87    -0.42    0.53     0.92          n/a
-largest residual, codes                    0.73     0.61     1.06     0.99          n/a
-channel offset spread, periods             0.0024   0.0014   0.0040   0.0048        n/a
+codes per oscillator period, channel 0     157.5    153.6    154.2    199.5         162.7
+zero code, channel 0                       14       15       14       13            14
+calibrated gain against fit, %             -0.87    -0.42    0.53     0.92          -1.04
+largest residual, codes                    0.73     0.61     1.06     0.99          0.76
+channel offset spread, periods             0.0024   0.0014   0.0040   0.0048        0.0025
 =========================================  =======  =======  =======  ============  =======
 
 The fixed-seed mismatch run (``make tdc-mismatch``, ten samples at tt,
@@ -345,5 +345,5 @@ factor of about four, and the period jitter misses its 6 ps at four corners.
 The interpolator's comparator offset under mismatch breaks the calibration,
 the interpolator gain stretch row is missed where section 4 says, and the
 residue of the interpolator at an exact odd ratio waits for the model's
-offset run. The sign-off run takes over 65 minutes on 8 cores, over the 30
+offset run. The sign-off run takes over 80 minutes on 8 cores, over the 30
 minutes aimed at, because of the system bench's long runs.
