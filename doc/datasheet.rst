@@ -134,8 +134,8 @@ clean clone of commit 5e100a0, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
 (Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. The figures were read 81 minutes after
-the run's start, before its verdict lines. Its system run at ff_cold took
+interpolator from their schematics. The run ended after 80.7 minutes with SIGNOFF PASS
+for fesga_core and SIGNOFF OPEN for fesga. Its system run at ff_cold took
 about 61 minutes. The first clean-clone run, of commit 923c68c, gave the
 same figures at the other corners and ended in 64.5 minutes with SIGNOFF PASS
 for fesga_core and SIGNOFF OPEN for fesga. The schematic
@@ -345,5 +345,5 @@ factor of about four, and the period jitter misses its 6 ps at four corners.
 The interpolator's comparator offset under mismatch breaks the calibration,
 the interpolator gain stretch row is missed where section 4 says, and the
 residue of the interpolator at an exact odd ratio waits for the model's
-offset run. The sign-off run takes over 80 minutes on 8 cores, over the 30
+offset run. The sign-off run takes about 81 minutes on 8 cores, over the 30
 minutes aimed at, because of the system bench's long runs.
