@@ -1,63 +1,37 @@
-# ============================================================================
+# ----------------------------------------------------------------------------
 # test_ctrl.py
 # Icarus benches of fesga_ctrl under pytest
-# ============================================================================
+# ----------------------------------------------------------------------------
 
-import csv
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "ctrl_cases.csv"
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
 
 CONTROLLER = [ROOT / "rtl" / "fesga_ctrl.sv"]
 BENCH = CONTROLLER + [ROOT / "tb" / "fesga_tdc_model.sv", ROOT / "tb" / "tb_fesga_ctrl.sv"]
 WRAPPER = [ROOT / "rtl" / "fesga_ctrl_cosim.sv"] + CONTROLLER
 WRAPPER_BENCH = WRAPPER + [ROOT / "tb" / "tb_fesga_ctrl_cosim.sv"]
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def load_cases():
-    with open(CASES, newline="") as handle:
-        return list(csv.DictReader(handle))
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not installed")
-    return path
+figures = logic.figures
 
 
 def compile_bench(sources, output):
-    run = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(output)] + [str(s) for s in sources],
-        capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert output.is_file()
-    return output
+    try:
+        return logic.compile_bench(sources, output)
+    except logic.BenchError as error:
+        pytest.fail(str(error))
 
 
 def simulate(image, arguments=()):
-    run = subprocess.run([tool("vvp"), "-n", str(image)] + list(arguments),
-                         capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "VVP ERROR" not in run.stdout + run.stderr, run.stdout + run.stderr
-    return run.stdout
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
+    try:
+        return logic.simulate(image, arguments)
+    except logic.BenchError as error:
+        pytest.fail(str(error))
 
 
 @pytest.fixture(scope="module")
@@ -69,22 +43,12 @@ def bench(tmp_path_factory):
 # Controller cases
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case", load_cases(), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", logic.load_cases(ROOT / "tests" / "cases" / "ctrl_cases.csv"),
+                         ids=lambda case: case["name"])
 def test_case(bench, case):
-    arguments = case["arguments"].split()
-    output = simulate(bench, arguments)
+    output = simulate(bench, case["arguments"].split())
     print(output)
-    found = figures(output)
-    verdicts = [value for value in found.values() if value in ("PASS", "FAIL")]
-    assert len(verdicts) == 1, f"no verdict in:\n{output}"
-    assert verdicts[0] == "PASS", output
-
-    if "result" in found:
-        found["result_magnitude"] = str(abs(int(found["result"])))
-    name = case["figure"]
-    assert name in found, f"{name} missing from:\n{output}"
-    value = float(found[name])
-    assert float(case["minimum"]) <= value <= float(case["maximum"]), f"{name} = {value}"
+    assert logic.judge(case, output) == [], output
 
 
 def test_uncorrected_count_is_the_aliasing_value(bench):
