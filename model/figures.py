@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# figures.py
+# Model figures of one corner from its block runs
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+import oscillator
+import replay
+
+RESONANCE    = 8.6e3      # Hz
+SINE_PEAK    = 0.00023    # peak dR/R of the reference chain
+RAMP         = 10.0       # C across the window
+WINDOW       = 1.0        # s
+GRID         = 64         # phase steps a act_clk period
+SYSTEM_STEP  = 0.10
+SYSTEM_LATCH = 20
+
+
+# ---------------------------------------------------------------- runs
+def _channels(params):
+    return [replay.channel_from_record(c) for c in params["channels"]]
+
+
+def window_count(params, osc, act_freq, relative, delta_temp, jitter=True, seed=1,
+                 window=WINDOW):
+    """Latched count of one window opening at t = 0 on an act_clk fall.
+
+    relative and delta_temp are functions of time. The window's last result
+    closes the up half that ends one window after the opening boundary.
+    """
+    act_period = 1 / act_freq
+    results = int(round(window * act_freq / 2))
+    falls = act_period * np.arange(2 * results + 2)
+    grid = np.linspace(-act_period, falls[-1] + act_period, GRID * (falls.size + 2) + 1)
+
+    def frequency_at(t):
+        temp = osc["temp"] + delta_temp(t)
+        resistance = oscillator.gauge(oscillator.NOMINAL, params["gauge_tc"], delta_temp(t),
+                                      relative(t))
+        return oscillator.frequency(osc, resistance, temp)
+
+    table = replay.phase_from_waveform(grid, frequency_at, phase0=0.25)
+    jitter_s = params["jitter_s"] if jitter else 0.0
+    return int(replay.replay(table, falls, _channels(params), jitter_s, seed)[-1])
+
+
+def corner_figures(params, seed=1, show=True):
+    """Sensitivity, offset, noise and odd-ratio figures of one corner, from the model."""
+    osc = oscillator.fit(params["freq"], params["temp"])
+    f0 = oscillator.frequency(osc, oscillator.NOMINAL, params["temp"])
+    slope = oscillator.slope(osc)
+    act_freq = 2 * RESONANCE
+
+    # The gauge falls in every up half, as in the system bench, so the
+    # count is positive.
+    def sine(t):
+        return -SINE_PEAK * np.sin(math.pi * act_freq * t)
+
+    def still(t):
+        return np.zeros_like(t)
+
+    def ramp(t):
+        return RAMP * (t / WINDOW - 0.5)
+
+    odd = 2 * math.floor(f0 / RESONANCE / 2) + 1
+    odd_act = 2 * f0 / odd
+
+    found = {
+        "f0_mhz": f0 / 1e6,
+        "slope": slope,
+        "count_ideal": 2 / math.pi * slope * f0 * SINE_PEAK * WINDOW,
+        "count_sine": window_count(params, osc, act_freq, sine, still, seed=seed),
+        "count_ramp": window_count(params, osc, act_freq, still, ramp, seed=seed),
+        "count_noise_rms_estimate": 2 / math.pi * f0 * params["y_8k6"] * math.sqrt(WINDOW),
+        "odd_ratio": odd,
+        "odd_ratio_count": window_count(params, osc, odd_act, still, still, seed=seed),
+        "odd_ratio_quiet_count": window_count(params, osc, odd_act, still, still, jitter=False),
+        "odd_ratio_drift_count": window_count(params, osc, odd_act, still, ramp, seed=seed),
+    }
+    if show:
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return found
+
+
+# ---------------------------------------------------------------- system bench
+def system_table(params, timing, gauge_points):
+    """Oscillator phase of the system bench, from the model.
+
+    The oscillator is fitted to the runs at 3.6, 4.0 and 4.4 kOhm, since the
+    bench steps the gauge by 10 %. The gauge follows the bench's own
+    piecewise linear dR/R at the corner temperature.
+    """
+    osc = oscillator.fit(params["freq"], params["temp"], oscillator.WIDE)
+    points = np.asarray(gauge_points, dtype=float)
+    stop = timing.stop
+
+    breaks = points[:, 0][(points[:, 0] > 0) & (points[:, 0] < stop)]
+    grid = np.unique(np.concatenate([np.linspace(0.0, stop, int(stop / 5e-9) + 1), breaks]))
+
+    def frequency_at(t):
+        relative = np.interp(t, points[:, 0], points[:, 1])
+        return oscillator.frequency(osc, oscillator.NOMINAL * (1 + relative), params["temp"])
+
+    return replay.phase_from_waveform(grid, frequency_at, phase0=0.25)
+
+
+def predict_system(params, timing, gauge_points, seed=1, detail=False):
+    """Count that the system bench latches as its 20th result, from the model."""
+    table = system_table(params, timing, gauge_points)
+    start = replay.window_start(table, timing.act_period, timing.act_first_rise,
+                                timing.reset_release, timing.enable_rise)
+    falls = start + timing.act_period * np.arange(2 * SYSTEM_LATCH + 2)
+    results = replay.replay(table, falls, _channels(params), params["jitter_s"], seed)
+    if detail:
+        return {"count": int(results[SYSTEM_LATCH - 1]), "results": results,
+                "table": table, "start": start}
+    return int(results[SYSTEM_LATCH - 1])
+
+
+def system_closed_form(params):
+    osc = oscillator.fit(params["freq"], params["temp"], oscillator.WIDE)
+    f0 = oscillator.frequency(osc, oscillator.NOMINAL, params["temp"])
+    return SYSTEM_LATCH * 0.5e-6 * f0 * 2 * SYSTEM_STEP * oscillator.slope(osc)
