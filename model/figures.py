@@ -14,7 +14,7 @@ RESONANCE    = 8.6e3      # Hz
 SINE_PEAK    = 0.00023    # peak dR/R of the reference chain
 RAMP         = 10.0       # C across the window
 WINDOW       = 1.0        # s
-GRID         = 64         # phase steps a act_clk period
+GRID         = 64         # phase steps an act_clk period
 SYSTEM_STEP  = 0.10
 SYSTEM_LATCH = 20
 
@@ -94,7 +94,7 @@ def system_table(params, timing, gauge_points):
     bench steps the gauge by 10 %. The gauge follows the bench's own
     piecewise linear dR/R at the corner temperature.
     """
-    osc = oscillator.fit(params["freq"], params["temp"], oscillator.WIDE)
+    osc = oscillator.fit(params["freq"], params["temp"], oscillator.WIDE, with_temp=False)
     points = np.asarray(gauge_points, dtype=float)
     stop = timing.stop
 
@@ -109,12 +109,17 @@ def system_table(params, timing, gauge_points):
 
 
 def predict_system(params, timing, gauge_points, seed=1, detail=False):
-    """Count that the system bench latches as its 20th result, from the model."""
+    """Count that the system bench latches as its 20th result, from the model.
+
+    A record without channels or jitter, as the system bench writes it,
+    takes an exact interpolator and no jitter.
+    """
     table = system_table(params, timing, gauge_points)
     start = replay.window_start(table, timing.act_period, timing.act_first_rise,
                                 timing.reset_release, timing.enable_rise)
     falls = start + timing.act_period * np.arange(2 * SYSTEM_LATCH + 2)
-    results = replay.replay(table, falls, _channels(params), params["jitter_s"], seed)
+    channels = _channels(params) if "channels" in params else None
+    results = replay.replay(table, falls, channels, params.get("jitter_s", 0.0), seed)
     if detail:
         return {"count": int(results[SYSTEM_LATCH - 1]), "results": results,
                 "table": table, "start": start}
@@ -122,6 +127,6 @@ def predict_system(params, timing, gauge_points, seed=1, detail=False):
 
 
 def system_closed_form(params):
-    osc = oscillator.fit(params["freq"], params["temp"], oscillator.WIDE)
+    osc = oscillator.fit(params["freq"], params["temp"], oscillator.WIDE, with_temp=False)
     f0 = oscillator.frequency(osc, oscillator.NOMINAL, params["temp"])
     return SYSTEM_LATCH * 0.5e-6 * f0 * 2 * SYSTEM_STEP * oscillator.slope(osc)

@@ -11,14 +11,15 @@ WIDE    = (3600.0, 4000.0, 4400.0)
 
 
 # ---------------------------------------------------------------- fit
-def fit(freq, temp, resistances=LOCAL):
+def fit(freq, temp, resistances=LOCAL, with_temp=True):
     """Delay, charge time per ohm and temperature coefficient from block runs.
 
     The half period is taken as T/2 = t_d + t_c with t_c = b R, linear in R at
     the corner temperature. The runs at T-5 and T+5 hold the gauge at 4 kOhm,
     so they give the temperature coefficient of the sum t_c + t_d alone and
     cannot split it between the two. Both terms get the same relative
-    coefficient, so the slope does not move with temperature.
+    coefficient, so the slope does not move with temperature. A fit
+    without temperature leaves the coefficient at zero.
     """
     points = np.asarray(freq, dtype=float)
     resistance, temperature, frequency = points.T
@@ -28,6 +29,9 @@ def fit(freq, temp, resistances=LOCAL):
     if np.count_nonzero(at_temp) < 2:
         raise ValueError(f"fewer than two runs at {temp} C among {resistances}")
     per_ohm, delay = np.polyfit(resistance[at_temp], half[at_temp], 1)
+
+    if not with_temp:
+        return {"delay": delay, "per_ohm": per_ohm, "temp_coeff": 0.0, "temp": temp}
 
     nominal = np.isclose(resistance, NOMINAL)
     if np.unique(temperature[nominal]).size < 2:

@@ -143,7 +143,8 @@ def replay(table, falls, channels, jitter_s=0.0, seed=1, detail=False):
     """Latched results of a window whose first boundary is falls[0].
 
     falls holds every act_clk fall from the window's opening one on. The
-    result m (from 1) is latched at boundary 2m + 1.
+    result m (from 1) is latched at boundary 2m + 1. With channels None the
+    interpolator is exact to the controller's 10 fractional bits.
     """
     falls = np.asarray(falls, dtype=float)
     phase = phase_at(table, falls)
@@ -152,6 +153,9 @@ def replay(table, falls, channels, jitter_s=0.0, seed=1, detail=False):
 
     # capture edge and ramp
     capture = np.ceil(phase)
+    if channels is None:
+        return _count(capture, np.round((capture - phase) * 2 ** FRACTION).astype(np.int64),
+                      detail, {"phase": phase})
     channel = np.arange(falls.size) % 3
     gain = np.array([c["gain"] for c in channels])[channel]
     pedestal = np.array([c["pedestal"] for c in channels])[channel]
@@ -165,8 +169,14 @@ def replay(table, falls, channels, jitter_s=0.0, seed=1, detail=False):
     # fixed-point phase
     zero = np.array([c["zero_code"] for c in channels])[channel]
     inverse = np.array([reciprocal(c) for c in channels])[channel]
-    fixed = np.clip(((codes - zero) * inverse) >> (RECIP_SHIFT - FRACTION),
-                    PHASE_LOW, PHASE_HIGH)
+    fixed = ((codes - zero) * inverse) >> (RECIP_SHIFT - FRACTION)
+
+    return _count(capture, fixed, detail, {"phase": phase, "codes": codes})
+
+
+def _count(capture, fixed, detail, extra):
+    """Weighted sum of the closed halves and the latched results."""
+    fixed = np.clip(fixed, PHASE_LOW, PHASE_HIGH)
 
     # cycles of each closed half
     edges = (capture[1:] - capture[:-1]).astype(np.int64) % (2 ** HALF_WIDTH)
@@ -181,5 +191,5 @@ def replay(table, falls, channels, jitter_s=0.0, seed=1, detail=False):
 
     if not detail:
         return results
-    return {"results": results, "phase": phase, "codes": codes, "fixed": fixed,
-            "cycles": cycles, "capture": capture, "unrounded": closing / 2 ** (FRACTION + 1)}
+    return {"results": results, "fixed": fixed, "cycles": cycles, "capture": capture,
+            "unrounded": closing / 2 ** (FRACTION + 1), **extra}

@@ -226,3 +226,16 @@ def test_predict_system_record(record):
     """Extracted-core count at tt was 37."""
     predicted = figures.predict_system(record, system.TIMING, system.gauge_steps(system.TIMING))
     assert abs(predicted - 37) / 37 <= 0.15
+
+
+def test_predict_system_bench_record():
+    """The system bench's own record holds three gauges at one temperature."""
+    params = synthetic_record()
+    bench_record = {"corner": "synthetic", "temp": 27.0, "vdd": 1.8, "gauge_tc": 5e-4,
+                    "freq": [point for point in params["freq"] if point[0] in (3600, 4000, 4400)
+                             and point[1] == 27.0]}
+    predicted = figures.predict_system(bench_record, system.TIMING,
+                                       system.gauge_steps(system.TIMING))
+    assert predicted == pytest.approx(figures.system_closed_form(bench_record), abs=1)
+    assert abs(predicted - figures.predict_system(params, system.TIMING,
+                                                  system.gauge_steps(system.TIMING))) <= 1
