@@ -62,53 +62,72 @@ def conversions(data, vdd, channel):
     return found
 
 
-def main():
-    env = cosim.environment()
-    vdd = float(env["SIGNOFF_VDD"])
-    saved = (["osc_out", "act_clk", "a_tdc_sync", "a_tdc_cal", "a_tdc_meas"]
-             + [f"a_tdc_arm{c}" for c in range(3)] + [f"a_tdc_clr{c}" for c in range(3)]
-             + [f"dec{c}" for c in range(3)]
-             + [f"a_tdc_d{c}_{j}" for c in range(3) for j in range(8)])
-    data = cosim.simulate(env, cosim.deck(env, TIMING, [(0.0, 0.0)], saved))
+SAVED = (["osc_out", "act_clk", "a_tdc_sync", "a_tdc_cal", "a_tdc_meas"]
+         + [f"a_tdc_arm{c}" for c in range(3)] + [f"a_tdc_clr{c}" for c in range(3)]
+         + [f"dec{c}" for c in range(3)]
+         + [f"a_tdc_d{c}_{j}" for c in range(3) for j in range(8)])
 
+
+def edges(data, vdd, enable_rise):
+    """Oscillator rises, synchroniser falls and the median period after enable."""
     t = data["time"]
     osc_edges = measure.crossings(t, data["v(osc_out)"], vdd / 2, "rise")
     sync_fall = measure.crossings(t, data["v(a_tdc_sync)"], vdd / 2, "fall")
-    period = np.median(np.diff(osc_edges[osc_edges > ENABLE_RISE]))
+    period = np.median(np.diff(osc_edges[osc_edges > enable_rise]))
+    return osc_edges, sync_fall, period
 
-    gains, errors, residuals, offsets = [], [], [], []
+
+def channel_transfer(data, vdd, channel, osc_edges, sync_fall, period):
+    """Fitted gain, offset and residual of one channel against the measured phase."""
+    found = conversions(data, vdd, channel)
+    zero = [code for kind, code, _ in found if kind == "zero"]
+    cal = [code for kind, code, _ in found if kind == "cal"]
+    boundary = [(code, ramp) for kind, code, ramp in found if kind == "boundary"]
+    if not zero or not cal or len(boundary) < 3:
+        raise SystemExit(f"tdc: channel {channel} has {len(zero)} zero, {len(cal)} "
+                         f"calibration and {len(boundary)} boundary conversions")
+    codes = np.array([code for code, _ in boundary], dtype=float)
+    starts = np.array([ramp for _, ramp in boundary])
+    stops = sync_fall[np.searchsorted(sync_fall, starts)]
+    phase = (measure.last_before(osc_edges, stops) - starts) / period
+    # An act_clk period near a whole number of oscillator periods leaves
+    # the boundary standing, and the fit then reads noise as gain.
+    if np.ptp(phase) < MIN_PHASE_SPAN:
+        raise SystemExit(f"tdc: channel {channel} phases span only {np.ptp(phase):.3f} "
+                         f"of a period, {MIN_PHASE_SPAN} needed")
+    gain, offset, residual = measure.transfer_fit(phase, codes)
+    calibrated = cal[0] - zero[0]
+    return {"codes_per_period": gain,
+            "offset_periods": (offset - zero[0]) / gain,
+            "zero_code": zero[0],
+            "calibrated_codes": calibrated,
+            "residual_codes": float(np.max(np.abs(residual))),
+            "gain_error_pct": 100 * (calibrated / gain - 1),
+            "phases": phase.tolist(),
+            "codes": codes.tolist()}
+
+
+def main():
+    env = cosim.environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    data = cosim.simulate(env, cosim.deck(env, TIMING, [(0.0, 0.0)], SAVED))
+    osc_edges, sync_fall, period = edges(data, vdd, ENABLE_RISE)
+
+    channels = []
     for channel in range(3):
-        found = conversions(data, vdd, channel)
-        zero = [code for kind, code, _ in found if kind == "zero"]
-        cal = [code for kind, code, _ in found if kind == "cal"]
-        boundary = [(code, ramp) for kind, code, ramp in found if kind == "boundary"]
-        if not zero or not cal or len(boundary) < 3:
-            raise SystemExit(f"tdc: channel {channel} has {len(zero)} zero, {len(cal)} "
-                             f"calibration and {len(boundary)} boundary conversions")
-        codes = np.array([code for code, _ in boundary], dtype=float)
-        starts = np.array([ramp for _, ramp in boundary])
-        stops = sync_fall[np.searchsorted(sync_fall, starts)]
-        phase = (measure.last_before(osc_edges, stops) - starts) / period
-        # An act_clk period near a whole number of oscillator periods leaves
-        # the boundary standing, and the fit then reads noise as gain.
-        if np.ptp(phase) < MIN_PHASE_SPAN:
-            raise SystemExit(f"tdc: channel {channel} phases span only {np.ptp(phase):.3f} "
-                             f"of a period, {MIN_PHASE_SPAN} needed")
-        gain, offset, residual = measure.transfer_fit(phase, codes)
-        calibrated = cal[0] - zero[0]
-        gains.append(gain)
-        errors.append(100 * (calibrated / gain - 1))
-        residuals.append(np.max(np.abs(residual)))
-        offsets.append((offset - zero[0]) / gain)
-        print(f"channel{channel}_codes_per_period = {gain:.2f}")
-        print(f"channel{channel}_calibrated_codes = {calibrated}")
-        print(f"channel{channel}_zero_code = {zero[0]}")
-        print(f"channel{channel}_offset_periods = {offsets[-1]:.4f}")
+        fit = channel_transfer(data, vdd, channel, osc_edges, sync_fall, period)
+        channels.append(fit)
+        print(f"channel{channel}_codes_per_period = {fit['codes_per_period']:.2f}")
+        print(f"channel{channel}_calibrated_codes = {fit['calibrated_codes']}")
+        print(f"channel{channel}_zero_code = {fit['zero_code']}")
+        print(f"channel{channel}_offset_periods = {fit['offset_periods']:.4f}")
 
+    errors = [fit["gain_error_pct"] for fit in channels]
+    offsets = [fit["offset_periods"] for fit in channels]
     worst = int(np.argmax(np.abs(errors)))
     print(f"oscillator_period_ns = {period * 1e9:.3f}")
     print(f"tdc_gain_error_pct = {errors[worst]:.3f}")
-    print(f"tdc_residual_codes = {max(residuals):.3f}")
+    print(f"tdc_residual_codes = {max(fit['residual_codes'] for fit in channels):.3f}")
     print(f"tdc_offset_periods = {np.mean(offsets):.4f}")
     print(f"tdc_channel_offset_spread_periods = {np.ptp(offsets):.4f}")
 
