@@ -3,13 +3,18 @@
 # Whole-circuit bench with +-10 % gauge steps
 # ----------------------------------------------------------------------------
 
+import json
 import os
+import sys
+from pathlib import Path
 
+import blocks
 import cosim
 import measure
 
 PERIODS = 20
 STEP = 0.10
+MODEL_GAUGES = [3600.0, 4000.0, 4400.0]
 
 # Reset is released while act_clk is high, an eighth of a period after its
 # rise, so the next rise comes well after the synchronisers have filled.
@@ -36,9 +41,42 @@ def gauge_steps(timing):
     return points
 
 
+def block_params(env):
+    """The model's record of this corner, from the bench's own block runs."""
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    params = {"corner": os.environ["SIGNOFF_CORNER"], "temp": temp, "vdd": float(env["SIGNOFF_VDD"]),
+              "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp), "freq": []}
+    for rgauge in MODEL_GAUGES:
+        freq, _ = blocks.freq_at(env, rgauge, temp)
+        params["freq"].append([rgauge, temp, freq])
+    (Path(env["SIGNOFF_DIR"]) / "params.json").write_text(json.dumps(params, indent=2) + "\n")
+    return params
+
+
+def model_error(params, count):
+    """Print the model's error against the count, or say on stderr why not.
+
+    The count rows are judged whatever the model does, so a missing or
+    failing model leaves model_error_pct unprinted and the exit status alone.
+    """
+    root = Path(__file__).resolve().parent.parent
+    sys.path.insert(0, str(root))
+    sys.path.insert(0, str(root / "model"))
+    try:
+        from figures import predict_system
+        predicted = predict_system(params, TIMING, gauge_steps(TIMING))
+        error = 100 * (predicted - count) / count
+    except Exception as problem:
+        print(f"system: no model prediction, {type(problem).__name__}: {problem}", file=sys.stderr)
+        return
+    print(f"model_count = {predicted:.2f}")
+    print(f"model_error_pct = {error:.2f}")
+
+
 def main():
     env = cosim.environment()
     vdd = float(env["SIGNOFF_VDD"])
+    params = block_params(env)
     # An open or shorted gauge is run by hand with --at rgauge=...
     rgauge = float(os.environ.get("SIGNOFF_RGAUGE", "4000"))
     saved = ["osc_out", "a_valid", "a_done", "a_overflow", "a_osc_dead"] + \
@@ -60,6 +98,7 @@ def main():
     f0 = measure.frequency(t, data["v(osc_out)"], vdd / 2, settle=0.0)
     print(f"osc_mean_mhz = {f0 / 1e6:.4f}")
     print(f"count = {counts[PERIODS - 1]}")
+    model_error(params, counts[PERIODS - 1])
 
 
 if __name__ == "__main__":
