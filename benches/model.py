@@ -63,6 +63,10 @@ def print_params(params):
                  (f"channel{channel}_zero_code",        f"{fit['zero_code']}"),
                  (f"channel{channel}_calibrated_codes", f"{fit['calibrated_codes']}"),
                  (f"channel{channel}_residual_codes",   f"{fit['residual_codes']:.3f}")]
+    # the interpolator's own figures, the worst channel
+    errors = [fit["gain_error_pct"] for fit in params["channels"]]
+    rows += [("tdc_gain_error_pct",  f"{max(errors, key=abs):.3f}"),
+             ("tdc_residual_codes",  f"{max(fit['residual_codes'] for fit in params['channels']):.3f}")]
     for name, value in rows:
         print(f"{name} = {value}")
 
@@ -92,7 +96,8 @@ def corner_params(env):
     print(f"sweep_act_period_ns = {timing.act_period * 1e9:.3f}")
     print(f"sweep_oscillator_period_ns = {period * 1e9:.3f}")
     params["channels"] = [{key: fit[key] for key in ("codes_per_period", "offset_periods", "zero_code",
-                                                      "calibrated_codes", "residual_codes")}
+                                                      "calibrated_codes", "residual_codes",
+                                                      "gain_error_pct", "phases", "codes")}
                           for fit in channels]
     return params
 

@@ -70,27 +70,14 @@ def system_curve(run, target, label=None):
 
 # ---------------------------------------------------------------- interpolator
 def tdc_curve(run, target, label=None):
-    import tdc
-
-    data = measure.drop_repeated_times(measure.read_wrdata(
-        records.need(Path(run) / "cosim.dat", "tdc waveform")))
-    t = data["time"]
-    edges = measure.crossings(t, data["v(osc_out)"], VDD / 2, "rise")
-    sync_fall = measure.crossings(t, data["v(a_tdc_sync)"], VDD / 2, "fall")
-    period = np.median(np.diff(edges[edges > tdc.ENABLE_RISE]))
+    channels = records.read_params(run)["channels"]
 
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    for channel in range(3):
-        boundary = [(code, ramp) for kind, code, ramp in tdc.conversions(data, VDD, channel)
-                    if kind == "boundary"]
-        codes = np.array([code for code, _ in boundary])
-        starts = np.array([ramp for _, ramp in boundary])
-        stops = sync_fall[np.searchsorted(sync_fall, starts)]
-        phase = (measure.last_before(edges, stops) - starts) / period
-        axis.plot(phase, codes, "o", ms=4, label=f"channel {channel}")
+    for channel, fit in enumerate(channels):
+        axis.plot(fit["phases"], fit["codes"], "o", ms=4, label=f"channel {channel}")
     axis.set_xlabel("act_clk fall to capturing osc_out edge (periods)")
     axis.set_ylabel("code")
-    axis.set_title(f"Interpolator transfer at tt ({records.source(run)})")
+    axis.set_title(f"Interpolator transfer at tt, model bench sweep ({records.source(run)})")
     axis.legend()
     finish(figure, target, label or relative(run))
 
@@ -217,7 +204,7 @@ def noise_curve(bench, target, label=None):
 # ---------------------------------------------------------------- command
 CURVES = {
     "system_tt":    (["system/tt"],         system_curve),
-    "tdc_tt":       (["tdc/tt"],            tdc_curve),
+    "tdc_tt":       (["model/tt"],          tdc_curve),
     "freq_gauge":   (["model", "system"],   freq_curve),
     "model_count":  (["model"],             model_count_curve),
     "noise_shares": (["noise"],             noise_curve),
