@@ -113,6 +113,8 @@ def main():
     if importlib.util.find_spec("figures") is None:
         raise SystemExit("model: model/figures.py is missing, so no model figure is printed")
     import figures
+    import reference
+    reference.chain()
     figures.corner_figures(params, seed=1)
 
 
