@@ -11,15 +11,15 @@ oscillator's phase at every change of direction, so the count carries no
 whole-cycle quantisation.
 
 ```
-make demo     # set-up, then the whole circuit at typical, about 20 minutes; prints the count
+make demo     # set-up, then the whole circuit at typical, about 25 minutes; prints the count
 make check    # set-up, tests and sign-off, about 81 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
 Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
 failure is listed in `signoff/pending`, which CI prints. `make demo` ends with
-success once the whole circuit has latched its count, although signoff reports
-the model row of the same bench as not measured until the model exists.
+success once the whole circuit has latched its count, and prints the
+model's prediction of the same record beside it.
 
 ## Block diagram
 
@@ -125,10 +125,11 @@ doc/fesga_core_layout.png from it.
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | fesga_ctrl and its d_cosim wrapper |
 | layout/ | klayout.db script of the drawn core |
-| benches/ | ngspice decks, the command benches of the whole circuit and the interpolator, and the crossing and mismatch configurations |
-| model/ | bench measurements (model/measure.py) |
-| tb/ | Icarus benches of the controller and a behavioural interpolator |
-| tests/ | pytest: measurements, controller cases, bench timing; planted faults |
+| flow/ | OpenROAD flow script of fesga_ctrl, its configuration and constraints |
+| benches/ | ngspice decks, the command benches of the whole circuit, the model's block runs, the interpolator and the logic, and the crossing and mismatch configurations |
+| model/ | the Python model (oscillator fit, interpolator, replay of fesga_ctrl, figures) and the bench measurements |
+| tb/ | Icarus benches of the controller, its replay against the model, and a behavioural interpolator |
+| tests/ | pytest: measurements, model equations and replay, controller cases, bench timing, flow report parsing; planted faults |
 | signoff/ | sign-off configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
 
@@ -136,5 +137,6 @@ doc/fesga_core_layout.png from it.
 
 ngspice 45 with d_cosim, Icarus Verilog 13, the sky130A PDK under $PDK_ROOT,
 KLayout's Python module (klayout.db) for the layout, Magic and Netgen through
-`signoff`, Python 3 with numpy, scipy, matplotlib and pytest
+`signoff`, OpenROAD-flow-scripts under $FLOW_HOME with Yosys and OpenROAD
+for the controller's flow, Python 3 with numpy, scipy, matplotlib and pytest
 (requirements.txt), and `signoff`. `.ci/run` installs what is missing and runs `make check`.
