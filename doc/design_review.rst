@@ -297,3 +297,49 @@ faults.
        system bench's time-out raised to 80 minutes. A looser reltol moved
        the period by 0.5 % and was not taken (doc/notes/ci_time.rst).
      - The CI log, listed in signoff/pending as ci-time.
+
+1.5 Model and controller sign-off
+---------------------------------
+
+The runs of the model, the logic bench and the controller's flow found the
+following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 26
+     - The tdc bench's 24-boundary sweep takes about 22 minutes a corner, too
+       long to repeat inside the model bench beside the system runs.
+     - minor
+     - The model bench sweeps 12 boundaries at an act_clk period of a whole
+       number of oscillator periods plus one twelfth, taken from its own
+       frequency run, and carries the interpolator rows. The 24-boundary
+       sweep runs outside CI.
+     - The model bench at every corner of the sign-off run.
+   * - 27
+     - At an exact odd ratio f0 / f_res and constant temperature, without
+       jitter, the model reads a zero-field count of -73 at tt and 34 to 56
+       at ss_cold and ss_hot, because the phases stand still and the
+       channels' calibration errors add up.
+     - serious
+     - None yet. White jitter and the 10 C ramp of the offset row spread the
+       phases and keep the count within +-3. A calibration that averages
+       several one-period ramps, or a dither of the act_clk phase, is the
+       next step.
+     - odd_ratio_quiet_count, odd_ratio_count and odd_ratio_drift_count of
+       the model bench, listed in signoff/pending as interpolator-residue.
+   * - 28
+     - With the planted current-limit fault the oscillator's frequency under
+       the limit loop no longer matches the frequency run, and the model
+       bench's sweep stops on too narrow a phase span, so the sensitivity
+       row reads as not measured rather than low.
+     - minor
+     - None yet. The sweep could measure the period from its own waveform
+       and repeat with a corrected act_clk period.
+     - make model-fault, listed in signoff/pending as fault-model.
