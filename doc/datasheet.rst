@@ -130,19 +130,17 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit 5e100a0, which runs ``signoff run`` on
+clean clone of commit 9587483, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
 (Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. The run ended after 80.7 minutes with SIGNOFF PASS
-for fesga_core and SIGNOFF OPEN for fesga. Its system run at ff_cold took
-about 61 minutes. The first clean-clone run, of commit 923c68c, gave the
-same figures at the other corners and ended in 64.5 minutes with SIGNOFF PASS
-for fesga_core and SIGNOFF OPEN for fesga. The schematic
+interpolator from their schematics. The run ended after 98.4 minutes with SIGNOFF PASS
+for fesga_core and for fesga. The schematic
 rows come from ``signoff sim signoff/fesga.toml freq slope startup comp
 --schematic --samples 0`` at commit 3232d05, whose blocks are unchanged,
-with no wiring load on the core. Rows of the specification that rest on
-the model stand in signoff/pending.
+with no wiring load on the core. The model's figures come from the model
+bench and the system bench of the sign-off run, which run their own blocks
+at each corner.
 
 The following table gives the rows at each corner, extracted (ext) from the
 sign-off run and from the schematic (sch) where that was run.
@@ -159,6 +157,10 @@ startup, ns            sch    186      306      317      214           104
 vtoi_pm worst, deg     ext    97.9     95.7     97.9     92.5          99.0
 power, mW              ext    1.108
 system count           ext    37       33       34       41            42
+system prediction      model  38.0     35.0     36.0     43.0          42.0
+model error, %         model  2.7      6.1      5.9      4.9           0.0
+count_sine             model  2763     2508     2569     3067          3125
+count_ramp             model  1        0        0        1             1
 short_current, uA      ext    152.7    146.3    130.6    175.4         176.8
 short_osc, MHz         ext    29.5     25.6     23.2     37.4          37.8
 core_delay, ns         ext    2.13     2.48     1.90     2.02          1.98
@@ -204,25 +206,29 @@ White period jitter, ps rms     7.8      6.0      12.4     10.0          5.7
 
 The budget is 20 nV/rtHz, 0.7 counts rms and 6 ps, so the noise misses it
 by a factor of about four at every corner. Offset and noise are separate
-figures: the offset row is the model's zero-field count, still to be built.
+figures: the offset row is the model's zero-field count (Model, below).
 
 Interpolator
 ------------
 
-The interpolator's own transfer is measured by the tdc bench, which walks
-act_clk through the oscillator period and fits the boundary codes against
-the phase taken from the waveforms. Its figures from the sign-off run are
-given in the following table.
+The interpolator's transfer is measured by the model bench, which runs
+act_clk at a whole number of oscillator periods plus one twelfth, so that
+twelve boundaries give each channel four phases a quarter period apart at
+every corner. It fits each channel's codes against the phase taken from the
+waveforms. The longer 24-boundary sweep of benches/tdc.py runs outside CI
+(benches/mismatch.toml, benches/crossings.toml). The figures of the sign-off
+run are given in the following table.
 
-=========================================  =======  =======  =======  ============  =======
-Figure                                     tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
-=========================================  =======  =======  =======  ============  =======
-codes per oscillator period, channel 0     157.5    153.6    154.2    199.5         162.7
-zero code, channel 0                       14       15       14       13            14
-calibrated gain against fit, %             -0.87    -0.42    0.53     0.92          -1.04
-largest residual, codes                    0.73     0.61     1.06     0.99          0.76
-channel offset spread, periods             0.0024   0.0014   0.0040   0.0048        0.0025
-=========================================  =======  =======  =======  ============  =======
+=====================================  ========  ========  ========  ============  ========
+Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
+=====================================  ========  ========  ========  ============  ========
+codes per period, channel 0            158.1     154.6     152.9     200.5         162.9
+codes per period, channel 1            158.1     154.6     154.2     199.9         160.7
+codes per period, channel 2            157.1     153.0     154.5     200.0         161.9
+zero codes, channels 0/1/2             14/14/14  14/14/14  14/14/14  13/13/13      14/14/14
+calibrated gain against fit, worst %   -0.70     0.65      0.73      -0.24         -1.20
+largest residual, codes                0.51      0.34      0.78      0.17          1.02
+=====================================  ========  ========  ========  ============  ========
 
 The fixed-seed mismatch run (``make tdc-mismatch``, ten samples at tt,
 schematic core, commit 85078b8 of the interpolator, which is unchanged
@@ -250,6 +256,136 @@ because the comparator's trip point spreads 40 to 60 mV under mismatch
 against a 16-code pedestal, so the calibration is wrong by up to 13 %.
 doc/notes/tdc_comparator_offset.rst gives the cause, and the item stands in
 signoff/pending.
+
+Model
+-----
+
+The model (model/) describes the oscillator as T/2 = t_d + t_c with
+t_c = b R_g, fitted at each corner to block runs of the whole oscillator at
+3.96, 4.000 and 4.04 kOhm, and at 4.000 kOhm 5 C below and above the corner
+temperature. The gauge's own temperature coefficient is that of the kit's
+res_high_po card at the corner temperature and acts only on the gauge. The
+white period jitter and the frequency noise at 8.6 kHz come from the noise
+deck's .noise run, and each interpolator channel's gain, offset and zero
+code from a 12-boundary sweep of the act_clk phase. benches/model.py runs
+these blocks at the corner and then replays fesga_ctrl over whole 1 s
+windows in numpy, with boundary phases, 8-bit codes, calibration, weights
+and rounding as in the RTL. On short records the replay gives the same
+result and codes as fesga_ctrl in Icarus (tests/test_model_replay.py).
+
+The reference chain is printed by the model bench: 80 mA, 1 mT and 520 um
+give 41.6 nN, a Q of 54 gives 2.25 uN, and 0.0103 %/uN gives 0.0231 % peak,
+which is 2946 counts in 1 s at 20 MHz, a slope of one and the 2/pi
+demodulation factor. The field is therefore 1 mT for a 0.023 % peak
+change, and one count is 1000 / count_sine uT.
+
+The following table gives the model's figures at each corner from the
+model bench of the sign-off run. count_sine is the count of a 0.023 % peak
+sine at 8.6 kHz in 1 s, and count_ramp the zero-field count under a 10 C
+ramp across the window with the channels, quantisation and white jitter
+(seed 1). The noise is the .noise estimate of section 4, and the
+resolution is that noise in uT.
+
+=====================================  ========  ========  ========  ============  ========
+Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
+=====================================  ========  ========  ========  ============  ========
+f0 at 4.000 kOhm, MHz                  19.526    17.762    17.792    21.579        21.815
+slope of the fit                       0.9665    0.9646    0.9861    0.9708        0.9782
+frequency against temperature, ppm/K   -42.5     -112.6    287.4     242.4         -189.4
+gauge_tc of res_high_po, ppm/K         508       354       704       704           354
+ideal count, 2/pi S f0 0.023 %         2763      2509      2569      3067          3125
+count_sine, counts                     2763      2508      2569      3067          3125
+sensitivity, counts/uT                 2.76      2.51      2.57      3.07          3.12
+count_ramp, counts                     1         0         0         1             1
+offset, uT                             0.36      0.00      0.00      0.33          0.32
+white period jitter, ps (estimate)     7.8       6.0       12.4      10.0          5.7
+count_noise_rms_estimate, counts       2.54      1.96      2.60      3.17          2.59
+resolution, uT rms (estimate)          0.92      0.78      1.01      1.03          0.83
+odd ratio f0 / f_res                   2271      2065      2069      2509          2537
+odd_ratio_quiet_count                  -73       34        56        0             0
+odd_ratio_count                        -7        0         3         0             -2
+odd_ratio_drift_count                  -1        -1        -1        0             1
+=====================================  ========  ========  ========  ============  ========
+
+The rows sensitivity (at least 2000 counts, worst corner) and offset
+(within +-2 counts) are judged on count_sine and count_ramp. At an exact
+odd ratio f0 / f_res and constant temperature the phases stand still at
+every boundary, and the channels' calibration errors add up
+(odd_ratio_quiet_count, without jitter). The white jitter spreads the
+phases (odd_ratio_count), and the 10 C ramp spreads them further
+(odd_ratio_drift_count).
+
+The system bench runs the oscillator at 3.6, 4.0 and 4.4 kOhm itself and
+predicts its own record with the same replay. The prediction and its error
+against the latched count are given in the following table.
+
+=====================================  ========  ========  ========  ============  ========
+Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
+=====================================  ========  ========  ========  ============  ========
+count, transistors and logic           37        33        34        41            42
+model_count                            38.0      35.0      36.0      43.0          42.0
+model_error_pct                        2.7       6.1       5.9       4.9           0.0
+=====================================  ========  ========  ========  ============  ========
+
+Logic and flow
+--------------
+
+The logic bench (benches/logic.py) runs 22 cases of tb/tb_fesga_ctrl.sv
+in Icarus around behavioural models of the oscillator and interpolator
+(tests/cases/ctrl_cases.csv) and counts 0 failures. The reset
+case asserts reset at start, while idle and inside a window, and finds
+0 unknown outputs. flow/flow.py runs the stock OpenROAD flow on
+sky130_fd_sc_hd at a 25 ns clock on clk with act_clk as a 500 ns clock of its
+own, then times the routed layout with its extracted parasitics at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, each alone, with a
+5 % derate. The results are given in the following table.
+
+=====================================  ====================
+Figure                                 Value
+=====================================  ====================
+setup slack, slow corner, ns           5.841
+setup slack, fast corner, ns           11.481
+hold slack, slow corner, ns            0.291
+hold slack, fast corner, ns            0.113
+detailed router violations             0
+cells                                  4070
+cell area, um^2                        40010
+core area, um^2                        81847
+die area, um^2                         84844
+flow run time, minutes                 23.6
+=====================================  ====================
+
+Planted faults
+--------------
+
+Each planted fault is a patch under tests/faults/ whose first lines say that
+it is a deliberate test bug. signoff applies each to a copy of the project
+and runs the check that it names. The faults and their results are given in
+the following table.
+
+===================================  ===============================  =========================================
+Fault                                Check                            Result
+===================================  ===============================  =========================================
+opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm 7 deg at ss_hot_rclow
+ctrl_result_scale.patch              logic_bench, signoff/fesga.toml  caught, 10 failed cases at tt
+layout_ramp_leg_via.patch            lvs, signoff/fesga_core.toml     caught by lvs
+vtoi_limit_sense.patch               sensitivity, make model-fault    not planted in CI, see below
+===================================  ===============================  =========================================
+
+vtoi_limit_sense.patch gives the current limit's sense device twice its
+fingers, so the ceiling falls below the gauge current at 4 kOhm. Its row,
+sensitivity, comes from the model bench at five corners, which would run
+after every other check and add about half an hour to the sign-off run, so
+it is run outside CI by ``make model-fault`` at tt. In that run (a copy of
+commit 9587483 with the patch, extracted core) the oscillator ran at
+14.94 MHz at 4.000 kOhm and rose by 0.2 % from 3.96 to 4.04 kOhm, a slope
+of about -0.10 against 0.966 without the fault. The model bench then
+stopped at its interpolator sweep (channel 1's phases spanned 0.241 of a
+period against the 0.3 needed), so sensitivity was reported as not
+measured, which fails the row, rather than with a low count_sine. The sweep
+takes its act_clk period from the frequency run, and with the limit loop in
+control the two frequencies no longer agree closely enough. The item stands
+in signoff/pending.
 
 Gauge faults
 ------------
@@ -301,12 +437,30 @@ every down half.
 .. image:: system_tt.png
 
 The second figure shows the interpolator codes of the three channels against
-the measured phase at tt.
+the measured phase at tt, from the model bench's sweep.
 
 .. image:: tdc_tt.png
 
-Both were written by doc/plots.py on the extracted core from the system and
-tdc runs at tt of the clean-clone run of commit 5e100a0.
+The third figure shows the frequency against the gauge resistance at each
+corner, the block runs of the model and system benches as markers and the
+model's fit as lines.
+
+.. image:: freq_gauge.png
+
+The fourth figure shows the model's count in a 1 s window against the peak
+field at tt and at the corner of the lowest count, with the band of the
+noise estimate.
+
+.. image:: model_count.png
+
+The fifth figure shows the noise shares at 8.6 kHz as counts rms in 1 s at
+each corner, .noise estimates.
+
+.. image:: noise_shares.png
+
+All five were written by ``python3 doc/plots.py`` from the spec folder of
+the sign-off run of commit 9587483 (extracted core, and the model for the
+third and fourth).
 
 6 Layout
 ========
@@ -334,16 +488,31 @@ leg's mirror drain, and lvs catches it in the same run.
 
 The picture is written by doc/layout_plot.py from the GDS.
 
+fesga_ctrl is placed and routed by flow/flow.py (Logic and flow, section 4)
+in 81847 um^2 of core (84844 um^2 of die) with 4070 cells of
+40010 um^2. Its layout is the flow's own and is not part of the drawn core.
+
 7 Not yet met
 =============
 
 signoff/pending is the list of what is not met or not built, with the reason
-for each row, and CI prints it. The model and its three rows, the logic bench
-under signoff and the controller's flow are not built, nor the model and
-logic faults. The oscillator's noise at the resonance misses its budget by a
-factor of about four, and the period jitter misses its 6 ps at four corners.
-The interpolator's comparator offset under mismatch breaks the calibration,
-the interpolator gain stretch row is missed where section 4 says, and the
-residue of the interpolator at an exact odd ratio waits for the model's
-offset run. The sign-off run takes about 81 minutes on 8 cores, over the 30
-minutes aimed at, because of the system bench's long runs.
+for each row, and CI prints it. Every row of the specification now has its
+bench, and every binding row is met in the sign-off run. The following
+items stand open.
+
+=========================  ==================================================================
+Item                       State
+=========================  ==================================================================
+noise_counts (stretch)     1.96 to 3.17 counts rms in 1 s against 0.7 (.noise estimate).
+                           Chopping is deferred (FESGA architecture, section 7.2).
+period_jitter (stretch)    5.7 to 12.4 ps against 6 ps (.noise estimate), met at ff_cold only.
+tdc_gain (stretch)         -1.20 to +0.73 % against +-0.7 %, worst at ff_cold.
+interpolator residue       tens of counts at an exact odd ratio without jitter or drift
+                           (Model, section 4).
+comparator offset          the interpolator's zero-length conversions clip under mismatch,
+                           gain error -13.0 to +4.7 % (Interpolator, section 4).
+MIM overlap                the extracted frequency may read about 4 % low (section 4).
+model fault                not planted in CI, and under it the model bench stops at its sweep
+                           (Planted faults, section 4).
+CI time                    the sign-off run took 98.4 minutes on 8 cores against 30 aimed at.
+=========================  ==================================================================

@@ -29,3 +29,10 @@ shortened, because its row counts 20 periods of 1 us after a 5.5 us
 calibration. The five system runs start only after the rows listed before
 them in the locked limits, so the run is bounded by about 15 minutes of
 block runs and one 34-minute system run.
+
+With the model bench (about 30 minutes a corner) and the controller's flow
+(about 24 minutes on two cores) the clean-clone run of commit 9587483 took
+98.4 minutes. Its system run at ff_cold took 77 minutes against the
+80-minute time-out, so the time-out was raised to 120 minutes after that
+run. The 24-boundary tdc sweep left CI, and the model bench's 12-boundary
+sweep carries the interpolator rows.

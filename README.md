@@ -12,7 +12,7 @@ whole-cycle quantisation.
 
 ```
 make demo     # set-up, then the whole circuit at typical, about 25 minutes; prints the count
-make check    # set-up, tests and sign-off, about 81 minutes on 8 cores
+make check    # set-up, tests and sign-off, about 100 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
@@ -62,7 +62,7 @@ schematics. The figures come from these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 5e100a0, 80.7 minutes on 8 cores, SIGNOFF OPEN |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 9587483, 98.4 minutes on 8 cores, SIGNOFF PASS |
 | core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, with no wiring load on the core |
 
@@ -76,11 +76,11 @@ schematics. The figures come from these runs:
 | freq_sigma (stretch) | at most 1.5 % | 1.32 %, 30 samples at tt | | | met |
 | system_tt | 26 to 48 counts | 37 counts | | 38 counts (before the layout) | met |
 | system_corners | 26 to 48 counts | 33 counts, ss_cold | 33 to 42 counts | | met |
-| model_agreement | at most 15 % | | | | not built, pending |
-| sensitivity | at least 2000 counts | | | | not built, pending |
-| offset | within +-2 counts | | | | not built, pending |
-| logic_bench, logic_reset | 0 | | | | not built under signoff, pending |
-| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | | | | not built, pending |
+| model_agreement | at most 15 % | +6.1 %, ss_cold (model against the system count) | 0.0 to +6.1 % | | met |
+| sensitivity | at least 2000 counts | 2508 counts, ss_cold (model) | 2508 to 3125 counts | | met |
+| offset | within +-2 counts | 1 count, tt, ss_hot_rclow and ff_cold (model) | 0 to 1 counts | | met |
+| logic_bench, logic_reset | 0 | 0 failures in 22 cases, 0 unknown outputs (Icarus) | | | met |
+| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | setup 5.841 ns, hold 0.113 ns, 0 violations (OpenROAD, slow and fast) | | | met |
 
 The project adds the following rows of its own.
 
@@ -93,22 +93,31 @@ The project adds the following rows of its own.
 | tail_headroom | at least 50 mV | 278 mV, ss_cold | 278 to 685 mV | met |
 | noise_counts (stretch, estimate) | at most 0.7 counts rms | 3.17 counts, ss_hot_rclow | 1.96 to 3.17 counts | missed, listed |
 | period_jitter (stretch, estimate) | at most 6 ps | 12.4 ps, ss_hot | 5.7 to 12.4 ps | missed, listed |
-| tdc_gain (stretch) | within +-0.7 % | -1.04 %, ff_cold | -1.04 to 0.92 % | missed, listed |
+| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.20 %, ff_cold | -1.20 to 0.73 % | missed, listed |
 
-The sign-off run takes about 81 minutes on 8 cores, over the 30 minutes
-aimed at, because each whole-circuit run of the system bench takes 35 to 61
-minutes with the other benches beside it and starts after about 15 minutes
-of block runs (doc/notes/ci_time.rst, listed in signoff/pending).
+The sign-off run of commit 9587483 took 98.4 minutes on 8 cores and ended
+with SIGNOFF PASS for both configurations, over the 30 minutes aimed at.
+Each whole-circuit run of the system bench takes 35 to 77 minutes with the
+other benches beside it, and each model bench run about 30 minutes
+(doc/notes/ci_time.rst, listed in signoff/pending).
 
 The drawn core measures 30365 um^2. Its drc (KLayout and Magic), lvs and
 pex pass, and the planted fault tests/faults/layout_ramp_leg_via.patch (one
 via2 of the ramp leg left out) makes lvs fail in the same run.
 tests/faults/opamp_compensation.patch (Miller capacitor ten times too small)
-makes vtoi_pm fail in the faults check of signoff/fesga.toml. The noise estimate at the resonance
-is 1.96 to 3.17 counts rms in 1 s, about 0.7 to 1.1 uT rms, against a budget
-of 0.7 counts. The datasheet, doc/datasheet.rst, gives every figure at each
-corner, the noise shares, the interpolator's transfer and its mismatch run,
-the crossing runs and the layout.
+makes vtoi_pm fail, and tests/faults/ctrl_result_scale.patch (the result
+shifted by one bit too few) makes logic_bench fail, in the faults check of
+signoff/fesga.toml. tests/faults/vtoi_limit_sense.patch, aimed at the
+model's sensitivity row, runs outside CI (`make model-fault`) and is listed
+in signoff/pending with its result. The noise estimate at the resonance
+is 1.96 to 3.17 counts rms in 1 s against a budget of 0.7 counts. The model gives 2508 to 3125 counts for the reference field of 1 mT
+(2.51 to 3.12 counts/uT) and a zero-field count of 0 to 1 under the 10 C
+ramp, so the noise estimate is a resolution of 0.78 to 1.03 uT rms in 1 s
+(model bench, sign-off run of 9587483). fesga_ctrl routes in 81847 um^2 of
+core with 4070 cells (flow/flow.py, same run). The datasheet,
+doc/datasheet.rst, gives every figure at each corner, the model, the noise
+shares, the interpolator's transfer and its mismatch run, the logic and
+flow, the crossing runs and the layout.
 
 ## Layout
 
