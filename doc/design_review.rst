@@ -99,6 +99,7 @@ The first review of the plan found the following faults.
      - en forces the latch to charge capacitor A first, capacitors held
        discharged, osc_out low.
      - startup bench from a transient with en low, at every corner.
+
 1.2 Review of the first cut
 ---------------------------
 
