@@ -41,20 +41,7 @@ module tb_fesga_ctrl;
 
   fesga_ctrl dut (.*);
 
-  fesga_tdc_model tdc (
-    .clk        (clk),
-    .act_clk    (act_clk),
-    .tdc_sync   (tdc_sync),
-    .tdc_meas   (tdc_meas),
-    .tdc_cal    (tdc_cal),
-    .tdc_arm    (tdc_arm),
-    .tdc_clr    (tdc_clr),
-    .tdc_dac    (tdc_dac),
-    .period     (period),
-    .frozen     (frozen),
-    .tdc_dec    (tdc_dec),
-    .violations (violations)
-  );
+  fesga_tdc_model tdc (.*);
 
   // --------------------------------------------------------------------------
   // Clock generation
