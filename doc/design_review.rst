@@ -329,8 +329,8 @@ following faults.
        at ss_cold and ss_hot, because the phases stand still and the
        channels' calibration errors add up.
      - serious
-     - None yet. White jitter and the 10 C ramp of the offset row spread the
-       phases and keep the count within +-3. A calibration that averages
+     - None yet. White jitter leaves -7 to +3 counts, and with the 10 C
+       ramp of the offset row the count stays within +-1. A calibration that averages
        several one-period ramps, or a dither of the act_clk phase, is the
        next step.
      - odd_ratio_quiet_count, odd_ratio_count and odd_ratio_drift_count of
