@@ -504,7 +504,7 @@ items stand open.
 Item                       State
 =========================  ==================================================================
 noise_counts (stretch)     1.96 to 3.17 counts rms in 1 s against 0.7 (.noise estimate).
-                           Chopping is deferred (FESGA architecture, section 7.2).
+                           Chopping (FESGA architecture, section 7.2) is the next step.
 period_jitter (stretch)    5.7 to 12.4 ps against 6 ps (.noise estimate), met at ff_cold only.
 tdc_gain (stretch)         -1.20 to +0.73 % against +-0.7 %, worst at ff_cold.
 interpolator residue       tens of counts at an exact odd ratio without jitter or drift
