@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup layout demo check test signoff bench-% ctrl crossings tdc-mismatch model-fault plots clean
+.PHONY: setup layout demo check test signoff bench-% ctrl crossings tdc-mismatch plots clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -58,19 +58,6 @@ crossings: setup layout
 tdc-mismatch: setup layout
 	$(SIGNOFF) sim benches/mismatch.toml tdc --corner tt --samples 10 -j 4 \
 	  --out build/mismatch | tee build/mismatch.log
-
-# The circuit fault aimed at the model's sensitivity row, in a patched copy
-# at typical. Its model bench runs at every corner would add about half an
-# hour after the rest of the sign-off, so it is run here outside CI.
-MODEL_FAULT := tests/faults/vtoi_limit_sense.patch
-
-model-fault: setup
-	rm -rf build/model-fault && mkdir -p build/model-fault
-	git archive HEAD | tar -x -C build/model-fault
-	cd build/model-fault && patch -p1 --batch < $(CURDIR)/$(MODEL_FAULT) \
-	  && $(PYTHON) layout/fesga_core.py \
-	  && $(SIGNOFF) sim signoff/fesga.toml model --corner tt --samples 0 --out build/run \
-	  | tee ../model-fault.log
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -44,6 +44,11 @@ class Timing:
     edge: float = 0.5e-9
 
 
+# The digital events set most steps, and a run at half this step moves the
+# oscillator period by less than the step-control table allows.
+TMAX = 1e-9
+
+
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -103,7 +108,7 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(env, timing, rel_points, saved, rgauge=4000.0):
+def deck(env, timing, rel_points, saved, rgauge=4000.0, tmax=TMAX):
     vdd = float(env["SIGNOFF_VDD"])
     t = timing
     tdc_nets = " ".join(f"p_{name}" for name in TDC_PINS)
@@ -160,9 +165,11 @@ adac [{outputs}] [{analog}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 {ties}
 
+.options klu
 .save {saves}
 .control
-tran 1n {t.stop:.6e}
+tran {tmax:.3e} {t.stop:.6e} 0 {tmax:.3e}
+rusage tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata {env['SIGNOFF_DIR']}/cosim.dat {saves}

@@ -17,16 +17,19 @@ STEP = 0.10
 MODEL_GAUGES = [3600.0, 4000.0, 4400.0]
 
 # Reset is released while act_clk is high, an eighth of a period after its
-# rise, so the next rise comes well after the synchronisers have filled.
-# After the calibration the first result is latched about 6 us after
-# enable (5.9 us at tt, 6.0 us at ss_hot), so this record holds 20 periods
-# and the closing conversion at every corner.
+# rise, so the next rise comes well after the synchronisers have filled. The
+# calibration ends by 4.1 us at 17.5 MHz, so the window opens on the fall at
+# 4.5 us at every corner. A result is latched about 25 clocks after its
+# closing boundary (1.29 us at tt, 1.45 us at 17.5 MHz), and enable falls
+# only after the 20th.
 ACT_PERIOD = 500e-9
 ACT_FIRST_RISE = 250e-9
-RESET_RELEASE = ACT_FIRST_RISE + 2 * ACT_PERIOD + ACT_PERIOD / 8
+RESET_RELEASE = ACT_FIRST_RISE + ACT_PERIOD + ACT_PERIOD / 8
 ENABLE_RISE = RESET_RELEASE + 50e-9
-STOP = ENABLE_RISE + 5.5e-6 + PERIODS * 1e-6 + 1.5e-6
-TIMING = cosim.Timing(stop=STOP, enable_rise=ENABLE_RISE, enable_fall=STOP - 1.2e-6,
+WINDOW_OPEN = 4.5e-6
+LAST_RESULT = WINDOW_OPEN + 2 * PERIODS * ACT_PERIOD + 1.6e-6
+STOP = LAST_RESULT + 0.4e-6
+TIMING = cosim.Timing(stop=STOP, enable_rise=ENABLE_RISE, enable_fall=LAST_RESULT + 0.1e-6,
                       act_period=ACT_PERIOD, act_first_rise=ACT_FIRST_RISE,
                       reset_release=RESET_RELEASE)
 
@@ -79,9 +82,11 @@ def main():
     params = block_params(env)
     # An open or shorted gauge is run by hand with --at rgauge=...
     rgauge = float(os.environ.get("SIGNOFF_RGAUGE", "4000"))
+    # The step-control table reruns the bench with --at tmax=...
+    tmax = float(os.environ.get("SIGNOFF_TMAX", cosim.TMAX))
     saved = ["osc_out", "a_valid", "a_done", "a_overflow", "a_osc_dead"] + \
             [f"a_result{k}" for k in range(16)]
-    data = cosim.simulate(env, cosim.deck(env, TIMING, gauge_steps(TIMING), saved, rgauge))
+    data = cosim.simulate(env, cosim.deck(env, TIMING, gauge_steps(TIMING), saved, rgauge, tmax))
 
     t = data["time"]
     valid = measure.crossings(t, data["v(a_valid)"], vdd / 2, "rise")
@@ -90,10 +95,15 @@ def main():
     counts = [measure.decode_count(cosim.word(data, "a_result", moment + 5e-9, 16, vdd))
               for moment in valid]
     print(f"periods_latched = {len(counts)}")
+    for index in (0, PERIODS - 1):
+        if index < len(counts):
+            print(f"result{index + 1}_us = {valid[index] * 1e6:.3f}")
     for name, seen in flags.items():
         print(f"{name}_seen = {seen}")
     if len(counts) < PERIODS:
         raise SystemExit(f"system: {len(counts)} results latched, {PERIODS} needed")
+    if valid[PERIODS - 1] > TIMING.enable_fall:
+        raise SystemExit("system: the 20th result latched after enable fell")
 
     f0 = measure.frequency(t, data["v(osc_out)"], vdd / 2, settle=0.0)
     print(f"osc_mean_mhz = {f0 / 1e6:.4f}")

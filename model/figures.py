@@ -24,12 +24,13 @@ def _channels(params):
     return [replay.channel_from_record(c) for c in params["channels"]]
 
 
-def window_count(params, osc, act_freq, relative, delta_temp, jitter=True, seed=1,
+def window_count(params, osc, act_freq, relative, delta_temp, channels, jitter=True, seed=1,
                  window=WINDOW):
     """Latched count of one window opening at t = 0 on an act_clk fall.
 
     relative and delta_temp are functions of time. The window's last result
     closes the up half that ends one window after the opening boundary.
+    channels None takes an exact interpolator.
     """
     act_period = 1 / act_freq
     results = int(round(window * act_freq / 2))
@@ -44,12 +45,26 @@ def window_count(params, osc, act_freq, relative, delta_temp, jitter=True, seed=
 
     table = replay.phase_from_waveform(grid, frequency_at, phase0=0.25)
     jitter_s = params["jitter_s"] if jitter else 0.0
-    return int(replay.replay(table, falls, _channels(params), jitter_s, seed)[-1])
+    return int(replay.replay(table, falls, channels, jitter_s, seed)[-1])
 
 
-def corner_figures(params, seed=1, show=True):
-    """Sensitivity, offset, noise and odd-ratio figures of one corner, from the model."""
-    osc = oscillator.fit(params["freq"], params["temp"])
+def still(t):
+    return np.zeros_like(t)
+
+
+def show_figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def sine_figures(params, transfer=None, seed=1, show=True):
+    """Sensitivity of one corner, from the model, with an exact interpolator.
+
+    The oscillator runs only at the corner temperature, which the window
+    keeps. transfer, a list of measured channel records, gives the count
+    that the interpolator's measured transfer would read instead.
+    """
+    osc = oscillator.fit(params["freq"], params["temp"], with_temp=False)
     f0 = oscillator.frequency(osc, oscillator.NOMINAL, params["temp"])
     slope = oscillator.slope(osc)
     act_freq = 2 * RESONANCE
@@ -59,8 +74,29 @@ def corner_figures(params, seed=1, show=True):
     def sine(t):
         return -SINE_PEAK * np.sin(math.pi * act_freq * t)
 
-    def still(t):
-        return np.zeros_like(t)
+    found = {
+        "f0_mhz": f0 / 1e6,
+        "slope": slope,
+        "count_ideal": 2 / math.pi * slope * f0 * SINE_PEAK * WINDOW,
+        "count_sine": window_count(params, osc, act_freq, sine, still, None, seed=seed),
+        "count_noise_rms_estimate": 2 / math.pi * f0 * params["y_8k6"] * math.sqrt(WINDOW),
+    }
+    if transfer is not None:
+        channels = [replay.channel_from_record(c) for c in transfer]
+        found["count_sine_tt_transfer"] = window_count(params, osc, act_freq, sine, still,
+                                                       channels, seed=seed)
+        found["tdc_transfer_move_counts"] = found["count_sine_tt_transfer"] - found["count_sine"]
+    if show:
+        show_figures(found)
+    return found
+
+
+def corner_figures(params, seed=1, show=True):
+    """Offset, noise and odd-ratio figures of one corner, from the model."""
+    osc = oscillator.fit(params["freq"], params["temp"])
+    f0 = oscillator.frequency(osc, oscillator.NOMINAL, params["temp"])
+    act_freq = 2 * RESONANCE
+    channels = _channels(params)
 
     def ramp(t):
         return RAMP * (t / WINDOW - 0.5)
@@ -70,19 +106,17 @@ def corner_figures(params, seed=1, show=True):
 
     found = {
         "f0_mhz": f0 / 1e6,
-        "slope": slope,
-        "count_ideal": 2 / math.pi * slope * f0 * SINE_PEAK * WINDOW,
-        "count_sine": window_count(params, osc, act_freq, sine, still, seed=seed),
-        "count_ramp": window_count(params, osc, act_freq, still, ramp, seed=seed),
+        "count_ramp": window_count(params, osc, act_freq, still, ramp, channels, seed=seed),
         "count_noise_rms_estimate": 2 / math.pi * f0 * params["y_8k6"] * math.sqrt(WINDOW),
         "odd_ratio": odd,
-        "odd_ratio_count": window_count(params, osc, odd_act, still, still, seed=seed),
-        "odd_ratio_quiet_count": window_count(params, osc, odd_act, still, still, jitter=False),
-        "odd_ratio_drift_count": window_count(params, osc, odd_act, still, ramp, seed=seed),
+        "odd_ratio_count": window_count(params, osc, odd_act, still, still, channels, seed=seed),
+        "odd_ratio_quiet_count": window_count(params, osc, odd_act, still, still, channels,
+                                              jitter=False),
+        "odd_ratio_drift_count": window_count(params, osc, odd_act, still, ramp, channels,
+                                              seed=seed),
     }
     if show:
-        for name, value in found.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        show_figures(found)
     return found
 
 

@@ -192,12 +192,26 @@ def test_saturation():
 # Figures
 # ----------------------------------------------------------------------------
 
-def test_corner_figures_synthetic():
-    found = figures.corner_figures(synthetic_record(), show=False)
+def test_sine_figures_synthetic():
+    found = figures.sine_figures(synthetic_record(), show=False)
     f0 = synthetic_frequency(4000, 27.0)
     slope = 23.2 / 25.7
     assert found["count_ideal"] == pytest.approx(2 / math.pi * slope * f0 * 0.00023)
     assert found["count_sine"] == pytest.approx(found["count_ideal"], abs=3)
+
+
+def test_sine_figures_record(record):
+    found = figures.sine_figures(record, record["channels"], show=False)
+    assert found["f0_mhz"] == pytest.approx(19.53, rel=1e-4)
+    assert found["slope"] == pytest.approx(0.973, abs=0.001)
+    assert found["count_sine"] >= 2000
+    assert found["count_sine"] == pytest.approx(found["count_ideal"], rel=0.002)
+    assert abs(found["tdc_transfer_move_counts"]) <= 2
+
+
+def test_corner_figures_synthetic():
+    found = figures.corner_figures(synthetic_record(), show=False)
+    f0 = synthetic_frequency(4000, 27.0)
     assert -2 <= found["count_ramp"] <= 2
     assert found["odd_ratio"] % 2 == 1
     assert abs(f0 / figures.RESONANCE - found["odd_ratio"]) <= 1
@@ -206,9 +220,6 @@ def test_corner_figures_synthetic():
 def test_corner_figures_record(record):
     found = figures.corner_figures(record, show=False)
     assert found["f0_mhz"] == pytest.approx(19.53, rel=1e-4)
-    assert found["slope"] == pytest.approx(0.973, abs=0.001)
-    assert found["count_sine"] >= 2000
-    assert found["count_sine"] == pytest.approx(found["count_ideal"], rel=0.002)
     assert -2 <= found["count_ramp"] <= 2
 
 
