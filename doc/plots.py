@@ -132,7 +132,7 @@ def field_counts(params, fields_ut):
         peak = per_tesla * field * 1e-6
         counts.append(figures.window_count(
             params, osc, act_freq, lambda t, peak=peak: -peak * np.sin(math.pi * act_freq * t),
-            still))
+            still, figures._channels(params)))
     return np.array(counts)
 
 
