@@ -108,8 +108,10 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def deck(env, timing, rel_points, saved, rgauge=4000.0, tmax=TMAX):
+def deck(env, timing, rel_points, saved, rgauge=4000.0):
     vdd = float(env["SIGNOFF_VDD"])
+    # The step-control table reruns a bench with --at tmax=...
+    tmax = float(os.environ.get("SIGNOFF_TMAX", TMAX))
     t = timing
     tdc_nets = " ".join(f"p_{name}" for name in TDC_PINS)
     ties = "\n".join(f"r_{name} a_{name} p_{name} 500" for name in TDC_PINS)

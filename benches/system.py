@@ -82,11 +82,9 @@ def main():
     params = block_params(env)
     # An open or shorted gauge is run by hand with --at rgauge=...
     rgauge = float(os.environ.get("SIGNOFF_RGAUGE", "4000"))
-    # The step-control table reruns the bench with --at tmax=...
-    tmax = float(os.environ.get("SIGNOFF_TMAX", cosim.TMAX))
     saved = ["osc_out", "a_valid", "a_done", "a_overflow", "a_osc_dead"] + \
             [f"a_result{k}" for k in range(16)]
-    data = cosim.simulate(env, cosim.deck(env, TIMING, gauge_steps(TIMING), saved, rgauge, tmax))
+    data = cosim.simulate(env, cosim.deck(env, TIMING, gauge_steps(TIMING), saved, rgauge))
 
     t = data["time"]
     valid = measure.crossings(t, data["v(a_valid)"], vdd / 2, "rise")
