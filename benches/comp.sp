@@ -74,6 +74,7 @@ print margin_mirror_in_mv margin_tail_mv
 save v(vdd) v(vth) v(xdut.xosc.xcore.capa) v(xdut.xosc.xcore.capb) v(xdut.xosc.xcore.trip_a)
 + v(xdut.xosc.xcore.gate_a) v(xdut.xosc.xcore.gate_b)
 tran 20p 1.2u 0 100p
+rusage tranpoints trantime
 let half = v(vdd)[0] / 2
 let capa = v(xdut.xosc.xcore.capa)
 let capb = v(xdut.xosc.xcore.capb)

@@ -30,6 +30,7 @@ cclk   clk     0   5f
 .control
 save v(vdd) v(vth) v(idrain) v(xdut.capa) v(xdut.capb) v(xdut.trip_a) v(xdut.gate_b)
 tran 20p 1.2u 0 100p
+rusage tranpoints trantime
 let half = v(vdd)[0] / 2
 let capa = v(xdut.capa)
 let capb = v(xdut.capb)

@@ -42,7 +42,10 @@ set wr_vecnames
 save osc_out vdd#branch
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-tran 20p 1.0u 0 100p
+option klu
+option trtol=1
+tran 20p 1.0u 0 1n
+rusage tranpoints trantime
 
 * ---------------------------------------------------------------- waveforms
 let isupply = -vdd#branch

@@ -132,7 +132,9 @@ set e_white = "$&e_white"
 
 * ---------------------------------------------------------------- ramp timing
 save vdd osc_out oth v(xosc.xosc.xcore.capb)
-tran 20p 1.3u 0 100p
+option trtol=1
+tran 20p 1.3u 0 1n
+rusage tranpoints trantime
 let half = v(vdd)[0] / 2
 meas tran t_first when osc_out=half rise=6
 meas tran t_last  when osc_out=half rise=16

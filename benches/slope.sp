@@ -43,13 +43,19 @@ set wr_vecnames
 save osc_out
 
 * ---------------------------------------------------------------- low gauge
-tran 20p 1.0u 0 100p
+option klu
+option trtol=1
+tran 20p 1.0u 0 1n
+rusage tranpoints trantime
 wrdata slope_lo.txt osc_out
 
 * ---------------------------------------------------------------- high gauge
 alterparam rgauge=4040
 reset
-tran 20p 1.0u 0 100p
+option klu
+option trtol=1
+tran 20p 1.0u 0 1n
+rusage tranpoints trantime
 wrdata slope_hi.txt osc_out
 .endc
 .end

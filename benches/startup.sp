@@ -40,7 +40,10 @@ rd2    d2 q1  1k
 set wr_singlescale
 set wr_vecnames
 save osc_out en
-tran 20p 1.4u 0 100p
+option klu
+option trtol=1
+tran 20p 1.4u 0 1n
+rusage tranpoints trantime
 wrdata startup.txt osc_out en
 .endc
 .end

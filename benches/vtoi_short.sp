@@ -40,7 +40,10 @@ rd2    d2 q1  1k
 
 .control
 save osc_out vdd @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 20p 2u 0 100p
+option klu
+option trtol=1
+tran 20p 2u 0 1n
+rusage tranpoints trantime
 
 * ---------------------------------------------------------------- uniform record
 let follower = @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
