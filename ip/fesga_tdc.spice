@@ -42,34 +42,47 @@ xpc y c n2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=
 .ends fesga_tdc_nor3
 
 * ---------------------------------------------------------------- comparator
-* PMOS-input strong-arm latch, evaluating while clk is low. Its reference
-* input is vss, so the channel needs no reference voltage.
+* Static PMOS preamplifier ahead of a PMOS-input strong-arm latch that
+* evaluates while clk is low. The preamplifier divides the latch offset by
+* its gain. Its outputs fall as its inputs rise, so they reach the latch
+* crossed. The reference input is vss, so the channel needs no reference
+* voltage.
 .subckt fesga_tdc_comp inp inn clk dec vdd vss
-xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin1  x1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2  x2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp1  o1 o2 x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcp2  o2 o1 x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcn1  o1 o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcn2  o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preamplifier
+xrt   vdd  ptail vss        sky130_fd_pr__res_high_po   w=0.35 l=75                                      $ about 10 uA for the pair at tt
+xpa1  a1   inp   ptail ptail sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 holds pair mismatch near 3 mV
+xpa2  a2   inn   ptail ptail sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpa1
+xrl1  a1   vss   vss        sky130_fd_pr__res_high_po   w=0.35 l=60                                      $ sets gain and a latch input near 0.3 V
+xrl2  a2   vss   vss        sky130_fd_pr__res_high_po   w=0.35 l=60                                      $ matches xrl1
+
+* latch
+xtail tail clk   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ fast tail, decides in a few ns
+xin1  x1   a2    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ lvt keeps headroom at 0.3 V inputs
+xin2  x2   a1    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ matches xin1
+xcp1  o1   o2    x1    vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ short for fast regeneration
+xcp2  o2   o1    x2    vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ matches xcp1
+xcn1  o1   o2    vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ half of xcp1 for balanced regeneration
+xcn2  o2   o1    vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ matches xcn1
 
 * reset low while clk is high
-xr1 o1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr2 o2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr3 x1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr4 x2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr1   o1   clk   vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ clears o1 well within reset
+xr2   o2   clk   vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ matches xr1
+xr3   x1   clk   vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ clears x1 well within reset
+xr4   x2   clk   vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58  $ matches xr3
 
 * decision held through reset
-xs1 o1 decb dec vdd vss fesga_tdc_nor2
-xs2 o2 dec decb vdd vss fesga_tdc_nor2
+xs1   o1   decb  dec   vdd   vss fesga_tdc_nor2
+xs2   o2   dec   decb  vdd   vss fesga_tdc_nor2
 .ends fesga_tdc_comp
 
 * ---------------------------------------------------------------- channel
 * A 2^j unit capacitor per bit hangs from the top plate. A set bit pulls its
 * bottom plate from vdd to vss and takes 2^j codes off the top plate, so the
 * code and the threshold both scale with vdd and the conversion needs no
-* reference. The pedestal capacitor lifts the plate by 16 codes when clr
-* falls, which keeps the comparator offset inside the range.
+* reference. The pedestal capacitor lifts the plate by 28 codes when clr
+* falls, which keeps four sigma of the comparator offset inside the range
+* while a full period still fits below code 255.
 .subckt fesga_tdc_channel vdd vss iramp ron clr clk dec d0 d1 d2 d3 d4 d5 d6 d7
 
 * ramp steering and clear
@@ -78,7 +91,7 @@ xclear top  clr vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 
 * capacitor array, unit 1.5 um square
 xcf  top vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50             $ sets 255 codes near 0.45 V at 1.98 V
-xcp  top bp   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16 mult=16
+xcp  top bp   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=28 mult=28  $ holds four sigma of offset
 xc0  top b0   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1
 xc1  top b1   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2
 xc2  top b2   sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4
