@@ -9,9 +9,9 @@ module fesga_tdc_model #(
   parameter real GAIN_0       = 151.3,
   parameter real GAIN_1       = 147.8,
   parameter real GAIN_2       = 155.1,
-  parameter real PEDESTAL_0   = 16.37,
-  parameter real PEDESTAL_1   = 15.62,
-  parameter real PEDESTAL_2   = 17.05,
+  parameter real PEDESTAL_0   = 28.37,
+  parameter real PEDESTAL_1   = 25.62,
+  parameter real PEDESTAL_2   = 31.05,
   parameter real STOP_DELAY   = 0.3,
   parameter int  REPORT_LIMIT = 10
 ) (
