@@ -136,12 +136,14 @@ option trtol=1
 tran 20p 1.3u 0 1n
 rusage tranpoints trantime
 let half = v(vdd)[0] / 2
+* Six periods from the sixth rise fit in the record down to 11 MHz, which a
+* slow gauge or a failing current limit can reach.
 meas tran t_first when osc_out=half rise=6
-meas tran t_last  when osc_out=half rise=16
+meas tran t_last  when osc_out=half rise=12
 meas tran t_low   when v(xosc.xosc.xcore.capb)=0.1 rise=12
 meas tran t_high  when v(xosc.xosc.xcore.capb)=0.3 rise=12
 meas tran v_th    find v(oth) at=t_high
-let period = (t_last - t_first) / 10
+let period = (t_last - t_first) / 6
 let ramp = 0.2 / (t_high - t_low)
 let t_c = v_th / ramp
 let slope_factor = 2 * t_c / period

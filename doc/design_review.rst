@@ -341,6 +341,9 @@ following faults.
        bench's sweep stops on too narrow a phase span, so the sensitivity
        row reads as not measured rather than low.
      - minor
-     - None yet. The sweep could measure the period from its own waveform
-       and repeat with a corrected act_clk period.
-     - make model-fault, listed in signoff/pending as fault-model.
+     - The sensitivity row comes from the model_sine bench, which runs the
+       oscillator at 3.96, 4.00 and 4.04 kOhm and the noise deck at the
+       corner and replays the window with an exact interpolator, so no
+       sweep stands between the fault and the count.
+     - The fault vtoi_limit_sense of signoff/fesga.toml in the sign-off
+       run.

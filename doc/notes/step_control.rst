@@ -21,7 +21,10 @@ The figure is a frequency, a period or a delay, never an integer count:
 * startup: the settled period, the mean period of the rising edges of
   ``startup.txt`` in the second half of the record. ``t_start_ns`` moves by
   whole periods and is not used.
-* vtoi_short: ``osc_mhz_short``. noise: ``f0_mhz`` of its transient.
+* vtoi_short: ``osc_mhz_short``. noise: ``f0_mhz`` of its transient, over
+  rises 6 to 16 in these runs. The deck now takes rises 6 to 12, so that an
+  oscillator slowed to 11 MHz by a fault still gives a figure, and read the
+  same 19.524 MHz at tt.
 * comp and core: ``t_d_ns``.
 * vtoi_loop.sp is an AC deck and has no transient step.
 * The cosim deck of the system and model benches (``benches/cosim.py``):
