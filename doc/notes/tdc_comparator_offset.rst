@@ -97,6 +97,98 @@ that sample's offset and not a wrong decision.
 The same slow-ramp testbench at 1.62 V with the ss mm section and nominal
 passives gave a sigma of 6.8 mV at 125 C and 5.4 mV at -40 C.
 
+3.3 Attempt 3, charge step at the start of a ramp
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The calibrated gain is the difference of a one-period calibration
+conversion and the zero conversion, while the fitted gain is a slope. A
+charge that every ramp carries therefore enters the calibrated gain in full
+and leaves the fitted gain untouched.
+
+The step was measured in a scratch deck of fesga_tdc (schematic, no
+mismatch, reltol 1e-4, 5 ps maximum step). iramp is fed by an ideal source
+of about 30 uA with 15 fF on the node, and osc_out is held high, so the
+comparators stay in reset. tdc_cal, the arm and the clear pins are driven
+through 500 Ohm with 0.2 ns edges, as the controller drives them in the
+cosim deck. Channels 0, 1 and 2 receive calibration pulses of 1, 0.4 and
+1.4 periods in turn. Each channel's charge is then read in codes by
+switching its bottom plates to a code near its ramp and reading the
+residual top-plate voltage near the pedestal level, which keeps the
+nonlinear gate capacitance of the preamplifier out of the reading. The step
+is the one-period charge less the difference of the 1.4 and 0.4 period
+charges.
+
+With the committed sizes the step is about -0.9 codes at every corner. The
+window chain does not cause it. ron0 is 22 ps longer than tdc_cal at tt and
+13 ps longer at ss_hot, which is worth less than +0.1 codes, and narrowing
+xsteer from 2 to 0.42 um moved the error by only 0.03 %. The step comes
+from the handover between xdump and xsteer. Before a ramp the dump holds
+iramp at 12 mV (tt) while the top plate sits at the pedestal level of
+41 mV, and dump falls 97 ps after ron0 rises (172 ps at ss_hot). While both
+switches conduct, the top plate discharges into the dump, and the iramp
+node is then charged up to the ramp's level from the ramp current. A
+narrower and longer xdump idles iramp higher and turns the step positive,
+as the following table shows (tt, 51 ns period).
+
+==========  ===========
+xdump, um   Step, codes
+==========  ===========
+2 / 0.15    -0.85
+0.42 / 0.3  +0.06
+0.42 / 0.5  +0.22
+0.42 / 1    +0.58
+==========  ===========
+
+At each corner's own period the scratch deck gives the steps of the
+following table. With xdump at 0.42/0.3 um iramp idles at 225 mV at ss_hot
+and 67 mV at ff_cold.
+
+=======  ==========  ========================  ==========================
+Corner   Period, ns  Step at 2 / 0.15, codes   Step at 0.42 / 0.3, codes
+=======  ==========  ========================  ==========================
+tt       51.2        -0.85                     +0.06 (51 ns)
+ss_hot   56.2        -0.89                     +0.19
+ff_cold  45.85       -0.92                     +0.00
+=======  ==========  ========================  ==========================
+
+The model bench (12-boundary sweep, schematic, no mismatch, one run per
+corner) did not follow the scratch deck. Its figures are given in the
+following table, each written as channels 0/1/2, with the committed xdump
+for reference.
+
+=======  ==========  ==========  =================  ===========  ===================
+Corner   xdump, um   Zero        Fitted             Calibrated   Gain error, %
+=======  ==========  ==========  =================  ===========  ===================
+tt       2 / 0.15    28/28/28    157.3/157.2/156.1  156/156/156  -0.80/-0.76/-0.07
+tt       0.42 / 0.3  28/28/28    157.5/157.1/157.6  157/157/157  -0.32/-0.08/-0.38
+tt       0.42 / 0.5  28/28/28    157.6/157.1/157.7  157/157/157  -0.37/-0.08/-0.43
+ss_hot   2 / 0.15    28/28/28    154.4/153.3/154.8  152/153/153  -1.53/-0.16/-1.17
+ss_hot   0.42 / 0.3  28/28/28    153.9/140.0/154.8  153/153/153  -0.57/+9.27/-1.17
+ss_hot   0.42 / 0.5  28/28/28    154.3/153.6/130.3  154/154/154  -0.21/+0.27/+18.15
+ff_cold  2 / 0.15    26/26/26    161.8/161.7/161.1  162/162/162  +0.14/+0.21/+0.57
+ff_cold  0.42 / 0.3  28/28/28    162.5/161.6/161.6  161/161/161  -0.90/-0.35/-0.38
+ff_cold  0.42 / 0.5  28/28/28    161.4/161.3/162.0  161/161/161  -0.24/-0.20/-0.59
+=======  ==========  ==========  =================  ===========  ===================
+
+At tt both resized dumps raised every calibrated count by one and halved
+the worst error, but left it at -0.38 and -0.43 %. At ff_cold the zero code
+rose by two and the calibration code by one, so the calibrated count fell
+by one. The scratch deck does not explain the zero code, because the zero
+conversion carries no ramp. Each corner gives a single zero and
+calibration conversion per channel, and the three channels lie within one
+code of each other, so one run per corner cannot resolve a change of less
+than a code. At ss_hot both resized dumps produced one wrong boundary
+conversion, which the committed sizes did not. In the 0.42/0.3 um run
+channel 1 read 128 where its fit gives about 95, because the MSB trial was
+kept with the residue about 33 codes below the threshold. In the 0.42/0.5 um
+run channel 2 read 64 where its fit gives about 44. Neither fault has been
+traced. The 0.42/0.3 um dump idles iramp at 225 mV at ss_hot against
+20 mV with the committed size, so the off steering switches of the
+converting channels see a larger drain voltage.
+
+The target of +-0.35 % at tt, ss_hot and ff_cold was not met, so xdump
+stays at 2/0.15 um and the ten-sample mismatch run was not repeated.
+
 4 Fix
 -----
 
@@ -201,7 +293,9 @@ a sample tend to share a sign. In sample 8 every intercept lies about 1.2
 codes below the zero code, and in sample 5 every intercept lies above it.
 This points at a charge step that every ramp carries and the zero-length
 conversion does not, set by blocks the channels share, rather than at the
-comparators. It has not been traced. A single integer zero code and
+comparators. Section 3.3 traces about 0.9 codes of it to the handover
+between xdump and xsteer, but a resized xdump did not bring the model bench
+within +-0.35 %. A single integer zero code and
 calibration code leave up to one code of quantization on top of it.
 
 The offset was measured at tt, ss_hot and ss_cold only, with nominal
