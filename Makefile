@@ -29,7 +29,7 @@ build/gds/fesga_core.gds: layout/fesga_core.py
 # The demo succeeds once the whole circuit has latched its count, and prints
 # the model's prediction of the same record beside it.
 demo: setup layout
-	@echo "The whole circuit runs at typical for about 25 minutes."
+	@echo "The whole circuit runs at typical for about 8 minutes."
 	@mkdir -p build/demo
 	-$(SIGNOFF) sim signoff/fesga.toml system --corner tt --samples 0 --out build/demo/run \
 	  | tee build/demo/system.log

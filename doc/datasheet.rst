@@ -130,17 +130,17 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit 9587483, which runs ``signoff run`` on
+clean clone of commit c507546, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
 (Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. The run ended after 98.4 minutes with SIGNOFF PASS
-for fesga_core and for fesga. The schematic
+interpolator from their schematics. The run ended after 23.2 minutes with
+SIGNOFF PASS for fesga_core and for fesga. The schematic
 rows come from ``signoff sim signoff/fesga.toml freq slope startup comp
 --schematic --samples 0`` at commit 3232d05, whose blocks are unchanged,
-with no wiring load on the core. The model's figures come from the model
-bench and the system bench of the sign-off run, which run their own blocks
-at each corner.
+with no wiring load on the core. The model's figures come from the model,
+model_sine and system benches of the sign-off run, which run their own
+blocks at each corner.
 
 The following table gives the rows at each corner, extracted (ext) from the
 sign-off run and from the schematic (sch) where that was run.
@@ -148,21 +148,21 @@ sign-off run and from the schematic (sch) where that was run.
 =====================  =====  =======  =======  =======  ============  =======
 Row                    Run    tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
 =====================  =====  =======  =======  =======  ============  =======
-freq_4k, MHz           ext    19.53    17.76    17.79    21.58         21.82
+freq_4k, MHz           ext    19.52    17.76    17.79    21.57         21.81
 freq_4k, MHz           sch    21.53    19.51    19.25    23.82         24.34
-slope                  ext    0.973    0.968    0.983    0.972         0.993
+slope                  ext    0.970    0.965    0.991    0.977         0.965
 slope                  sch    0.980    0.984    1.009    0.996         0.971
 startup, ns            ext    196      315      285      182           155
 startup, ns            sch    186      306      317      214           104
 vtoi_pm worst, deg     ext    97.9     95.7     97.9     92.5          99.0
-power, mW              ext    1.108
-system count           ext    37       33       34       41            42
-system prediction      model  38.0     35.0     36.0     43.0          42.0
-model error, %         model  2.7      6.1      5.9      4.9           0.0
-count_sine             model  2763     2508     2569     3067          3125
-count_ramp             model  1        0        0        1             1
+power, mW              ext    1.155
+system count           ext    37       34       34       41            41
+system prediction      model  38.0     35.0     35.0     43.0          42.0
+model error, %         model  2.7      2.9      2.9      4.9           2.4
+count_sine             model  2774     2510     2582     3086          3081
+count_ramp             model  0        0        -1       1             0
 short_current, uA      ext    152.7    146.3    130.6    175.4         176.8
-short_osc, MHz         ext    29.5     25.6     23.2     37.4          37.8
+short_osc, MHz         ext    29.5     25.6     23.2     37.5          37.8
 core_delay, ns         ext    2.13     2.48     1.90     2.02          1.98
 =====================  =====  =======  =======  =======  ============  =======
 
@@ -172,7 +172,7 @@ schematic, which carries no wiring load once the core is drawn, runs about
 10 % faster (24.34 MHz at ff_cold, outside 17 to 23 MHz). Magic also counts
 about 56 fF of met4 over met3 inside each MIM unit, 4 % of the timing
 capacitance, which the capm top plate probably shields in silicon. The
-extracted window of 17.76 to 21.82 MHz keeps the silicon under 23 MHz if
+extracted window of 17.76 to 21.81 MHz keeps the silicon under 23 MHz if
 that part is a double count. The mismatch run of the freq bench (30 fixed
 seeds at tt, extracted) gives a frequency sigma of 1.32 % of the mean,
 against the 1.5 % stretch row. core_delay is the comparator, latch and
@@ -222,40 +222,49 @@ run are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-codes per period, channel 0            158.1     154.6     152.9     200.5         162.9
-codes per period, channel 1            158.1     154.6     154.2     199.9         160.7
-codes per period, channel 2            157.1     153.0     154.5     200.0         161.9
-zero codes, channels 0/1/2             14/14/14  14/14/14  14/14/14  13/13/13      14/14/14
-calibrated gain against fit, worst %   -0.70     0.65      0.73      -0.24         -1.20
-largest residual, codes                0.51      0.34      0.78      0.17          1.02
+codes per period, channel 0            157.3     153.5     154.4     200.4         161.8
+codes per period, channel 1            157.2     153.7     153.2     199.1         161.7
+codes per period, channel 2            156.1     153.2     154.8     200.2         161.1
+zero codes, channels 0/1/2             28/28/28  27/27/27  28/28/28  27/27/27      26/26/26
+calibrated gain against fit, worst %   -0.80     0.53      -1.53     -0.72         0.56
+largest residual, codes                0.38      0.44      0.41      0.34          0.47
 =====================================  ========  ========  ========  ============  ========
 
-The fixed-seed mismatch run (``make tdc-mismatch``, ten samples at tt,
-schematic core, commit 85078b8 of the interpolator, which is unchanged
-since) gives the following per-channel figures.
+The zero codes of 26 to 28 hold four sigma of the comparator offset above
+code 0, and the largest calibration code, 226 at ss_hot_rclow, stays 29
+codes below 255.
+
+Each channel's comparator is a static PMOS preamplifier ahead of a
+strong-arm latch, with an input offset sigma of 5.2 mV at tt (slow-ramp
+testbench, 20 samples, schematic), and a 28-code pedestal holds four sigma.
+The fixed-seed mismatch run (ten samples at tt, the 24-boundary sweep of
+``make tdc-mismatch`` run with three jobs, extracted core, interpolator of
+commit 4b5149d) gives the following per-channel figures.
 
 ======  ==================  ==================  ==================  ==============
 Sample  Channel 0           Channel 1           Channel 2           Gain error, %
         zero, codes/period  zero, codes/period  zero, codes/period
 ======  ==================  ==================  ==================  ==============
-none    14, 154.1           14, 153.8           14, 153.9           0.12
-1       1, 152.3            0, 149.7            68, 152.8           -1.80
-2       0, 150.2            19, 150.5           0, 125.1            -5.46
-3       0, 131.6            25, 158.9           71, 158.4           -11.86
-4       0, 131.3            0, 146.0            30, 155.2           -10.30
-5       72, 155.7           0, 127.0            36, 157.4           4.75
-6       0, 152.8            22, 154.4           0, 146.8            -5.75
-7       23, 155.4           0, 155.6            0, 162.1            -13.01
-8       0, 145.9            0, 139.1            3, 156.1            -10.89
-9       0, 152.7            26, 154.0           48, 153.6           -1.78
-10      2, 153.2            39, 153.0           54, 155.8           -0.53
+1       28, 156.4           27, 155.7           31, 156.2           -0.88
+2       26, 158.0           29, 157.0           33, 158.1           -0.67
+3       30, 159.5           26, 158.7           22, 158.2           -1.07
+4       28, 155.7           22, 155.1           25, 155.7           -1.08
+5       28, 152.7           32, 153.3           26, 152.8           0.23
+6       26, 155.1           25, 156.9           25, 156.5           0.61
+7       28, 159.8           29, 159.7           32, 159.3           -1.05
+8       29, 154.3           29, 154.7           23, 154.7           -1.08
+9       28, 156.4           30, 155.8           24, 156.3           -0.86
+10      29, 159.9           32, 161.1           31, 160.0           -0.70
 ======  ==================  ==================  ==================  ==============
 
-In several samples a channel's zero-length conversion clips at code 0,
-because the comparator's trip point spreads 40 to 60 mV under mismatch
-against a 16-code pedestal, so the calibration is wrong by up to 13 %.
-doc/notes/tdc_comparator_offset.rst gives the cause, and the item stands in
-signoff/pending.
+Every zero code now lies between 22 and 33, so no conversion clips. The
+gain error of the worst channel reaches -1.08 %, and five channels of
+thirty lie just outside +-1 %. Most of it is one code of calibration
+quantisation on top of a charge step of about -0.9 codes that every ramp
+carries from the handover between the dump switch and the ramp switch. A
+smaller dump switch removed the step in a scratch deck but gave wrong
+conversions at ss_hot, and was not kept (doc/notes/tdc_comparator_offset.rst,
+three attempts). The item stands in signoff/pending.
 
 Model
 -----
@@ -270,7 +279,13 @@ deck's .noise run, and each interpolator channel's gain, offset and zero
 code from a 12-boundary sweep of the act_clk phase. benches/model.py runs
 these blocks at the corner and then replays fesga_ctrl over whole 1 s
 windows in numpy, with boundary phases, 8-bit codes, calibration, weights
-and rounding as in the RTL. On short records the replay gives the same
+and rounding as in the RTL. The sensitivity comes from a shorter bench,
+benches/model_sine.py, which runs the oscillator at 3.96, 4.000 and
+4.04 kOhm and the noise deck at the corner temperature and replays the
+window with an exact interpolator and the white jitter. It also replays the
+same window with the channels measured at tt (model/tdc_transfer_tt.json,
+written by model/transfer_record.py from a model bench run at tt) and
+prints by how much that moves the count. On short records the replay gives the same
 result and codes as fesga_ctrl in Icarus (tests/test_model_replay.py).
 
 The reference chain is printed by the model bench: 80 mA, 1 mT and 520 um
@@ -280,31 +295,34 @@ demodulation factor. The field is therefore 1 mT for a 0.023 % peak
 change, and one count is 1000 / count_sine uT.
 
 The following table gives the model's figures at each corner from the
-model bench of the sign-off run. count_sine is the count of a 0.023 % peak
-sine at 8.6 kHz in 1 s, and count_ramp the zero-field count under a 10 C
-ramp across the window with the channels, quantisation and white jitter
-(seed 1). The noise is the .noise estimate of section 4, and the
+model_sine and model benches of the sign-off run. count_sine is the count of
+a 0.023 % peak sine at 8.6 kHz in 1 s with an exact interpolator and white
+jitter (seed 1), and the move is the change that the interpolator measured
+at tt would make to it. count_ramp is the zero-field count under a 10 C
+ramp across the window with the measured channels, quantisation and white
+jitter (seed 1). The noise is the .noise estimate of section 4, and the
 resolution is that noise in uT.
 
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-f0 at 4.000 kOhm, MHz                  19.526    17.762    17.792    21.579        21.815
-slope of the fit                       0.9665    0.9646    0.9861    0.9708        0.9782
-frequency against temperature, ppm/K   -42.5     -112.6    287.4     242.4         -189.4
+f0 at 4.000 kOhm, MHz                  19.524    17.765    17.788    21.574        21.810
+slope of the fit                       0.9703    0.9651    0.9914    0.9770        0.9649
+frequency against temperature, ppm/K   -53.3     -111.9    303.6     250.3         -175.8
 gauge_tc of res_high_po, ppm/K         508       354       704       704           354
-ideal count, 2/pi S f0 0.023 %         2763      2509      2569      3067          3125
-count_sine, counts                     2763      2508      2569      3067          3125
-sensitivity, counts/uT                 2.76      2.51      2.57      3.07          3.12
-count_ramp, counts                     1         0         0         1             1
-offset, uT                             0.36      0.00      0.00      0.33          0.32
+ideal count, 2/pi S f0 0.023 %         2774      2510      2582      3086          3082
+count_sine, counts                     2774      2510      2582      3086          3081
+move by the tt interpolator, counts    0         0         0         0             1
+sensitivity, counts/uT                 2.77      2.51      2.58      3.09          3.08
+count_ramp, counts                     0         0         -1        1             0
+offset, uT                             0.00      0.00      0.39      0.32          0.00
 white period jitter, ps (estimate)     7.8       6.0       12.4      10.0          5.7
 count_noise_rms_estimate, counts       2.54      1.96      2.60      3.17          2.59
-resolution, uT rms (estimate)          0.92      0.78      1.01      1.03          0.83
+resolution, uT rms (estimate)          0.92      0.78      1.01      1.03          0.84
 odd ratio f0 / f_res                   2271      2065      2069      2509          2537
-odd_ratio_quiet_count                  -73       34        56        0             0
-odd_ratio_count                        -7        0         3         0             -2
-odd_ratio_drift_count                  -1        -1        -1        0             1
+odd_ratio_quiet_count                  -78       6         -112      -34           34
+odd_ratio_count                        -7        1         -7        1             1
+odd_ratio_drift_count                  1         0         0         1             0
 =====================================  ========  ========  ========  ============  ========
 
 The rows sensitivity (at least 2000 counts, worst corner) and offset
@@ -322,9 +340,9 @@ against the latched count are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-count, transistors and logic           37        33        34        41            42
-model_count                            38.0      35.0      36.0      43.0          42.0
-model_error_pct                        2.7       6.1       5.9       4.9           0.0
+count, transistors and logic           37        34        34        41            41
+model_count                            38.0      35.0      35.0      43.0          42.0
+model_error_pct                        2.7       2.9       2.9       4.9           2.4
 =====================================  ========  ========  ========  ============  ========
 
 Logic and flow
@@ -352,7 +370,7 @@ cells                                  4070
 cell area, um^2                        40010
 core area, um^2                        81847
 die area, um^2                         84844
-flow run time, minutes                 23.6
+flow run time, minutes                 9.1
 =====================================  ====================
 
 Planted faults
@@ -369,23 +387,29 @@ Fault                                Check                            Result
 opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm 7 deg at ss_hot_rclow
 ctrl_result_scale.patch              logic_bench, signoff/fesga.toml  caught, 10 failed cases at tt
 layout_ramp_leg_via.patch            lvs, signoff/fesga_core.toml     caught by lvs
-vtoi_limit_sense.patch               sensitivity, make model-fault    not planted in CI, see below
+vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -2736 to -22
 ===================================  ===============================  =========================================
 
 vtoi_limit_sense.patch gives the current limit's sense device twice its
-fingers, so the ceiling falls below the gauge current at 4 kOhm. Its row,
-sensitivity, comes from the model bench at five corners, which would run
-after every other check and add about half an hour to the sign-off run, so
-it is run outside CI by ``make model-fault`` at tt. In that run (a copy of
-commit 9587483 with the patch, extracted core) the oscillator ran at
-14.94 MHz at 4.000 kOhm and rose by 0.2 % from 3.96 to 4.04 kOhm, a slope
-of about -0.10 against 0.966 without the fault. The model bench then
-stopped at its interpolator sweep (channel 1's phases spanned 0.241 of a
-period against the 0.3 needed), so sensitivity was reported as not
-measured, which fails the row, rather than with a low count_sine. The sweep
-takes its act_clk period from the frequency run, and with the limit loop in
-control the two frequencies no longer agree closely enough. The item stands
-in signoff/pending.
+fingers, so the ceiling falls below the gauge current at 4 kOhm. The limit
+then holds the follower, and the oscillator runs at 11.6 to 19.8 MHz with a
+frequency that no longer falls as the gauge grows, so count_sine turns
+negative at every corner. Its row, sensitivity, comes from the model_sine
+bench, which reruns three oscillator runs and the noise deck at each corner
+under the patch, and the fault took 3.6 minutes after the rows in the
+sign-off run.
+
+Sign-off run time
+-----------------
+
+The sign-off run took 23.2 minutes on 8 cores, within the 30 minutes aimed
+at, with all four planted faults caught in the same run. Its runs are given
+in the following table, one row a bench, with the start of the first run,
+the longest run, the summed wall time and the transient time points. The
+flow uses two cores and every other run one. doc/notes/ci_time.rst gives
+every run and the changes that brought the time down.
+
+.. include:: notes/ci_time_summary.rst
 
 Gauge faults
 ------------
@@ -459,7 +483,7 @@ each corner, .noise estimates.
 .. image:: noise_shares.png
 
 All five were written by ``python3 doc/plots.py`` from the spec folder of
-the sign-off run of commit 9587483 (extracted core, and the model for the
+the sign-off run of commit c507546 (extracted core, and the model for the
 third and fourth).
 
 6 Layout
@@ -496,7 +520,7 @@ in 81847 um^2 of core (84844 um^2 of die) with 4070 cells of
 =============
 
 signoff/pending is the list of what is not met or not built, with the reason
-for each row, and CI prints it. Every row of the specification now has its
+for each row, and CI prints it. Every row of the specification has its
 bench, and every binding row is met in the sign-off run. The following
 items stand open.
 
@@ -504,15 +528,12 @@ items stand open.
 Item                       State
 =========================  ==================================================================
 noise_counts (stretch)     1.96 to 3.17 counts rms in 1 s against 0.7 (.noise estimate).
-                           Chopping (FESGA architecture, section 7.2) is the next step.
+                           Chopping (FESGA architecture, section 8.2) is the next step.
 period_jitter (stretch)    5.7 to 12.4 ps against 6 ps (.noise estimate), met at ff_cold only.
-tdc_gain (stretch)         -1.20 to +0.73 % against +-0.7 %, worst at ff_cold.
-interpolator residue       tens of counts at an exact odd ratio without jitter or drift
+tdc_gain (stretch)         -1.53 to +0.56 % against +-0.7 %, worst at ss_hot.
+interpolator residue       -112 to +34 counts at an exact odd ratio without jitter or drift
                            (Model, section 4).
-comparator offset          the interpolator's zero-length conversions clip under mismatch,
-                           gain error -13.0 to +4.7 % (Interpolator, section 4).
+comparator offset          zero codes 22 to 33 under mismatch, none clipped, but the gain
+                           error reaches -1.08 % against +-1 % (Interpolator, section 4).
 MIM overlap                the extracted frequency may read about 4 % low (section 4).
-model fault                not planted in CI, and under it the model bench stops at its sweep
-                           (Planted faults, section 4).
-CI time                    the sign-off run took 98.4 minutes on 8 cores against 30 aimed at.
 =========================  ==================================================================

@@ -14,10 +14,12 @@ The plan was reviewed twice before design work, by reading and by arithmetic,
 and the first cut was reviewed once its blocks met every schematic row.
 Findings 1 to 9 come from the first review of the plan and 10 to 17 from the
 review of the first cut. Findings 18 to 20 come from the second review of the
-plan, and 21 to 23 were met in the first-cut runs of the blocks. Each finding
-was worked through a concrete case. The tables give the failing case, its
-severity, the fix now in the design, and the run or test that covers it in
-this project. Where the cover does not exist yet, the row says so and the item
+plan, and 21 to 23 were met in the first-cut runs of the blocks. Findings 24
+to 28 were met in the runs of the drawn core, the model and the controller,
+and 29 and 30 come from the review of the sign-off cost and the chopping
+plan. Each finding was worked through a concrete case. The tables give the
+failing case, its severity, the fix now in the design, and the run or test
+that covers it in this project. Where the cover does not exist yet, the row says so and the item
 stands in signoff/pending.
 
 1.1 Plan review
@@ -296,8 +298,11 @@ faults.
      - minor
      - Block records shortened to what settles at every corner, and the
        system bench's time-out raised to 80 minutes. A looser reltol moved
-       the period by 0.5 % and was not taken (doc/notes/ci_time.rst).
-     - The CI log, listed in signoff/pending as ci-time.
+       the period by 0.5 % and was not taken. Later the cosim deck took
+       KLU, the block decks tmax 1 ns with trtol 1, and the system record
+       lost 1.9 us before its first result (doc/notes/ci_time.rst).
+     - The CI log and the table of doc/notes/ci_time.rst. The clean-clone
+       run of commit c507546 took 23.2 minutes.
 
 1.5 Model and controller sign-off
 ---------------------------------
@@ -347,3 +352,47 @@ following faults.
        sweep stands between the fault and the count.
      - The fault vtoi_limit_sense of signoff/fesga.toml in the sign-off
        run.
+
+1.6 Review of the sign-off cost and the chopping plan
+-----------------------------------------------------
+
+The review of the plan for the sign-off cost, the interpolator offset and
+chopping found the following faults. Chopping itself is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 29
+     - The interpolator comparator's offset sigma of about 25 mV is 15 to
+       20 codes. Four sigma each side of a 150 to 200-code period exceeds
+       255 codes, and with the 16-code pedestal zero-length conversions
+       clipped at code 0, so the calibrated gain erred by -13.0 to +4.7 %
+       under mismatch.
+     - minor
+     - A static PMOS preamplifier ahead of the strong-arm latch brings the
+       sigma to 5.2 mV at tt, and the pedestal grows to 28 codes. Under
+       mismatch every zero code now lies between 22 and 33, and the gain
+       errors lie between -1.08 and +0.61 %, five channels of thirty just
+       outside +-1 % (doc/notes/tdc_comparator_offset.rst, three attempts).
+     - make tdc-mismatch (ten fixed-seed samples at tt), listed in
+       signoff/pending as tdc-comparator-offset.
+   * - 30
+     - Smaller points of the chopping plan: chop must be 0 while en is low,
+       a calibration in a toggled state must wait for the op-amp loop, the
+       current limit's sense device must follow the mirror input's size and
+       bin, and even ideal chopping leaves about 22 nV/rtHz at tt. The
+       step-control rule must judge a period, t_d or a crossing time, never
+       an integer count or t_start_ns, at ff_cold as well as at tt.
+     - minor
+     - The step-control rule stands as stated in
+       doc/notes/step_control.rst. The chopping points are open until
+       chopping is built.
+     - The convergence table of doc/notes/step_control.rst. The chopping
+       points have no cover yet, and noise-budget stands in
+       signoff/pending.

@@ -1,38 +1,62 @@
-Sign-off run far over 30 minutes
-================================
+Sign-off run time
+=================
 
-The clean-clone CI run of the drawn core took 83 minutes on 8 cores. One
-ngspice run of the whole oscillator costs 10 to 20 ms a time point, and the
-records were longer than the settling needs. Measured at tt with seven runs
-side by side, the system bench (28 us) took 34 minutes, the tdc bench
-(17 us) 22 minutes, slope 7 minutes, vtoi_short 8 minutes, noise 5 minutes
-and each of the 35 freq runs about 3 minutes.
+1 Where the time goes
+---------------------
 
-Every block record now ends once the last corner has settled with margin:
-freq and each half of slope 1.0 us (measured over the second half), startup
-1.4 us, vtoi_short 2.0 us (averaged over the last 0.8 us), noise and comp
-1.3 and 1.2 us. The oscillator period settles within 5e-4 of its final value
-by 0.5 us at every corner. At ss_cold the shortened benches read the same
-figures as before to the printed digit (freq 17.762 MHz, slope 0.9675,
-startup 314.7 ns).
+``make check`` runs signoff/fesga.toml and signoff/fesga_core.toml side by
+side on 8 cores. signoff starts the runs of a configuration in the order of
+the locked rows, so the five system runs start first, then model_sine, the
+model bench, the flow and the block decks. The planted faults start only
+once every row has finished. The run therefore lasts at least as long as
+the longest system run plus the longest fault run, and at least as long as
+the sum of all run times over 8 cores.
 
-Halving the tdc sweep to 12 boundaries at a 506 ns act_clk period was tried
-and withdrawn. At ss_hot 506 ns is almost exactly nine oscillator periods,
-so the boundary stood still (phases 0.460 to 0.471), the fit gave 133 codes a
-period against 154 calibrated, and the gain error read 15 %. With only four
-conversions a channel, any fixed period is that sensitive to the corner, so
-the bench keeps 24 boundaries at 503 ns.
+One ngspice run of the whole circuit with d_cosim costs 5 to 8 ms a time
+point, and its digital events and comparator edges set 3500 to 4600 points
+a microsecond (system bench, the run of section 3). The system record
+cannot lose any of its 20 periods, and the ff_cold run, whose oscillator is
+the fastest, takes the most points at the highest cost a point and carries
+the run.
 
-A looser reltol (3e-3) shortened the system bench by 22 % but moved the
-oscillator period by 0.5 %, and was not taken. The system record cannot be
-shortened, because its row counts 20 periods of 1 us after a 5.5 us
-calibration. The five system runs start only after the rows listed before
-them in the locked limits, so the run is bounded by about 15 minutes of
-block runs and one 34-minute system run.
+2 Changes
+---------
 
-With the model bench (about 30 minutes a corner) and the controller's flow
-(about 24 minutes on two cores) the clean-clone run of commit 9587483 took
-98.4 minutes. Its system run at ff_cold took 77 minutes against the
-80-minute time-out, so the time-out was raised to 120 minutes after that
-run. The 24-boundary tdc sweep left CI, and the model bench's 12-boundary
-sweep carries the interpolator rows.
+The clean-clone run of commit 5ae76ba took 46.4 minutes on 8 cores and
+about 337 CPU minutes. Its five system runs took 20 to 35 minutes each, the
+five model bench runs 14 to 19 minutes, and the planted fault aimed at the
+model ran outside CI. The following changes were made against it.
+
+* The cosim deck of the system and model benches takes KLU at tmax 1 ns,
+  and the block decks tmax 1 ns with trtol 1 where their figure converges,
+  with 2.0 to 4.1 times fewer points (doc/notes/step_control.rst).
+* The system bench releases reset one act_clk period earlier. The window
+  then opens at 4.5 us at every corner instead of 5.0 us, and the record
+  ends 0.4 us after the latest 20th result, at 26.5 us instead of 28.4 us.
+  The calibration of 55 clocks and the 20 periods are kept.
+* The sensitivity row comes from model_sine, three oscillator runs and the
+  noise deck at the corner, 2 to 3 minutes a corner. The current-limit
+  fault aimed at it runs in the sign-off run and reruns only model_sine.
+* The noise deck times six periods instead of ten, so that the oscillator
+  slowed to 11.6 MHz by that fault at ss_hot still gives a figure.
+
+3 Runs
+------
+
+The run of commit 0c85f93 (a clean clone on a machine shared with three
+other simulations) took 37 minutes and failed, because the noise deck
+stopped under the current-limit fault at ss_hot. With the six-period
+timing, the clean-clone run of commit c507546 on an otherwise idle machine
+took 23.2 minutes with SIGNOFF PASS for both configurations and all four
+planted faults caught. Its system run at ff_cold took 17.4 minutes, and the
+faults 3.6 minutes after it. The sum of its run times was 156.5 minutes,
+19.6 minutes over 8 cores.
+
+4 Table
+-------
+
+The following table gives every run of the last clean-clone sign-off: its
+start after the first run, its wall time and its transient time points
+(a dash where the run printed none).
+
+.. include:: ci_time_table.rst

@@ -234,9 +234,9 @@ comp        59.8          59.8          12075           12075           62.3    
 core        15.8          15.8          12099           12099           19.8          19.8          12263           12263           0.0
 ==========  ============  ============  ==============  ==============  ============  ============  ==============  ==============  ========
 
-The post scripts read the 1 ns records unchanged: the freq, slope, startup
+The post scripts read the 1 ns records unchanged. The freq, slope, startup
 and vtoi_short rows were met at tt from the changed decks themselves, and
-noise read 2.537 counts and 7.783 ps as before. The model bench, which runs
-freq.sp at other gauges and temperatures and runs noise.sp through
-``benches/blocks.py``, the system bench and the Monte Carlo rows were not
-run with the new control.
+noise read 2.537 counts and 7.783 ps as before. The clean-clone sign-off
+run of commit c507546 then ran every deck and command bench with these
+controls at all five corners, the 30 mismatch samples of the freq row
+included, and met every binding row (doc/notes/ci_time.rst).

@@ -11,8 +11,8 @@ oscillator's phase at every change of direction, so the count carries no
 whole-cycle quantisation.
 
 ```
-make demo     # set-up, then the whole circuit at typical, about 25 minutes; prints the count
-make check    # set-up, tests and sign-off, about 100 minutes on 8 cores
+make demo     # set-up, then the whole circuit at typical, about 8 minutes; prints the count
+make check    # set-up, tests and sign-off, about 25 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
@@ -62,23 +62,23 @@ schematics. The figures come from these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 9587483, 98.4 minutes on 8 cores, SIGNOFF PASS |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit c507546, 23.2 minutes on 8 cores, SIGNOFF PASS |
 | core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, with no wiring load on the core |
 
 | Row | Limit | Extracted, worst corner | Extracted range | Schematic range | Status |
 |---|---|---|---|---|---|
-| freq_4k | 17 to 23 MHz | 17.76 MHz, ss_cold | 17.76 to 21.82 MHz | 19.25 to 24.34 MHz | met extracted |
-| slope | at least 0.85 | 0.968, ss_cold | 0.968 to 0.993 | 0.971 to 1.009 | met |
+| freq_4k | 17 to 23 MHz | 17.76 MHz, ss_cold | 17.76 to 21.81 MHz | 19.25 to 24.34 MHz | met extracted |
+| slope | at least 0.85 | 0.965, ff_cold | 0.965 to 0.991 | 0.971 to 1.009 | met |
 | vtoi_pm | at least 55 deg | 92.5 deg, ss_hot_rclow rgauge=4400 | 92.5 to 99.4 deg | same, schematic row | met |
 | startup | at most 1000 ns | 315 ns, ss_cold | 155 to 315 ns | 104 to 317 ns | met |
-| power | at most 1.5 mW, tt | 1.108 mW | | 1.087 mW | met |
+| power | at most 1.5 mW, tt | 1.155 mW | | 1.087 mW (before the interpolator's preamplifier) | met |
 | freq_sigma (stretch) | at most 1.5 % | 1.32 %, 30 samples at tt | | | met |
 | system_tt | 26 to 48 counts | 37 counts | | 38 counts (before the layout) | met |
-| system_corners | 26 to 48 counts | 33 counts, ss_cold | 33 to 42 counts | | met |
-| model_agreement | at most 15 % | +6.1 %, ss_cold (model against the system count) | 0.0 to +6.1 % | | met |
-| sensitivity | at least 2000 counts | 2508 counts, ss_cold (model) | 2508 to 3125 counts | | met |
-| offset | within +-2 counts | 1 count, tt, ss_hot_rclow and ff_cold (model) | 0 to 1 counts | | met |
+| system_corners | 26 to 48 counts | 34 counts, ss_cold and ss_hot | 34 to 41 counts | | met |
+| model_agreement | at most 15 % | +4.9 %, ss_hot_rclow (model against the system count) | +2.4 to +4.9 % | | met |
+| sensitivity | at least 2000 counts | 2510 counts, ss_cold (model_sine) | 2510 to 3086 counts | | met |
+| offset | within +-2 counts | -1 count, ss_hot (model) | -1 to 1 counts | | met |
 | logic_bench, logic_reset | 0 | 0 failures in 22 cases, 0 unknown outputs (Icarus) | | | met |
 | flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | setup 5.841 ns, hold 0.113 ns, 0 violations (OpenROAD, slow and fast) | | | met |
 
@@ -93,31 +93,56 @@ The project adds the following rows of its own.
 | tail_headroom | at least 50 mV | 278 mV, ss_cold | 278 to 685 mV | met |
 | noise_counts (stretch, estimate) | at most 0.7 counts rms | 3.17 counts, ss_hot_rclow | 1.96 to 3.17 counts | missed, listed |
 | period_jitter (stretch, estimate) | at most 6 ps | 12.4 ps, ss_hot | 5.7 to 12.4 ps | missed, listed |
-| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.20 %, ff_cold | -1.20 to 0.73 % | missed, listed |
+| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.53 %, ss_hot | -1.53 to 0.56 % | missed, listed |
 
-The sign-off run of commit 9587483 took 98.4 minutes on 8 cores and ended
-with SIGNOFF PASS for both configurations, over the 30 minutes aimed at.
-Each whole-circuit run of the system bench takes 35 to 77 minutes with the
-other benches beside it, and each model bench run about 30 minutes
-(doc/notes/ci_time.rst, listed in signoff/pending).
+The sign-off run of commit c507546 took 23.2 minutes on 8 cores and ended
+with SIGNOFF PASS for both configurations, with all four planted faults
+caught in the same run. Its runs are given in the following table, one row
+a bench (doc/ci_time.py, the whole table in doc/notes/ci_time.rst). The
+flow uses two cores, and the other runs one each.
+
+| Bench | Runs | Start, min | Longest, min | Sum, min | Points |
+|---|---|---|---|---|---|
+| fesga_core/drc | 1 | 0.0 | 0.1 | 0.1 | - |
+| fesga_core/spec/core | 5 | 0.0 | 0.7 | 3.0 | 61039 |
+| fesga/spec/system | 5 | 0.0 | 17.4 | 56.3 | 583650 |
+| fesga/spec/model_sine | 5 | 0.0 | 2.8 | 10.7 | 71775 |
+| fesga_core/faults/layout_ramp_leg_via | 1 | 0.7 | 0.1 | 0.1 | - |
+| fesga/spec/model | 5 | 2.2 | 10.2 | 33.1 | 325769 |
+| fesga/spec/flow | 1 | 9.0 | 9.2 | 9.2 | - |
+| fesga/spec/logic | 1 | 9.5 | 0.3 | 0.3 | - |
+| fesga/spec/freq | 35 | 9.8 | 0.6 | 12.1 | 118366 |
+| fesga/spec/slope | 5 | 10.2 | 1.0 | 3.3 | 33110 |
+| fesga/spec/vtoi_loop | 15 | 10.9 | 0.1 | 1.0 | - |
+| fesga/spec/startup | 5 | 11.4 | 0.7 | 2.3 | 21488 |
+| fesga/spec/noise | 5 | 14.6 | 1.2 | 4.4 | 22195 |
+| fesga/spec/comp | 5 | 15.4 | 1.1 | 5.2 | 60667 |
+| fesga/spec/vtoi_short | 5 | 16.5 | 1.1 | 4.3 | 52696 |
+| fesga/faults/ctrl_result_scale | 2 | 19.1 | 0.3 | 0.5 | - |
+| fesga/faults/opamp_compensation | 16 | 19.1 | 0.4 | 1.2 | - |
+| fesga/faults/vtoi_limit_sense | 6 | 19.1 | 3.6 | 9.3 | 65248 |
 
 The drawn core measures 30365 um^2. Its drc (KLayout and Magic), lvs and
 pex pass, and the planted fault tests/faults/layout_ramp_leg_via.patch (one
 via2 of the ramp leg left out) makes lvs fail in the same run.
 tests/faults/opamp_compensation.patch (Miller capacitor ten times too small)
-makes vtoi_pm fail, and tests/faults/ctrl_result_scale.patch (the result
-shifted by one bit too few) makes logic_bench fail, in the faults check of
-signoff/fesga.toml. tests/faults/vtoi_limit_sense.patch, aimed at the
-model's sensitivity row, runs outside CI (`make model-fault`) and is listed
-in signoff/pending with its result. The noise estimate at the resonance
-is 1.96 to 3.17 counts rms in 1 s against a budget of 0.7 counts. The model gives 2508 to 3125 counts for the reference field of 1 mT
-(2.51 to 3.12 counts/uT) and a zero-field count of 0 to 1 under the 10 C
-ramp, so the noise estimate is a resolution of 0.78 to 1.03 uT rms in 1 s
-(model bench, sign-off run of 9587483). fesga_ctrl routes in 81847 um^2 of
-core with 4070 cells (flow/flow.py, same run). The datasheet,
-doc/datasheet.rst, gives every figure at each corner, the model, the noise
-shares, the interpolator's transfer and its mismatch run, the logic and
-flow, the crossing runs and the layout.
+makes vtoi_pm fail, tests/faults/ctrl_result_scale.patch (the result
+shifted by one bit too few) makes logic_bench fail, and
+tests/faults/vtoi_limit_sense.patch (the current limit's sense device with
+twice its fingers) makes sensitivity fail with count_sine at -2736 to -22,
+in the faults check of signoff/fesga.toml. The noise estimate at the
+resonance is 1.96 to 3.17 counts rms in 1 s against a budget of 0.7 counts.
+The model gives 2510 to 3086 counts for the reference field of 1 mT (2.51
+to 3.09 counts/uT) and a zero-field count of -1 to 1 under the 10 C ramp,
+so the noise estimate is a resolution of 0.78 to 1.03 uT rms in 1 s
+(model_sine and model benches, sign-off run of c507546). The interpolator
+comparator's offset sigma is 5.2 mV, and under mismatch every zero code
+lies between 22 and 33, with a calibrated gain error of -1.08 to +0.61 %
+against +-1 % (ten fixed-seed samples at tt, listed in signoff/pending).
+fesga_ctrl routes in 81847 um^2 of core with 4070 cells (flow/flow.py,
+same run). The datasheet, doc/datasheet.rst, gives every figure at each
+corner, the model, the noise shares, the interpolator's transfer and its
+mismatch run, the logic and flow, the crossing runs and the layout.
 
 ## Layout
 
