@@ -130,11 +130,11 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit c507546, which runs ``signoff run`` on
+clean clone of commit d48e4d5, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
 (Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. The run ended after 23.2 minutes with
+interpolator from their schematics. The run ended after 22.3 minutes with
 SIGNOFF PASS for fesga_core and for fesga. The schematic
 rows come from ``signoff sim signoff/fesga.toml freq slope startup comp
 --schematic --samples 0`` at commit 3232d05, whose blocks are unchanged,
@@ -370,7 +370,7 @@ cells                                  4070
 cell area, um^2                        40010
 core area, um^2                        81847
 die area, um^2                         84844
-flow run time, minutes                 9.1
+flow run time, minutes                 8.6
 =====================================  ====================
 
 Planted faults
@@ -396,13 +396,13 @@ then holds the follower, and the oscillator runs at 11.6 to 19.8 MHz with a
 frequency that no longer falls as the gauge grows, so count_sine turns
 negative at every corner. Its row, sensitivity, comes from the model_sine
 bench, which reruns three oscillator runs and the noise deck at each corner
-under the patch, and the fault took 3.6 minutes after the rows in the
+under the patch, and the fault took 3.4 minutes after the rows in the
 sign-off run.
 
 Sign-off run time
 -----------------
 
-The sign-off run took 23.2 minutes on 8 cores, within the 30 minutes aimed
+The sign-off run took 22.3 minutes on 8 cores, within the 30 minutes aimed
 at, with all four planted faults caught in the same run. Its runs are given
 in the following table, one row a bench, with the start of the first run,
 the longest run, the summed wall time and the transient time points. The
@@ -484,7 +484,7 @@ each corner, .noise estimates.
 
 All five were written by ``python3 doc/plots.py`` from the spec folder of
 the sign-off run of commit c507546 (extracted core, and the model for the
-third and fourth).
+third and fourth), whose figures the run of commit d48e4d5 repeats exactly.
 
 6 Layout
 ========

@@ -302,7 +302,7 @@ faults.
        KLU, the block decks tmax 1 ns with trtol 1, and the system record
        lost 1.9 us before its first result (doc/notes/ci_time.rst).
      - The CI log and the table of doc/notes/ci_time.rst. The clean-clone
-       run of commit c507546 took 23.2 minutes.
+       run of commit d48e4d5 took 22.3 minutes.
 
 1.5 Model and controller sign-off
 ---------------------------------

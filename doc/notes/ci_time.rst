@@ -29,7 +29,9 @@ model ran outside CI. The following changes were made against it.
 
 * The cosim deck of the system and model benches takes KLU at tmax 1 ns,
   and the block decks tmax 1 ns with trtol 1 where their figure converges,
-  with 2.0 to 4.1 times fewer points (doc/notes/step_control.rst).
+  with 2.0 to 4.1 times fewer points (doc/notes/step_control.rst). The
+  model bench, whose sweep and block runs take both, now takes 5.4 to 9.6
+  minutes a corner instead of 14 to 19.
 * The system bench releases reset one act_clk period earlier. The window
   then opens at 4.5 us at every corner instead of 5.0 us, and the record
   ends 0.4 us after the latest 20th result, at 26.5 us instead of 28.4 us.
@@ -48,9 +50,12 @@ other simulations) took 37 minutes and failed, because the noise deck
 stopped under the current-limit fault at ss_hot. With the six-period
 timing, the clean-clone run of commit c507546 on an otherwise idle machine
 took 23.2 minutes with SIGNOFF PASS for both configurations and all four
-planted faults caught. Its system run at ff_cold took 17.4 minutes, and the
-faults 3.6 minutes after it. The sum of its run times was 156.5 minutes,
-19.6 minutes over 8 cores.
+planted faults caught. The clean-clone run of commit d48e4d5, which changed
+only documents, a test record and the demo's message, took 22.3 minutes
+with the same verdicts and the same figures. In that run the system run at
+ff_cold took 16.7 minutes, the flow ended at 17.9 minutes, and the faults
+took 3.4 minutes after the last row. The sum of its run times was 151.3
+minutes, 18.9 minutes over 8 cores.
 
 4 Table
 -------

@@ -62,7 +62,7 @@ schematics. The figures come from these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit c507546, 23.2 minutes on 8 cores, SIGNOFF PASS |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit d48e4d5, 22.3 minutes on 8 cores, SIGNOFF PASS |
 | core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, with no wiring load on the core |
 
@@ -95,7 +95,7 @@ The project adds the following rows of its own.
 | period_jitter (stretch, estimate) | at most 6 ps | 12.4 ps, ss_hot | 5.7 to 12.4 ps | missed, listed |
 | tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.53 %, ss_hot | -1.53 to 0.56 % | missed, listed |
 
-The sign-off run of commit c507546 took 23.2 minutes on 8 cores and ended
+The sign-off run of commit d48e4d5 took 22.3 minutes on 8 cores and ended
 with SIGNOFF PASS for both configurations, with all four planted faults
 caught in the same run. Its runs are given in the following table, one row
 a bench (doc/ci_time.py, the whole table in doc/notes/ci_time.rst). The
@@ -104,23 +104,23 @@ flow uses two cores, and the other runs one each.
 | Bench | Runs | Start, min | Longest, min | Sum, min | Points |
 |---|---|---|---|---|---|
 | fesga_core/drc | 1 | 0.0 | 0.1 | 0.1 | - |
-| fesga_core/spec/core | 5 | 0.0 | 0.7 | 3.0 | 61039 |
-| fesga/spec/system | 5 | 0.0 | 17.4 | 56.3 | 583650 |
-| fesga/spec/model_sine | 5 | 0.0 | 2.8 | 10.7 | 71775 |
-| fesga_core/faults/layout_ramp_leg_via | 1 | 0.7 | 0.1 | 0.1 | - |
-| fesga/spec/model | 5 | 2.2 | 10.2 | 33.1 | 325769 |
-| fesga/spec/flow | 1 | 9.0 | 9.2 | 9.2 | - |
+| fesga/spec/system | 5 | 0.0 | 16.7 | 56.5 | 583650 |
+| fesga/spec/model_sine | 5 | 0.0 | 2.6 | 8.5 | 71775 |
+| fesga_core/spec/core | 5 | 0.0 | 0.6 | 2.9 | 61039 |
+| fesga_core/faults/layout_ramp_leg_via | 1 | 0.6 | 0.0 | 0.0 | - |
+| fesga/spec/model | 5 | 1.6 | 9.6 | 33.2 | 325769 |
+| fesga/spec/flow | 1 | 9.2 | 8.7 | 8.7 | - |
 | fesga/spec/logic | 1 | 9.5 | 0.3 | 0.3 | - |
-| fesga/spec/freq | 35 | 9.8 | 0.6 | 12.1 | 118366 |
-| fesga/spec/slope | 5 | 10.2 | 1.0 | 3.3 | 33110 |
-| fesga/spec/vtoi_loop | 15 | 10.9 | 0.1 | 1.0 | - |
-| fesga/spec/startup | 5 | 11.4 | 0.7 | 2.3 | 21488 |
-| fesga/spec/noise | 5 | 14.6 | 1.2 | 4.4 | 22195 |
-| fesga/spec/comp | 5 | 15.4 | 1.1 | 5.2 | 60667 |
-| fesga/spec/vtoi_short | 5 | 16.5 | 1.1 | 4.3 | 52696 |
-| fesga/faults/ctrl_result_scale | 2 | 19.1 | 0.3 | 0.5 | - |
-| fesga/faults/opamp_compensation | 16 | 19.1 | 0.4 | 1.2 | - |
-| fesga/faults/vtoi_limit_sense | 6 | 19.1 | 3.6 | 9.3 | 65248 |
+| fesga/spec/freq | 35 | 9.8 | 0.5 | 10.5 | 118366 |
+| fesga/spec/slope | 5 | 10.4 | 1.0 | 3.1 | 33110 |
+| fesga/spec/vtoi_loop | 15 | 10.9 | 0.1 | 0.9 | - |
+| fesga/spec/startup | 5 | 11.4 | 0.6 | 2.2 | 21488 |
+| fesga/spec/noise | 5 | 14.1 | 1.2 | 3.8 | 22195 |
+| fesga/spec/comp | 5 | 14.7 | 1.2 | 5.4 | 60667 |
+| fesga/spec/vtoi_short | 5 | 15.8 | 1.1 | 4.5 | 52696 |
+| fesga/faults/vtoi_limit_sense | 6 | 18.5 | 3.4 | 8.8 | 65248 |
+| fesga/faults/ctrl_result_scale | 2 | 18.5 | 0.3 | 0.6 | - |
+| fesga/faults/opamp_compensation | 16 | 18.5 | 0.5 | 1.2 | - |
 
 The drawn core measures 30365 um^2. Its drc (KLayout and Magic), lvs and
 pex pass, and the planted fault tests/faults/layout_ramp_leg_via.patch (one
@@ -135,7 +135,7 @@ resonance is 1.96 to 3.17 counts rms in 1 s against a budget of 0.7 counts.
 The model gives 2510 to 3086 counts for the reference field of 1 mT (2.51
 to 3.09 counts/uT) and a zero-field count of -1 to 1 under the 10 C ramp,
 so the noise estimate is a resolution of 0.78 to 1.03 uT rms in 1 s
-(model_sine and model benches, sign-off run of c507546). The interpolator
+(model_sine and model benches, sign-off run of d48e4d5). The interpolator
 comparator's offset sigma is 5.2 mV, and under mismatch every zero code
 lies between 22 and 33, with a calibrated gain error of -1.08 to +0.61 %
 against +-1 % (ten fixed-seed samples at tt, listed in signoff/pending).
