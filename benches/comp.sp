@@ -21,11 +21,13 @@ rth    th_src vth 1k
 cth    vth    0   10p
 vact   act_src 0  0
 ract   act_src act_clk 1k
+vchop  chop_src 0 0
+rchop  chop_src chop 1k
 
 * ---------------------------------------------------------------- oscillator in its loop
 vrel   rel    0   0
 xgauge g_force g_sense 0 rel gauge rnom=4000
-xdut   vdd 0 en vref_g vth g_force g_sense osc_out act_clk osc_idle
+xdut   vdd 0 en chop vref_g vth g_force g_sense osc_out act_clk osc_idle
 xbuf   osc_out 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 xflop1 clk d1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 xflop2 clk d2 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1

@@ -142,6 +142,7 @@ vwin win_source 0 pwl({pwl([(0, 0), (t.enable_rise, 0), (t.enable_rise + t.edge,
                              (t.enable_fall, vdd), (t.enable_fall + t.edge, 0)])})
 rwin win_source enable 1k
 vspare spare 0 0
+vchop chop 0 0
 
 * actuation clock
 vact act_source 0 pulse(0 {vdd} {t.act_first_rise:.6e} {t.edge:.4e} {t.edge:.4e} {t.act_period / 2 - t.edge:.6e} {t.act_period:.6e})
@@ -151,7 +152,7 @@ ract act_source act_clk 200
 vrel rel 0 pwl({pwl(rel_points)})
 xgauge g_force g_sense 0 rel gauge rnom={rgauge:g}
 
-xosc vdd 0 en vref_g vth g_force g_sense osc_out act_clk {tdc_nets} dec0 dec1 dec2 fesga_osc
+xosc vdd 0 en chop vref_g vth g_force g_sense osc_out act_clk {tdc_nets} dec0 dec1 dec2 fesga_osc
 
 * clock load of the controller
 xclkbuf osc_out 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_2

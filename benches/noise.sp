@@ -21,11 +21,13 @@ vdd    vdd     0   {vdd}
 * timing legs sit at mid-ramp through noiseless sense resistors.
 ven    en_src  0   {vdd}
 ren    en_src  en  1k
+vchop  chop_src 0  0
+rchop  chop_src chop 1k noisy=0
 vref   ref_src 0   dc 0.4 ac 1
 rref   ref_src vref_g 1k
 cref   vref_g  0   10p
 xbias  vdd 0 en nbias fesga_bias
-xvtoi  vdd 0 en nbias vref_g g_sense g_force idrain fesga_vtoi
+xvtoi  vdd 0 en chop nbias vref_g g_sense g_force idrain fesga_vtoi
 rforce g_force g_top  20
 rsense g_top   g_sense 20
 rgauge g_top   0   4000
@@ -66,9 +68,11 @@ roth   oth_src oth 1k
 coth   oth     0   10p
 voact  oact_src 0  0
 roact  oact_src oact 1k
+vochop ochop_src 0 0
+rochop ochop_src ochop 1k
 vorel  orel    0   0
 xogauge o_force o_sense 0 orel gauge rnom=4000
-xosc   vdd 0 osen oref oth o_force o_sense osc_out oact osc_idle
+xosc   vdd 0 osen ochop oref oth o_force o_sense osc_out oact osc_idle
 xobuf  osc_out 0 0 vdd vdd oclk sky130_fd_sc_hd__clkbuf_2
 xoflop1 oclk od1 0 0 vdd vdd oq1 sky130_fd_sc_hd__dfxtp_1
 xoflop2 oclk od2 0 0 vdd vdd oq2 sky130_fd_sc_hd__dfxtp_1

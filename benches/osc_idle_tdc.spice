@@ -6,10 +6,10 @@
 * Block benches that do not run the controller hold every converter channel
 * discharged and steer the ramp current to its dump.
 
-.subckt osc_idle vdd vss en vref_g vth g_force g_sense osc_out act_clk
+.subckt osc_idle vdd vss en chop vref_g vth g_force g_sense osc_out act_clk
 rtie_lo vss lo 1k
 rtie_hi vdd hi 1k
-xosc vdd vss en vref_g vth g_force g_sense osc_out act_clk
+xosc vdd vss en chop vref_g vth g_force g_sense osc_out act_clk
 + lo lo lo lo lo lo hi hi hi
 + lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo

@@ -27,6 +27,8 @@ rth    th_src  vth 1k
 cth    vth     0  10p
 vact   act_src 0  0
 ract   act_src act_clk 1k
+vchop  chop_src 0 0
+rchop  chop_src chop 1k
 
 * ---------------------------------------------------------------- gauge and probe
 * The probe breaks the sense lead between the gauge (driving side) and the
@@ -37,7 +39,7 @@ vprobe sense_lead g_sense dc 0 ac 0
 iprobe 0 sense_lead dc 0 ac 0
 
 * ---------------------------------------------------------------- oscillator
-xdut   vdd 0 en vref_g vth g_force g_sense osc_out act_clk osc_idle
+xdut   vdd 0 en chop vref_g vth g_force g_sense osc_out act_clk osc_idle
 
 .control
 set wr_singlescale

@@ -21,6 +21,8 @@ rth    th_src  vth 1k
 cth    vth     0  10p
 vact   act_src 0  0
 ract   act_src act_clk 1k
+vchop  chop_src 0 0
+rchop  chop_src chop 1k
 
 * ---------------------------------------------------------------- shorted gauge
 * The gauge keeps its 20 Ohm Kelvin leads and its top capacitance, and the
@@ -29,7 +31,7 @@ vrel   rel     0  0
 xgauge g_force g_sense 0 rel gauge rnom=1
 
 * ---------------------------------------------------------------- oscillator
-xdut   vdd 0 en vref_g vth g_force g_sense osc_out act_clk osc_idle
+xdut   vdd 0 en chop vref_g vth g_force g_sense osc_out act_clk osc_idle
 
 * ---------------------------------------------------------------- clock load of the controller
 xbuf   osc_out 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2

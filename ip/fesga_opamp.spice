@@ -3,7 +3,7 @@
 * Two-stage Miller op-amp
 * ----------------------------------------------------------------------------
 
-.subckt fesga_opamp vdd vss en inp inn out nbias
+.subckt fesga_opamp vdd vss en chop inp inn out nbias
 
 * enable inverter
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15

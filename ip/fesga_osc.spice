@@ -8,7 +8,7 @@
 .include fesga_core.spice
 .include fesga_tdc.spice
 
-.subckt fesga_osc vdd vss en vref_g vth g_force g_sense osc_out act_clk
+.subckt fesga_osc vdd vss en chop vref_g vth g_force g_sense osc_out act_clk
 + tdc_sync tdc_meas tdc_cal tdc_arm0 tdc_arm1 tdc_arm2 tdc_clr0 tdc_clr1 tdc_clr2
 + tdc_d0_0 tdc_d0_1 tdc_d0_2 tdc_d0_3 tdc_d0_4 tdc_d0_5 tdc_d0_6 tdc_d0_7
 + tdc_d1_0 tdc_d1_1 tdc_d1_2 tdc_d1_3 tdc_d1_4 tdc_d1_5 tdc_d1_6 tdc_d1_7
@@ -16,7 +16,7 @@
 + tdc_dec0 tdc_dec1 tdc_dec2
 
 xbias vdd vss en nbias fesga_bias
-xvtoi vdd vss en nbias vref_g g_sense g_force idrain fesga_vtoi
+xvtoi vdd vss en chop nbias vref_g g_sense g_force idrain fesga_vtoi
 xcore vdd vss en vth idrain iramp osc_out fesga_core
 xtdc  vdd vss en iramp osc_out act_clk
 + tdc_sync tdc_meas tdc_cal tdc_arm0 tdc_arm1 tdc_arm2 tdc_clr0 tdc_clr1 tdc_clr2

@@ -5,9 +5,9 @@
 
 .include fesga_opamp.spice
 
-.subckt fesga_vtoi vdd vss en nbias vref_g g_sense g_force idrain
+.subckt fesga_vtoi vdd vss en chop nbias vref_g g_sense g_force idrain
 
-xamp  vdd vss en vref_g g_sense gate nbias fesga_opamp
+xamp  vdd vss en chop vref_g g_sense gate nbias fesga_opamp
 
 * follower
 xmf   idrain gate g_force vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=24
