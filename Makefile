@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: setup layout demo check test signoff bench-% ctrl crossings tdc-mismatch plots clean
+.PHONY: setup layout demo check test signoff bench-% ctrl crossings tdc-mismatch chop-check plots clean
 
 # ---------------------------------------------------------------- set-up
 setup: build/.setup
@@ -58,6 +58,11 @@ crossings: setup layout
 tdc-mismatch: setup layout
 	$(SIGNOFF) sim benches/mismatch.toml tdc --corner tt --samples 10 -j 4 \
 	  --out build/mismatch | tee build/mismatch.log
+
+# A 10 mV square in phase with up_down, patched in between the op-amp's input
+# chopper and one gate, with chopping and with chop held at 0
+chop-check: setup layout
+	$(PYTHON) benches/chop_check.py
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -101,22 +101,31 @@ def freq_text(env, rgauge, temp, name):
     follow the temperature of the run.
     """
     text = replace_once(FREQ_DECK.read_text(), "rnom=4000", f"rnom={rgauge:g}")
-    text = replace_once(text, "wrdata freq.txt osc_out isupply", f"wrdata {name}.txt osc_out isupply probe")
-    text = replace_once(text, "save osc_out vdd#branch", "save osc_out vdd#branch probe")
+    text = replace_once(text, "wrdata freq.txt osc_out chop isupply",
+                        f"wrdata {name}.txt osc_out chop isupply probe")
+    text = replace_once(text, "save osc_out chop vdd#branch", "save osc_out chop vdd#branch probe")
     probe = (f"iprobe 0 probe 1u\n"
              f"xprobe probe 0 0 sky130_fd_pr__res_high_po w=1 l={PROBE_LENGTH}\n\n.control")
     text = replace_once(text, "\n.control", "\n" + probe)
     return block_deck(env, text, BLOCK_PARENTS, temp)
 
 
-def freq_at(env, rgauge, temp):
-    """Settled frequency (Hz) and probe resistance (Ohm) at one gauge and temperature."""
+def freq_states(env, rgauge, temp):
+    """Settled frequency (Hz) of each chop state and their mean, and the probe (Ohm)."""
     name = run_name(rgauge, temp)
     run_deck(env, name, freq_text(env, rgauge, temp, name))
     record = measure.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.txt")
     vdd = float(env["SIGNOFF_VDD"])
-    freq = measure.frequency(record["time"], record["osc_out"], vdd / 2, settle=0.5)
-    return freq, record["probe"][-1] / 1e-6
+    state0, state1 = measure.state_frequencies(record["time"], record["osc_out"], record["chop"],
+                                               vdd / 2)
+    return {"mean": 0.5 * (state0 + state1), "state0": state0, "state1": state1,
+            "probe": record["probe"][-1] / 1e-6}
+
+
+def freq_at(env, rgauge, temp):
+    """Mean frequency (Hz) of both chop states and probe resistance (Ohm)."""
+    found = freq_states(env, rgauge, temp)
+    return found["mean"], found["probe"]
 
 
 # ---------------------------------------------------------------- noise

@@ -22,7 +22,7 @@ SOURCES = ["rtl/fesga_ctrl.sv", "rtl/fesga_ctrl_cosim.sv"]
 
 # d_cosim takes its port lists most significant bit first
 DIN = ["spare", "dec2", "dec1", "dec0", "enable", "act_clk", "rst_n", "clk"]
-DOUT = ([f"tdc_d{c}_{j}" for c in (2, 1, 0) for j in range(7, -1, -1)]
+DOUT = (["chop"] + [f"tdc_d{c}_{j}" for c in (2, 1, 0) for j in range(7, -1, -1)]
         + ["tdc_clr2", "tdc_clr1", "tdc_clr0", "tdc_arm2", "tdc_arm1", "tdc_arm0",
            "tdc_cal", "tdc_meas", "tdc_sync", "osc_dead", "overflow", "done", "valid",
            "up_down", "vf"]
@@ -114,7 +114,7 @@ def deck(env, timing, rel_points, saved, rgauge=4000.0):
     tmax = float(os.environ.get("SIGNOFF_TMAX", TMAX))
     t = timing
     tdc_nets = " ".join(f"p_{name}" for name in TDC_PINS)
-    ties = "\n".join(f"r_{name} a_{name} p_{name} 500" for name in TDC_PINS)
+    ties = "\n".join(f"r_{name} a_{name} p_{name} 500" for name in ["chop"] + TDC_PINS)
     saves = " ".join(f"v({name})" for name in saved)
     outputs = " ".join("o_" + name for name in DOUT)
     analog = " ".join("a_" + name for name in DOUT)
@@ -142,7 +142,6 @@ vwin win_source 0 pwl({pwl([(0, 0), (t.enable_rise, 0), (t.enable_rise + t.edge,
                              (t.enable_fall, vdd), (t.enable_fall + t.edge, 0)])})
 rwin win_source enable 1k
 vspare spare 0 0
-vchop chop 0 0
 
 * actuation clock
 vact act_source 0 pulse(0 {vdd} {t.act_first_rise:.6e} {t.edge:.4e} {t.edge:.4e} {t.act_period / 2 - t.edge:.6e} {t.act_period:.6e})
@@ -152,7 +151,7 @@ ract act_source act_clk 200
 vrel rel 0 pwl({pwl(rel_points)})
 xgauge g_force g_sense 0 rel gauge rnom={rgauge:g}
 
-xosc vdd 0 en chop vref_g vth g_force g_sense osc_out act_clk {tdc_nets} dec0 dec1 dec2 fesga_osc
+xosc vdd 0 en p_chop vref_g vth g_force g_sense osc_out act_clk {tdc_nets} dec0 dec1 dec2 fesga_osc
 
 * clock load of the controller
 xclkbuf osc_out 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_2
@@ -182,9 +181,10 @@ wrdata {env['SIGNOFF_DIR']}/cosim.dat {saves}
 
 
 # ---------------------------------------------------------------- running
-def build_controller(env):
+def build_controller(env, chop_edges):
     vvp = Path(env["SIGNOFF_DIR"]) / "ctrl.vvp"
-    run = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *SOURCES],
+    run = subprocess.run(["iverilog", "-g2012", f"-Pfesga_ctrl_cosim.CHOP_EDGES={chop_edges}",
+                          "-o", str(vvp), *SOURCES],
                          capture_output=True, text=True)
     if run.returncode != 0:
         raise SystemExit(f"cosim: iverilog failed\n{run.stderr}")
@@ -213,9 +213,9 @@ def shim_reversals(log):
     return np.array(steps), "\n".join(kept)
 
 
-def simulate(env, text):
+def simulate(env, text, chop_edges=32):
     folder = Path(env["SIGNOFF_DIR"])
-    build_controller(env)
+    build_controller(env, chop_edges)
     (folder / "cosim.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder,
                          capture_output=True, text=True)

@@ -21,7 +21,9 @@ rth    th_src vth 1k
 cth    vth    0   10p
 vact   act_src 0  0
 ract   act_src act_clk 1k
-vchop  chop_src 0 0
+* State 0 is measured from 0.5 us, and state 1 from 200 ns after the
+* toggle, the settling time of the V-to-I loop.
+vchop  chop_src 0 pwl(0 0 1.0u 0 1.001u {vdd})
 rchop  chop_src chop 1k
 
 * ---------------------------------------------------------------- gauge
@@ -41,17 +43,17 @@ rd2    d2 q1  1k
 .control
 set wr_singlescale
 set wr_vecnames
-save osc_out vdd#branch
+save osc_out chop vdd#branch
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 option klu
 option trtol=1
-tran 20p 1.0u 0 1n
+tran 20p 1.7u 0 1n
 rusage tranpoints trantime
 
 * ---------------------------------------------------------------- waveforms
 let isupply = -vdd#branch
-wrdata freq.txt osc_out isupply
+wrdata freq.txt osc_out chop isupply
 
 * ---------------------------------------------------------------- follower margin
 * The margin is the worst over the second half of the record. The mirror

@@ -16,10 +16,12 @@ ROOT = Path.cwd()
 CASES = ROOT / "tests" / "cases" / "ctrl_cases.csv"
 BENCH = [ROOT / "rtl" / "fesga_ctrl.sv", ROOT / "tb" / "fesga_tdc_model.sv",
          ROOT / "tb" / "tb_fesga_ctrl.sv"]
+TOP = "tb_fesga_ctrl"
 RESET_CASE = "reset"
 CASE_MINUTES = 10
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+PARAMETER = re.compile(r"^[A-Z_][A-Z0-9_]*=-?\d+$")
 
 
 class BenchError(Exception):
@@ -38,8 +40,22 @@ def load_cases(path=CASES):
         return list(csv.DictReader(handle))
 
 
-def compile_bench(sources, output):
-    run = subprocess.run([tool("iverilog"), "-g2012", "-o", str(output)] + [str(s) for s in sources],
+def parameter_flags(text, top=TOP):
+    """iverilog flags for a case's parameters, given as NAME=VALUE items."""
+    items = (text or "").split()
+    for item in items:
+        if not PARAMETER.match(item):
+            raise BenchError(f"parameter {item!r} is not NAME=VALUE")
+    return [f"-P{top}.{item}" for item in items]
+
+
+def image_name(text):
+    items = (text or "").split()
+    return "_".join([TOP] + [item.replace("=", "_").lower() for item in items]) + ".vvp"
+
+
+def compile_bench(sources, output, flags=()):
+    run = subprocess.run([tool("iverilog"), "-g2012", *flags, "-o", str(output)] + [str(s) for s in sources],
                          capture_output=True, text=True)
     if run.returncode != 0 or not Path(output).is_file():
         raise BenchError(f"iverilog failed\n{run.stdout}{run.stderr}")
@@ -86,13 +102,20 @@ def judge(case, output):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     try:
-        image = compile_bench(BENCH, folder / "tb_fesga_ctrl.vvp")
         cases = load_cases()
         if not any(case["name"] == RESET_CASE for case in cases):
             raise BenchError(f"no case named {RESET_CASE} in {CASES}")
 
+        # one image for each set of parameters
+        images = {}
+        for case in cases:
+            text = case.get("parameters") or ""
+            if text not in images:
+                images[text] = compile_bench(BENCH, folder / image_name(text), parameter_flags(text))
+
         failures, unknown = 0, None
         for case in cases:
+            image = images[case.get("parameters") or ""]
             output = simulate(image, case["arguments"].split())
             (folder / f"{case['name']}.log").write_text(output)
             reasons = judge(case, output)

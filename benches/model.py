@@ -24,6 +24,9 @@ TEMP_STEP = 5.0
 # move the devices.
 PROBE_TOLERANCE = 0.1
 
+# chop edges of the product, the controller's default
+CHOP_EDGES = 32
+
 
 def freq_points(temp):
     return [(NOMINAL, temp), (NOMINAL * (1 - GAUGE_STEP), temp), (NOMINAL * (1 + GAUGE_STEP), temp),
@@ -45,9 +48,12 @@ def print_params(params):
     cold = frequency(params, NOMINAL, temp - TEMP_STEP)
     hot = frequency(params, NOMINAL, temp + TEMP_STEP)
     gauges = (NOMINAL * (1 - GAUGE_STEP), NOMINAL * (1 + GAUGE_STEP))
+    states = next(row[2:] for row in params["freq_states"] if row[0] == NOMINAL and row[1] == temp)
     rows = [("temp_c",                   f"{temp:g}"),
             ("vdd",                      f"{params['vdd']:g}"),
             ("freq_nominal_mhz",         f"{nominal / 1e6:.5f}"),
+            ("freq_state0_mhz",          f"{states[0] / 1e6:.5f}"),
+            ("freq_state1_mhz",          f"{states[1] / 1e6:.5f}"),
             ("freq_gauge_low_mhz",       f"{low / 1e6:.5f}"),
             ("freq_gauge_high_mhz",      f"{high / 1e6:.5f}"),
             ("freq_cold_mhz",            f"{cold / 1e6:.5f}"),
@@ -76,12 +82,14 @@ def corner_params(env):
     params = {"corner": os.environ["SIGNOFF_CORNER"], "temp": temp, "vdd": float(env["SIGNOFF_VDD"]),
               "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp)}
 
-    # oscillator
-    params["freq"], probes = [], {}
+    # oscillator in both chop states
+    params["freq"], params["freq_states"], probes = [], [], {}
+    params["chop_edges"] = CHOP_EDGES
     for rgauge, point_temp in freq_points(temp):
-        freq, probe = blocks.freq_at(env, rgauge, point_temp)
-        params["freq"].append([rgauge, point_temp, freq])
-        probes[point_temp] = probe
+        found = blocks.freq_states(env, rgauge, point_temp)
+        params["freq"].append([rgauge, point_temp, found["mean"]])
+        params["freq_states"].append([rgauge, point_temp, found["state0"], found["state1"]])
+        probes[point_temp] = found["probe"]
     probe_tc = math.log(probes[temp + TEMP_STEP] / probes[temp - TEMP_STEP]) / (2 * TEMP_STEP)
     print(f"probe_tc_ppm_per_k = {probe_tc * 1e6:.1f}")
     if abs(probe_tc / params["gauge_tc"] - 1) > PROBE_TOLERANCE:

@@ -17,13 +17,15 @@ TRANSFER = ROOT / "model/tdc_transfer_tt.json"
 
 
 def corner_params(env):
-    """Oscillator at 3.96, 4.00 and 4.04 kOhm and the noise deck, at the corner."""
+    """Oscillator in both chop states at 3.96 to 4.04 kOhm and the noise deck, at the corner."""
     temp = float(os.environ["SIGNOFF_TEMP"])
     params = {"corner": os.environ["SIGNOFF_CORNER"], "temp": temp, "vdd": float(env["SIGNOFF_VDD"]),
-              "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp), "freq": []}
+              "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp), "freq": [],
+              "freq_states": [], "chop_edges": figures.CHOP_EDGES}
     for rgauge in oscillator.LOCAL:
-        freq, _ = blocks.freq_at(env, rgauge, temp)
-        params["freq"].append([rgauge, temp, freq])
+        found = blocks.freq_states(env, rgauge, temp)
+        params["freq"].append([rgauge, temp, found["mean"]])
+        params["freq_states"].append([rgauge, temp, found["state0"], found["state1"]])
     params["jitter_s"], params["y_8k6"] = blocks.noise(env)
     return params
 

@@ -21,7 +21,9 @@ rth    th_src vth 1k
 cth    vth    0   10p
 vact   act_src 0  0
 ract   act_src act_clk 1k
-vchop  chop_src 0 0
+* State 0 is measured from 0.5 us, and state 1 from 200 ns after the
+* toggle, the settling time of the V-to-I loop.
+vchop  chop_src 0 pwl(0 0 1.0u 0 1.001u {vdd})
 rchop  chop_src chop 1k
 
 * ---------------------------------------------------------------- gauge
@@ -42,22 +44,22 @@ rd2    d2 q1  1k
 .control
 set wr_singlescale
 set wr_vecnames
-save osc_out
+save osc_out chop
 
 * ---------------------------------------------------------------- low gauge
 option klu
 option trtol=1
-tran 20p 1.0u 0 1n
+tran 20p 1.7u 0 1n
 rusage tranpoints trantime
-wrdata slope_lo.txt osc_out
+wrdata slope_lo.txt osc_out chop
 
 * ---------------------------------------------------------------- high gauge
 alterparam rgauge=4040
 reset
 option klu
 option trtol=1
-tran 20p 1.0u 0 1n
+tran 20p 1.7u 0 1n
 rusage tranpoints trantime
-wrdata slope_hi.txt osc_out
+wrdata slope_hi.txt osc_out chop
 .endc
 .end

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import blocks
 import cosim
 import measure
@@ -15,6 +17,10 @@ import measure
 PERIODS = 20
 STEP = 0.10
 MODEL_GAUGES = [3600.0, 4000.0, 4400.0]
+
+# Halves of 500 ns hold 8 to 12 edges, so chop toggles every second edge
+# for one pair in each. --at chop_edges=0 holds chop at 0.
+CHOP_EDGES = 2
 
 # Reset is released while act_clk is high, an eighth of a period after its
 # rise, so the next rise comes well after the synchronisers have filled. The
@@ -44,14 +50,16 @@ def gauge_steps(timing):
     return points
 
 
-def block_params(env):
+def block_params(env, chop_edges):
     """The model's record of this corner, from the bench's own block runs."""
     temp = float(os.environ["SIGNOFF_TEMP"])
     params = {"corner": os.environ["SIGNOFF_CORNER"], "temp": temp, "vdd": float(env["SIGNOFF_VDD"]),
-              "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp), "freq": []}
+              "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp), "freq": [],
+              "freq_states": [], "chop_edges": chop_edges}
     for rgauge in MODEL_GAUGES:
-        freq, _ = blocks.freq_at(env, rgauge, temp)
-        params["freq"].append([rgauge, temp, freq])
+        found = blocks.freq_states(env, rgauge, temp)
+        params["freq"].append([rgauge, temp, found["mean"]])
+        params["freq_states"].append([rgauge, temp, found["state0"], found["state1"]])
     (Path(env["SIGNOFF_DIR"]) / "params.json").write_text(json.dumps(params, indent=2) + "\n")
     return params
 
@@ -76,15 +84,25 @@ def model_error(params, count):
     print(f"model_error_pct = {error:.2f}")
 
 
+def chop_pairs(t, chop, valid, vdd):
+    """Fewest chop rises in a counted half, between the window's first boundary and its last result."""
+    rises = measure.crossings(t, chop, vdd / 2, "rise")
+    halves = np.arange(WINDOW_OPEN, WINDOW_OPEN + 2 * PERIODS * ACT_PERIOD, ACT_PERIOD)
+    counted = halves[halves + ACT_PERIOD <= valid[PERIODS - 1]]
+    return min(np.count_nonzero((rises > start) & (rises < start + ACT_PERIOD)) for start in counted)
+
+
 def main():
     env = cosim.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    params = block_params(env)
+    chop_edges = int(os.environ.get("SIGNOFF_CHOP_EDGES", CHOP_EDGES))
+    params = block_params(env, chop_edges)
     # An open or shorted gauge is run by hand with --at rgauge=...
     rgauge = float(os.environ.get("SIGNOFF_RGAUGE", "4000"))
-    saved = ["osc_out", "a_valid", "a_done", "a_overflow", "a_osc_dead"] + \
+    saved = ["osc_out", "a_chop", "a_valid", "a_done", "a_overflow", "a_osc_dead"] + \
             [f"a_result{k}" for k in range(16)]
-    data = cosim.simulate(env, cosim.deck(env, TIMING, gauge_steps(TIMING), saved, rgauge))
+    data = cosim.simulate(env, cosim.deck(env, TIMING, gauge_steps(TIMING), saved, rgauge),
+                          chop_edges)
 
     t = data["time"]
     valid = measure.crossings(t, data["v(a_valid)"], vdd / 2, "rise")
@@ -102,6 +120,12 @@ def main():
         raise SystemExit(f"system: {len(counts)} results latched, {PERIODS} needed")
     if valid[PERIODS - 1] > TIMING.enable_fall:
         raise SystemExit("system: the 20th result latched after enable fell")
+
+    pairs = chop_pairs(t, data["v(a_chop)"], valid, vdd)
+    print(f"chop_edges = {chop_edges}")
+    print(f"chop_pairs_min = {pairs}")
+    if chop_edges > 0 and pairs == 0:
+        raise SystemExit("system: chop did not toggle in every counted half")
 
     f0 = measure.frequency(t, data["v(osc_out)"], vdd / 2, settle=0.0)
     print(f"osc_mean_mhz = {f0 / 1e6:.4f}")

@@ -20,7 +20,7 @@ set_clock_groups -asynchronous -group {clk} -group {act_clk}
 # ---------------------------------------------------------------- drive and load
 set clk_inputs  [get_ports {rst_n enable tdc_dec[*]}]
 set clk_outputs [get_ports {tdc_sync tdc_meas tdc_cal tdc_arm[*] tdc_clr[*] tdc_dac[*]
-                            vf up_down result[*] valid done overflow}]
+                            vf up_down chop result[*] valid done overflow}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]

@@ -69,6 +69,28 @@ def frequency(t, v, level, settle=0.5):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def state_frequencies(t, v, chop, level, start=0.5e-6, settle=0.2e-6):
+    """Frequencies of chop state 0 and state 1 in a record that toggles chop once.
+
+    State 0 is counted from start to the toggle, state 1 from settle after
+    the toggle to the end, both over whole periods. The defaults are those
+    of the freq and slope decks, where the V-to-I loop settles within 200 ns
+    of a toggle.
+    """
+    t, v = _as_record(t, v)
+    toggles = crossings(t, chop, level, "rise")
+    if toggles.size != 1:
+        raise ValueError(f"chop rises {toggles.size} times in the record, once expected")
+    edges = crossings(t, v, level, "rise")
+    found = []
+    for low, high in ((start, toggles[0]), (toggles[0] + settle, t[-1])):
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < 3:
+            raise ValueError("fewer than two whole periods in a chop state")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return found[0], found[1]
+
+
 def startup_time(t, v, level, t_en, tol=0.01):
     """Time from t_en to the start of the first period after which every period is settled.
 

@@ -116,16 +116,113 @@ def reciprocal(channel):
     return (2 ** RECIP_SHIFT + gain // 2) // gain
 
 
+# ---------------------------------------------------------------- chop
+def chop_pairs(edges, chop_edges):
+    """Chop pairs that the controller fits in a half of the given edges."""
+    if chop_edges == 0:
+        return 0
+    return max(0, (edges - (edges >> 5) - 4) // (2 * chop_edges))
+
+
+class _Pattern:
+    """Oscillator phase against mean phase over one chop pattern from its restart.
+
+    The pattern starts in state 0 and toggles every M edges for 2P toggles,
+    then holds state 0. Knots lie at whole phases of the oscillator, since
+    chop moves only on its rising edges. Every half of a window runs the
+    same pattern, so one is shared and placed by its restart point.
+    """
+
+    def __init__(self, pairs, chop_edges, ratio):
+        self.state = np.arange(2 * pairs + 1) % 2
+        self.ratio = ratio[self.state]
+        self.phase_steps = chop_edges * np.arange(2 * pairs + 1, dtype=float)
+        self.mean_steps = np.concatenate([[0.0], np.cumsum(chop_edges / self.ratio[:-1])])
+
+    def forward(self, restart, mean):
+        offset = mean - restart[0]
+        knot = max(np.searchsorted(self.mean_steps, offset, side="right") - 1, 0)
+        offset -= self.mean_steps[knot]
+        return restart[1] + self.phase_steps[knot] + self.ratio[knot] * offset
+
+    def inverse(self, restart, phase):
+        offset = phase - restart[1]
+        knot = max(np.searchsorted(self.phase_steps, offset, side="right") - 1, 0)
+        offset -= self.phase_steps[knot]
+        return restart[0] + self.mean_steps[knot] + offset / self.ratio[knot]
+
+
+def idle_table(table, factors):
+    """Phase table of an oscillator held in chop state 0 from the table's start."""
+    ratio = 1.0 + factors[0]
+    start = table["phase"][0]
+    return {"time": table["time"], "phase": start + ratio * (table["phase"] - start),
+            "freq": ratio * table["freq"]}
+
+
+def chop_table(table, falls, chop_edges, factors):
+    """Phase table of an oscillator that follows the chop pattern of a window.
+
+    table holds the phase at the mean frequency of both states, whose ratio
+    to state s is 1 + factors[s]. falls holds every act_clk fall from the
+    window's first boundary on, spaced evenly, and chop stays 0 before the
+    first and after the last. The pattern is anchored on the captures
+    without jitter. Jitter moves a capture by an edge at most, which shifts
+    the pattern but leaves each half's edges in state 1 unchanged.
+    """
+    falls = np.asarray(falls, dtype=float)
+    ratio = 1.0 + np.asarray(factors, dtype=float)
+    idle = _Pattern(0, chop_edges, ratio)
+    origin = (table["phase"][0], table["phase"][0])
+
+    # pairs from the two halves that end at the first boundary
+    act_period = falls[1] - falls[0]
+    before = phase_at(table, falls[0] - act_period * np.array([2.0, 1.0, 0.0]))
+    capture = np.ceil([idle.forward(origin, mean) for mean in before])
+    pattern = _Pattern(chop_pairs(int(min(np.diff(capture))), chop_edges), chop_edges, ratio)
+
+    # restart at every boundary clock, two edges after the capture
+    restarts, current = [origin], idle
+    for mean in phase_at(table, falls):
+        phase = np.ceil(current.forward(restarts[-1], mean)) + 2
+        restarts.append((current.inverse(restarts[-1], phase), phase))
+        current = pattern
+    restarts = np.array(restarts)
+
+    # knots of every pattern up to the next restart
+    mean_knots = restarts[1:-1, :1] + pattern.mean_steps
+    phase_knots = restarts[1:-1, 1:] + pattern.phase_steps
+    kept = phase_knots < restarts[2:, 1:]
+    knot_mean = np.concatenate([[origin[0]], mean_knots[kept], [restarts[-1, 0]]])
+    knot_phase = np.concatenate([[origin[1]], phase_knots[kept], [restarts[-1, 1]]])
+    knot_state = np.concatenate([[0], np.broadcast_to(pattern.state, kept.shape)[kept], [0]])
+    knot_ratio = ratio[knot_state]
+
+    # table at the grid and knot times
+    later = knot_mean > table["phase"][0]
+    moments = np.union1d(table["time"], time_of_phase(table, knot_mean[later]))
+    mean = phase_at(table, moments)
+    middle = np.append(0.5 * (mean[:-1] + mean[1:]), mean[-1])
+    knot = np.clip(np.searchsorted(knot_mean, mean, side="right") - 1, 0, None)
+    phase = knot_phase[knot] + knot_ratio[knot] * (mean - knot_mean[knot])
+    state = np.clip(np.searchsorted(knot_mean, middle, side="right") - 1, 0, None)
+    return {"time": moments, "phase": phase, "freq": freq_at(table, moments) * knot_ratio[state],
+            "chop_phase": knot_phase, "chop_state": knot_state}
+
+
 # ---------------------------------------------------------------- window
 def window_start(table, act_period, act_first_rise, reset_release, enable_rise):
     """act_clk fall that opens the window, as the controller's sequencer picks it.
 
     Edges act two clocks after the clock that first samples them. The
-    synchronisers count a rise only after the third clock from reset release.
+    synchronisers count an edge only after the third clock from reset
+    release, and ARM_WAIT waits for two counted falls, since the chop pairs
+    are fixed from the two halves that end at the first boundary.
     """
     filled = np.ceil(phase_at(table, np.array([reset_release]))[0]) + 2
     filled_time = time_of_phase(table, filled)
     first = np.ceil((filled_time - act_first_rise) / act_period)
+    first_fall = max(np.ceil((filled_time - act_first_rise) / act_period - 0.5), 0)
     enable_edge = np.ceil(phase_at(table, np.array([enable_rise]))[0]) + 2
     ready = max(enable_edge, filled + 1) + CALIBRATION_CLOCKS
 
@@ -134,7 +231,8 @@ def window_start(table, act_period, act_first_rise, reset_release, enable_rise):
     while True:
         moment = act_first_rise + rise * act_period
         acted = np.ceil(phase_at(table, np.array([moment]))[0]) + 2
-        if acted >= ready and (rise - first) % 2 == 0:
+        falls_seen = rise - first_fall
+        if acted >= ready and (rise - first) % 2 == 0 and falls_seen >= 2:
             return moment + act_period / 2
         rise += 1
 

@@ -5,7 +5,9 @@
 
 `timescale 1ns/1ps
 
-module fesga_ctrl (
+module fesga_ctrl #(
+  parameter int CHOP_EDGES = 32
+) (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               act_clk,
@@ -19,6 +21,7 @@ module fesga_ctrl (
   output logic [23:0]        tdc_dac,
   output logic               vf,
   output logic               up_down,
+  output logic               chop,
   output logic signed [15:0] result,
   output logic               valid,
   output logic               done,
@@ -39,6 +42,8 @@ module fesga_ctrl (
   localparam int DIV_STEPS    = RECIP_WIDTH;
   localparam int GAIN_MINIMUM = 64;
   localparam int CLEAR_CLOCKS = 2;
+  localparam int CHOP_WIDTH   = (CHOP_EDGES > 1) ? $clog2(CHOP_EDGES) : 1;
+  localparam int PAIR_EDGES   = (CHOP_EDGES > 0) ? 2 * CHOP_EDGES : 1;
 
   localparam logic [1:0] TAG_START = 2'd0;
   localparam logic [1:0] TAG_FIRST = 2'd1;
@@ -125,11 +130,26 @@ module fesga_ctrl (
   // --------------------------------------------------------------------------
 
   logic [HALF_WIDTH-1:0] half_edges;
+  logic [HALF_WIDTH-1:0] half_ended;
+  logic [HALF_WIDTH-1:0] half_last;
+  logic [1:0]            falls_seen;
+
+  assign half_ended = half_edges + 1'b1;
 
   always_ff @(posedge clk or negedge reset_clk_n)
     if (!reset_clk_n)  half_edges <= '0;
     else if (act_fall) half_edges <= '0;
     else               half_edges <= half_edges + 1'b1;
+
+  // Halves are kept from reset on, whether a window is open or not.
+  always_ff @(posedge clk or negedge reset_clk_n)
+    if (!reset_clk_n) begin
+      half_last  <= '0;
+      falls_seen <= 2'd0;
+    end else if (act_fall) begin
+      half_last <= half_ended;
+      if (falls_seen != 2'd3) falls_seen <= falls_seen + 2'd1;
+    end
 
   // --------------------------------------------------------------------------
   // Converter channels
@@ -413,7 +433,7 @@ module fesga_ctrl (
               state      <= IDLE;
               done       <= 1'b1;
               hold_clear <= 3'b111;
-            end else if (act_rise && !vf) begin
+            end else if (act_rise && !vf && falls_seen >= 2'd2) begin
               tdc_meas <= 1'b1;
               tdc_arm  <= 3'b001;
               pointer  <= 2'd0;
@@ -438,7 +458,7 @@ module fesga_ctrl (
             if (act_fall) begin
               start_convert[pointer] <= 1'b1;
               pending[pointer]       <= 1'b1;
-              snapshot[pointer]      <= half_edges + 1'b1;
+              snapshot[pointer]      <= half_ended;
               tag[pointer]           <= boundary_tag;
               final_flag[pointer]    <= boundary_final;
               if (up_down && first_pending) first_pending <= 1'b0;
@@ -463,6 +483,59 @@ module fesga_ctrl (
 
           default: state <= IDLE;
         endcase
+      end
+    end
+
+  // --------------------------------------------------------------------------
+  // Chopper
+  // --------------------------------------------------------------------------
+
+  // The pairs are fixed at the first boundary from the shorter of the two
+  // halves that end there. The margin covers drift (one thirty-second) and four
+  // edges: capture to boundary clock, the interpolator's ramp and a spare.
+  logic        [HALF_WIDTH-1:0] half_shorter;
+  logic signed [HALF_WIDTH+1:0] chop_room;
+  logic        [HALF_WIDTH-1:0] pairs_fit;
+
+  assign half_shorter = (half_ended < half_last) ? half_ended : half_last;
+  assign chop_room    = $signed({2'b00, half_shorter}) - $signed({2'b00, half_shorter >> 5}) - 4;
+  assign pairs_fit    = (CHOP_EDGES == 0 || chop_room < 0) ? '0
+                      : HALF_WIDTH'(chop_room[HALF_WIDTH:0] / PAIR_EDGES);
+
+  logic                  boundary_clock;
+  logic [CHOP_WIDTH-1:0] chop_count;
+  logic [HALF_WIDTH-1:0] window_pairs;
+  logic [HALF_WIDTH-1:0] pairs_left;
+
+  assign boundary_clock = act_fall && (state == FIRST_WAIT || state == COUNT);
+
+  // Every boundary clock restarts the pattern from state 0, so every half
+  // runs the same pattern and ends in state 0 even when it drifts short.
+  always_ff @(posedge clk or negedge reset_clk_n)
+    if (!reset_clk_n) begin
+      chop         <= 1'b0;
+      chop_count   <= '0;
+      window_pairs <= '0;
+      pairs_left   <= '0;
+    end else if (window_abort) begin
+      chop       <= 1'b0;
+      pairs_left <= '0;
+    end else if (boundary_clock) begin
+      chop       <= 1'b0;
+      chop_count <= '0;
+      if (state == FIRST_WAIT) begin
+        window_pairs <= pairs_fit;
+        pairs_left   <= pairs_fit;
+      end else begin
+        pairs_left   <= boundary_final ? '0 : window_pairs;
+      end
+    end else if (pairs_left != '0) begin
+      if (chop_count == CHOP_WIDTH'(CHOP_EDGES - 1)) begin
+        chop       <= ~chop;
+        chop_count <= '0;
+        if (chop) pairs_left <= pairs_left - 1'b1;
+      end else begin
+        chop_count <= chop_count + 1'b1;
       end
     end
 

@@ -8,7 +8,7 @@
 // d_cosim reorders separate ports, so the lines travel in vectors. The
 // Icarus shim keeps only the first 32 bits of a port, so the outputs are
 // split at bit 32. In the d_cosim instance each port is listed most
-// significant bit first, dout_high before dout_low, which gives dout[54:0]
+// significant bit first, dout_high before dout_low, which gives dout[55:0]
 // in order. Bits of dout are as follows.
 //
 //   Vector  Bits      Signal
@@ -31,22 +31,25 @@
 //   dout    27:25     tdc_arm[2:0]
 //   dout    30:28     tdc_clr[2:0]
 //   dout    54:31     tdc_dac[23:0]
+//   dout    55        chop
 //
-// dout_high holds dout[54:32] and dout_low holds dout[31:0].
+// dout_high holds dout[55:32] and dout_low holds dout[31:0].
 
-module fesga_ctrl_cosim (
+module fesga_ctrl_cosim #(
+  parameter int CHOP_EDGES = 32
+) (
   input  logic [7:0]  din,
-  output logic [22:0] dout_high,
+  output logic [23:0] dout_high,
   output logic [31:0] dout_low
 );
 
   logic signed [15:0] result;
-  logic        vf, up_down, valid, done, overflow, osc_dead;
+  logic        vf, up_down, chop, valid, done, overflow, osc_dead;
   logic        tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]  tdc_arm, tdc_clr;
   logic [23:0] tdc_dac;
 
-  fesga_ctrl ctrl (
+  fesga_ctrl #(.CHOP_EDGES(CHOP_EDGES)) ctrl (
     .clk      (din[0]),
     .rst_n    (din[1]),
     .act_clk  (din[2]),
@@ -60,6 +63,7 @@ module fesga_ctrl_cosim (
     .tdc_dac  (tdc_dac),
     .vf       (vf),
     .up_down  (up_down),
+    .chop     (chop),
     .result   (result),
     .valid    (valid),
     .done     (done),
@@ -67,10 +71,10 @@ module fesga_ctrl_cosim (
     .osc_dead (osc_dead)
   );
 
-  logic [54:0] dout;
+  logic [55:0] dout;
 
   assign {dout_high, dout_low} = dout;
-  assign dout = {tdc_dac, tdc_clr, tdc_arm, tdc_cal, tdc_meas, tdc_sync,
+  assign dout = {chop, tdc_dac, tdc_clr, tdc_arm, tdc_cal, tdc_meas, tdc_sync,
                  osc_dead, overflow, done, valid, up_down, vf, result};
 
 endmodule

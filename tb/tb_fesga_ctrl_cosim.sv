@@ -7,19 +7,26 @@
 
 module tb_fesga_ctrl_cosim;
 
-  logic [7:0]  din = 8'h00;
-  logic [54:0] dout;
+  // A pair of edges in the 10-edge halves below, so that chop moves
+  parameter int CHOP_EDGES = 1;
 
-  fesga_ctrl_cosim wrapper (.din(din), .dout_high(dout[54:32]), .dout_low(dout[31:0]));
+  logic [7:0]  din = 8'h00;
+  logic [55:0] dout;
+
+  fesga_ctrl_cosim #(.CHOP_EDGES(CHOP_EDGES)) wrapper (
+    .din       (din),
+    .dout_high (dout[55:32]),
+    .dout_low  (dout[31:0])
+  );
 
   // reference copy on separate ports
   logic               tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]         tdc_arm, tdc_clr;
   logic [23:0]        tdc_dac;
-  logic               vf, up_down, valid, done, overflow, osc_dead;
+  logic               vf, up_down, chop, valid, done, overflow, osc_dead;
   logic signed [15:0] result;
 
-  fesga_ctrl reference (
+  fesga_ctrl #(.CHOP_EDGES(CHOP_EDGES)) reference (
     .clk      (din[0]),
     .rst_n    (din[1]),
     .act_clk  (din[2]),
@@ -33,6 +40,7 @@ module tb_fesga_ctrl_cosim;
     .tdc_dac  (tdc_dac),
     .vf       (vf),
     .up_down  (up_down),
+    .chop     (chop),
     .result   (result),
     .valid    (valid),
     .done     (done),
@@ -40,8 +48,9 @@ module tb_fesga_ctrl_cosim;
     .osc_dead (osc_dead)
   );
 
-  int mismatches = 0;
-  int samples    = 0;
+  int mismatches   = 0;
+  int samples      = 0;
+  int chop_toggles = 0;
 
   // positions written out one by one on purpose
   always @(negedge din[0]) begin
@@ -59,7 +68,11 @@ module tb_fesga_ctrl_cosim;
     if (dout[27:25] !== tdc_arm)  mismatches++;
     if (dout[30:28] !== tdc_clr)  mismatches++;
     if (dout[54:31] !== tdc_dac)  mismatches++;
+    if (dout[55]    !== chop)     mismatches++;
   end
+
+  // a bit that never moves would pass the map
+  always @(posedge chop) chop_toggles++;
 
   // clocks and a pseudo-random comparator
   logic [15:0] lfsr = 16'hace1;
@@ -80,7 +93,8 @@ module tb_fesga_ctrl_cosim;
     #5000;
     $display("samples = %0d", samples);
     $display("mismatches = %0d", mismatches);
-    $display("cosim = %s", (mismatches == 0 && samples > 0) ? "PASS" : "FAIL");
+    $display("chop_toggles = %0d", chop_toggles);
+    $display("cosim = %s", (mismatches == 0 && samples > 0 && chop_toggles > 0) ? "PASS" : "FAIL");
     $finish;
   end
 

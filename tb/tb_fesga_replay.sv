@@ -5,7 +5,9 @@
 
 `timescale 1ns/1fs
 
-module tb_fesga_replay;
+module tb_fesga_replay #(
+  parameter int CHOP_EDGES = 0
+);
 
   // --------------------------------------------------------------------------
   // Settings from the command line
@@ -17,6 +19,8 @@ module tb_fesga_replay;
   real   release_ns;
   real   enable_ns;
   real   phase0;
+  real   chop_e0;
+  real   chop_e1;
   int    latches_wanted;
 
   // --------------------------------------------------------------------------
@@ -31,13 +35,13 @@ module tb_fesga_replay;
   logic        tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]  tdc_arm, tdc_clr;
   logic [23:0] tdc_dac;
-  logic        vf, up_down, valid, done, overflow, osc_dead;
+  logic        vf, up_down, chop, valid, done, overflow, osc_dead;
   logic signed [15:0] result;
   real         period;
   int          violations;
   logic        frozen = 1'b0;
 
-  fesga_ctrl dut (.*);
+  fesga_ctrl #(.CHOP_EDGES(CHOP_EDGES)) dut (.*);
 
   fesga_tdc_model tdc (.*);
 
@@ -45,11 +49,11 @@ module tb_fesga_replay;
   // Period table
   // --------------------------------------------------------------------------
 
-  // Each line holds a start time and the period from then on, both in ns.
-  // Rising clock edges lie at whole phases, as in the numpy replay.
+  // Each line holds a start time and the period from then on, both in ns,
+  // at the mean frequency of the two chop states. Rising clock edges lie at
+  // whole phases, as in the numpy replay.
   real segment_start [$];
   real segment_period [$];
-  real segment_phase [$];
 
   task automatic read_segments();
     int  file, found;
@@ -62,8 +66,6 @@ module tb_fesga_replay;
     while (!$feof(file)) begin
       found = $fscanf(file, "%f %f\n", start, length);
       if (found == 2) begin
-        if (segment_start.size() == 0) segment_phase.push_back(phase0);
-        else segment_phase.push_back(segment_phase[$] + (start - segment_start[$]) / segment_period[$]);
         segment_start.push_back(start);
         segment_period.push_back(length);
       end
@@ -71,39 +73,72 @@ module tb_fesga_replay;
     $fclose(file);
   endtask
 
+  function automatic real state_period(int segment, logic state);
+    return segment_period[segment] / (1.0 + ((state === 1'b1) ? chop_e1 : chop_e0));
+  endfunction
+
   // --------------------------------------------------------------------------
   // Clock generation
   // --------------------------------------------------------------------------
 
+  // chop moves just after a rising clock edge, so a change is taken up in
+  // the same time step, at the whole phase of that edge.
   initial begin : generator
-    int  segment;
-    real toggle_phase, clock_next, actuation_next, segment_next, now_ns;
+    int   segment;
+    logic state, timed;
+    real  toggle_phase, clock_next, actuation_next, segment_next, event_next;
+    real  now_ns, now_phase, base_ns, base_phase;
     wait (segments_file.len() > 0);
     read_segments();
     segment        = 0;
-    period         = segment_period[0];
+    state          = 1'b0;
+    period         = state_period(0, state);
     now_ns         = 0.0;
+    now_phase      = phase0;
+    base_ns        = segment_start[0];
+    base_phase     = phase0;
     toggle_phase   = $floor(2.0 * phase0) / 2.0 + 0.5;
     actuation_next = first_rise_ns;
     forever begin
       segment_next = (segment + 1 < segment_start.size()) ? segment_start[segment + 1] : 1.0e30;
-      clock_next   = segment_start[segment]
-                     + (toggle_phase - segment_phase[segment]) * segment_period[segment];
-      if (segment_next <= clock_next && segment_next <= actuation_next) begin
-        #(segment_next - now_ns);
-        now_ns = segment_next;
-        segment++;
-        period = segment_period[segment];
-      end else if (clock_next < actuation_next) begin
-        #(clock_next - now_ns);
-        now_ns = clock_next;
-        clk    = (toggle_phase == $floor(toggle_phase));
-        toggle_phase = toggle_phase + 0.5;
-      end else begin
-        #(actuation_next - now_ns);
-        now_ns         = actuation_next;
-        act_clk        = ~act_clk;
-        actuation_next = actuation_next + 0.5 * actuation_ns;
+      clock_next   = base_ns + (toggle_phase - base_phase) * period;
+      event_next   = (segment_next <= clock_next) ? segment_next : clock_next;
+      if (actuation_next < event_next) event_next = actuation_next;
+      timed = 1'b0;
+      fork
+        begin
+          #(event_next - now_ns);
+          timed = 1'b1;
+        end
+        @(chop);
+      join_any
+      disable fork;
+
+      if ((chop === 1'b1) != (state === 1'b1)) begin
+        state      = chop;
+        base_ns    = now_ns;
+        base_phase = now_phase;
+        period     = state_period(segment, state);
+        $display("chop %0d at %0.1f", chop, now_phase);
+      end else if (timed) begin
+        if (segment_next <= clock_next && segment_next <= actuation_next) begin
+          now_phase  = base_phase + (segment_next - base_ns) / period;
+          now_ns     = segment_next;
+          base_ns    = now_ns;
+          base_phase = now_phase;
+          segment++;
+          period     = state_period(segment, state);
+        end else if (clock_next < actuation_next) begin
+          now_ns       = clock_next;
+          now_phase    = toggle_phase;
+          clk          = (toggle_phase == $floor(toggle_phase));
+          toggle_phase = toggle_phase + 0.5;
+        end else begin
+          now_phase      = base_phase + (actuation_next - base_ns) / period;
+          now_ns         = actuation_next;
+          act_clk        = ~act_clk;
+          actuation_next = actuation_next + 0.5 * actuation_ns;
+        end
       end
     end
   end
@@ -139,6 +174,8 @@ module tb_fesga_replay;
     if (!$value$plusargs("release_ns=%f", release_ns)) release_ns = 1312.5;
     if (!$value$plusargs("enable_ns=%f", enable_ns)) enable_ns = 1362.5;
     if (!$value$plusargs("phase0=%f", phase0)) phase0 = 0.0;
+    if (!$value$plusargs("chop_e0=%f", chop_e0)) chop_e0 = 0.0;
+    if (!$value$plusargs("chop_e1=%f", chop_e1)) chop_e1 = 0.0;
     if (!$value$plusargs("latches=%d", latches_wanted)) latches_wanted = 20;
     if (segments_file.len() == 0) begin
       $display("no +segments file");

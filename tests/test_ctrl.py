@@ -20,9 +20,9 @@ WRAPPER_BENCH = WRAPPER + [ROOT / "tb" / "tb_fesga_ctrl_cosim.sv"]
 figures = logic.figures
 
 
-def compile_bench(sources, output):
+def compile_bench(sources, output, flags=()):
     try:
-        return logic.compile_bench(sources, output)
+        return logic.compile_bench(sources, output, flags)
     except logic.BenchError as error:
         pytest.fail(str(error))
 
@@ -35,8 +35,26 @@ def simulate(image, arguments=()):
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    return compile_bench(BENCH, tmp_path_factory.mktemp("ctrl") / "tb_fesga_ctrl.vvp")
+def images(tmp_path_factory):
+    """Bench images by parameter set, each compiled once."""
+    folder = tmp_path_factory.mktemp("ctrl")
+    compiled = {}
+
+    def image(parameters=""):
+        if parameters not in compiled:
+            try:
+                flags = logic.parameter_flags(parameters)
+            except logic.BenchError as error:
+                pytest.fail(str(error))
+            compiled[parameters] = compile_bench(BENCH, folder / logic.image_name(parameters), flags)
+        return compiled[parameters]
+
+    return image
+
+
+@pytest.fixture(scope="module")
+def bench(images):
+    return images()
 
 
 # ----------------------------------------------------------------------------
@@ -45,8 +63,8 @@ def bench(tmp_path_factory):
 
 @pytest.mark.parametrize("case", logic.load_cases(ROOT / "tests" / "cases" / "ctrl_cases.csv"),
                          ids=lambda case: case["name"])
-def test_case(bench, case):
-    output = simulate(bench, case["arguments"].split())
+def test_case(images, case):
+    output = simulate(images(case.get("parameters") or ""), case["arguments"].split())
     print(output)
     assert logic.judge(case, output) == [], output
 
@@ -69,6 +87,13 @@ def test_wrapper_compiles(tmp_path):
     assert image.stat().st_size > 0
 
 
+def test_wrapper_takes_chop_edges(tmp_path):
+    """The cosim bench sets the pattern length from the iverilog command line."""
+    image = compile_bench(WRAPPER, tmp_path / "fesga_ctrl_cosim.vvp",
+                          logic.parameter_flags("CHOP_EDGES=1", top="fesga_ctrl_cosim"))
+    assert image.stat().st_size > 0
+
+
 def test_wrapper_bit_map(tmp_path):
     output = simulate(compile_bench(WRAPPER_BENCH, tmp_path / "tb_fesga_ctrl_cosim.vvp"))
     print(output)
@@ -76,3 +101,4 @@ def test_wrapper_bit_map(tmp_path):
     assert found.get("cosim") == "PASS", output
     assert int(found["samples"]) > 0
     assert int(found["mismatches"]) == 0
+    assert int(found["chop_toggles"]) > 0

@@ -227,6 +227,24 @@ def test_corner_figures_repeat(record):
     assert figures.corner_figures(record, show=False) == figures.corner_figures(record, show=False)
 
 
+def test_sine_count_follows_state_zero(record):
+    """The state-1 edges of a half are fixed, so the signal lands in state 0 alone."""
+    found = figures.sine_figures(record, show=False)
+    state0, _ = figures.chop_factors(record)
+    assert found["chop_e_pct"] == pytest.approx(0.1, rel=1e-6)
+    assert found["count_sine"] == pytest.approx(found["count_ideal"] * (1 + state0), abs=1)
+
+
+def test_corner_chop_figures(record):
+    found = figures.corner_figures(record, show=False)
+    assert found["chop_edges"] == 32
+    assert found["chop_pairs"] == 17
+    assert found["chop_multiple_edges"] % 64 == 0
+    for extra in range(3):
+        assert abs(found[f"chop_multiple_count_{extra}"]) <= 1
+        assert abs(found[f"chop_multiple_count_e1pct_{extra}"]) <= 1
+
+
 def test_predict_system_closed_form():
     params = synthetic_record()
     predicted = figures.predict_system(params, system.TIMING, system.gauge_steps(system.TIMING))
@@ -250,3 +268,127 @@ def test_predict_system_bench_record():
     assert predicted == pytest.approx(figures.system_closed_form(bench_record), abs=1)
     assert abs(predicted - figures.predict_system(params, system.TIMING,
                                                   system.gauge_steps(system.TIMING))) <= 1
+
+
+# ----------------------------------------------------------------------------
+# Chop pattern
+# ----------------------------------------------------------------------------
+
+def test_chop_pairs():
+    assert replay.chop_pairs(1135, 32) == 17
+    assert replay.chop_pairs(1152, 32) == 17
+    assert replay.chop_pairs(1200, 32) == 18
+    assert replay.chop_pairs(10, 1) == 3
+    assert replay.chop_pairs(9, 2) == 1
+    assert replay.chop_pairs(7, 2) == 0
+    assert replay.chop_pairs(3, 1) == 0
+    assert replay.chop_pairs(1135, 0) == 0
+
+
+def test_window_waits_for_two_falls():
+    """Enable long before act_clk's first counted fall: the first rise with vf low is passed."""
+    act_period = 58139.53125
+    table = replay.phase_from_segments(np.array([0.0]), np.array([1 / 50.0]), 0.3)
+    start = replay.window_start(table, act_period, 1017.3, 3000.0, 20000.0)
+    assert start == pytest.approx(1017.3 + 3.5 * act_period)
+
+
+def chop_window(half_edges, factors, chop_edges=32, window=0.05):
+    act_period = half_edges / 20e6
+    falls = act_period * np.arange(2 * int(round(window / act_period / 2)) + 2)
+    mean = replay.phase_from_segments([-act_period], [20e6], phase0=0.25)
+    return mean, falls, replay.chop_table(mean, falls, chop_edges, factors)
+
+
+def test_chop_table_without_states_is_the_mean():
+    mean, falls, table = chop_window(1152.5, (0.0, 0.0))
+    assert np.allclose(replay.phase_at(table, falls), replay.phase_at(mean, falls), rtol=0,
+                       atol=1e-7)
+    assert np.array_equal(replay.replay(table, falls, None), replay.replay(mean, falls, None))
+
+
+def test_chop_pattern_in_every_half():
+    """P M edges of every half in state 1, and state 0 around each capture.
+
+    P comes from the two halves before the window, which run in state 0 alone.
+    """
+    _, falls, table = chop_window(1160.3, (0.01, -0.01))
+    act_period = falls[1] - falls[0]
+    before = np.ceil(replay.phase_at(table, falls[0] - act_period * np.array([2, 1, 0])))
+    pairs = replay.chop_pairs(int(np.min(np.diff(before))), 32)
+    capture = np.ceil(replay.phase_at(table, falls)).astype(int)
+    periods = np.arange(capture[0], capture[-1]) + 0.5
+    state1 = replay.freq_at(table, replay.time_of_phase(table, periods)) < 20e6
+    assert pairs == 17
+    assert np.all(np.add.reduceat(state1, capture[:-1] - capture[0]) == pairs * 32)
+    for offset in (-1, 0, 1):
+        assert not np.any(state1[capture[1:-1] - capture[0] + offset])
+
+
+# ----------------------------------------------------------------------------
+# Restart at a multiple of 2 M
+# ----------------------------------------------------------------------------
+
+def late_restart_state1(edges, chop_edges):
+    """State-1 edges between two restarts when chop toggles every M edges with no hold."""
+    return sum(min(edges, (run + 1) * chop_edges) - run * chop_edges
+               for run in range(1, -(-edges // chop_edges), 2))
+
+
+def late_restart_act(f0, half_edges, chop_edges, factors):
+    """act_clk frequency at which halves hold half_edges with no hold before the boundary."""
+    lengths = (int(half_edges), int(half_edges) + 1)
+    state1 = np.mean([late_restart_state1(n, chop_edges) for n in lengths])
+    return f0 / (state1 / (1 + factors[1]) + (half_edges - state1) / (1 + factors[0]))
+
+
+@pytest.mark.parametrize("extra", [0, 1, 2])
+def test_restart_with_hold_leaves_no_offset(extra):
+    f0, chop = 19.53e6, (32, (0.01, -0.01))
+    half = 64 * 18 + extra + 0.5
+    assert figures.still_count(f0, figures.act_for_half(f0, half, chop), chop) == 0
+
+
+@pytest.mark.parametrize("extra", [0, 1])
+def test_restart_without_hold_leaves_two_e(monkeypatch, extra):
+    """Finding 22's rule, built here only: chop toggles every M edges up to the next boundary.
+
+    The halves alternate between 2 M k + d and 2 M k + d + 1 edges, so the
+    two edges from each capture to its restart run in state 1 after one kind
+    of half and not after the other, 2 e a period over 8600 periods.
+    """
+    f0, e = 19.53e6, 0.01
+    chop = (32, (e, -e))
+    monkeypatch.setattr(replay, "chop_pairs",
+                        lambda edges, chop_edges: edges // (2 * chop_edges) + 1)
+    half = 64 * 18 + extra + 0.5
+    count = figures.still_count(f0, late_restart_act(f0, half, 32, chop[1]), chop)
+    assert abs(count) == pytest.approx(2 * e * figures.RESONANCE * figures.WINDOW, rel=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Unchopped path
+# ----------------------------------------------------------------------------
+
+def unchopped(params):
+    return {key: value for key, value in params.items() if key != "freq_states"}
+
+
+def test_no_chop_keeps_the_figures(record):
+    """M = 0 and a record without the states' runs give the figures from before chopping."""
+    held = dict(record, chop_edges=0)
+    corner = figures.corner_figures(held, show=False)
+    assert corner == figures.corner_figures(unchopped(record), show=False)
+    assert {name: corner[name] for name in ("count_ramp", "odd_ratio_count",
+                                            "odd_ratio_quiet_count", "odd_ratio_drift_count")} \
+        == {"count_ramp": 2, "odd_ratio_count": -11, "odd_ratio_quiet_count": -56,
+            "odd_ratio_drift_count": 0}
+    assert not any(name.startswith("chop") for name in corner)
+
+    sine = figures.sine_figures(held, record["channels"], show=False)
+    assert sine == figures.sine_figures(unchopped(record), record["channels"], show=False)
+    assert sine["count_sine"] == 2782
+
+    steps = system.gauge_steps(system.TIMING)
+    assert figures.predict_system(held, system.TIMING, steps) == 38
+    assert figures.predict_system(unchopped(record), system.TIMING, steps) == 38
