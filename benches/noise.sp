@@ -83,57 +83,6 @@ rod2   od2 oq1 1k
 * KLU gives wrong .noise results, so the sparse solver is chosen here.
 option sparse
 
-* ---------------------------------------------------------------- gauge current path at 8.6 kHz
-* The trailing 1 of each noise line keeps every device's own contribution.
-noise v(capa, lega) vref lin 1 8.6k 8.6k 1
-let gain = onoise_spectrum / inoise_spectrum
-let e_total = inoise_spectrum
-let e_ref = onoise_rref / gain
-let e_gauge = sqrt(onoise_rgauge^2 + onoise_rforce^2 + onoise_rsense^2) / gain
-* timing leg A
-let o_leg = sqrt(onoise.m.xmir.xma.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xmir.xmca.msky130_fd_pr__pfet_01v8_lvt^2)
-* mirror input side, without the timing and ramp legs
-let o_mirror = sqrt(onoise.m.xmir.xmin.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xmir.xmcin.msky130_fd_pr__pfet_01v8_lvt^2
-+ + onoise.m.xmir.xmbi.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xmir.xmnd.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xmir.xmns.msky130_fd_pr__nfet_01v8^2 + onoise.m.xmir.xmq.msky130_fd_pr__pfet_01v8_lvt^2
-+ + onoise.m.xmir.xmcq.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xmir.xmoff.msky130_fd_pr__pfet_01v8^2)
-let e_leg = o_leg / gain
-let e_mirror = o_mirror / gain
-* op-amp, follower and bias as the remainder
-let e_amp = sqrt(e_total^2 - e_ref^2 - e_gauge^2 - e_leg^2 - e_mirror^2)
-set e_total = "$&e_total"
-set e_ref = "$&e_ref"
-set e_gauge = "$&e_gauge"
-set e_leg = "$&e_leg"
-set e_mirror = "$&e_mirror"
-set e_amp = "$&e_amp"
-
-* ---------------------------------------------------------------- comparator threshold at 8.6 kHz
-* Taken at the trip output, so the second stage's share is included.
-noise v(ctrip) vcin lin 1 8.6k 8.6k 1
-let gain = onoise_spectrum / inoise_spectrum
-let e_th = onoise_rcth / gain
-let e_comp = sqrt(inoise_spectrum^2 - e_th^2)
-set e_th = "$&e_th"
-set e_comp = "$&e_comp"
-
-* ---------------------------------------------------------------- comparator white noise and bandwidth
-* The white floor is the lowest point of the input-referred spectrum, where
-* the flicker part has died out and the gain has not yet fallen. The noise
-* bandwidth runs to the output, so the second stage sets it.
-noise v(ctrip) vcin dec 20 1k 1g
-setplot previous
-let gain2 = (onoise_spectrum / inoise_spectrum)^2
-let count = length(frequency)
-let f_lo = frequency[0, count - 2]
-let f_hi = frequency[1, count - 1]
-let g_lo = gain2[0, count - 2]
-let g_hi = gain2[1, count - 1]
-let enbw = mean(0.5 * (g_lo + g_hi) * (f_hi - f_lo)) * (count - 1) / gain2[0]
-let e_white = vecmin(inoise_spectrum)
-set enbw = "$&enbw"
-set e_white = "$&e_white"
-
 * ---------------------------------------------------------------- ramp timing
 save vdd osc_out oth v(xosc.xosc.xcore.capb)
 option trtol=1
@@ -155,25 +104,276 @@ let f0_mhz = 1e-6 / period
 let ramp_mv_per_ns = 1e-6 * ramp
 print f0_mhz slope_factor ramp_mv_per_ns
 
-* ---------------------------------------------------------------- shares as fractional frequency noise
+* ---------------------------------------------------------------- weights of the shares
 * T/2 = t_c + t_d with t_c = C vth R_g / (k vref_g). A gauge current error
 * also moves the comparator tails, so t_d follows t_c and y = e / vref_g
 * (the slope row reads close to 1). A threshold error moves t_c alone,
 * y = S e / vth with S = 2 t_c / T, and a comparator or a timing leg acts on
 * its own half only, so two independent halves give y = S e / (sqrt(2) vth).
+* Every share is printed as the noise at vref_g that gives the same y.
 let vref_v = 0.4
-let y_amp = $e_amp / vref_v
-let y_mirror_input = $e_mirror / vref_v
-let y_mirror_legs = slope_factor * $e_leg / (sqrt(2) * vref_v)
-let y_vref_source = $e_ref / vref_v
-let y_gauge = $e_gauge / vref_v
-let y_comp = slope_factor * $e_comp / (sqrt(2) * v_th)
-let y_vth_source = slope_factor * $e_th / v_th
+set vref_v = "$&vref_v"
+let k_leg = slope_factor / sqrt(2)
+let k_comp = vref_v * slope_factor / (sqrt(2) * v_th)
+let k_vth = vref_v * slope_factor / v_th
+let f_chop = 1 / (64 * period)
+let f_chop_khz = 1e-3 * f_chop
+let f_res = 8.6k
+let f_below = f_chop - f_res
+let f_above = f_chop + f_res
+set period = "$&period"
+set ramp = "$&ramp"
+set f_chop_khz = "$&f_chop_khz"
+* Pairs fitted to a half of the resonance, as the controller fits them
+let half_edges = floor(1 / (2 * f_res * period))
+let chop_pairs = floor((half_edges - floor(half_edges / 32) - 4) / 64)
+let tail_fraction = (half_edges - 64 * chop_pairs) / half_edges
+print half_edges chop_pairs tail_fraction
+set tail_fraction = "$&tail_fraction"
+set f_below = "$&f_below"
+set f_above = "$&f_above"
+set k_leg = "$&k_leg"
+set k_comp = "$&k_comp"
+set k_vth = "$&k_vth"
+* A save list stops every later .noise run ("no data saved"), so it is cleared.
+delete all
+
+* ---------------------------------------------------------------- first stage of the op-amp near f_ch
+* chop toggles every 32 rising edges (f_ch = f0 / 64), so the slow noise of
+* the devices between the choppers (xm1 to xm4) reaches the count from
+* f_ch - f_res and f_ch + f_res. Each is taken as the rms of its density at
+* the two, which is an estimate: the square wave weights those sidebands by
+* 2/pi and folds in more from its odd harmonics. The unchopped tail of every
+* half (state 0 through the boundary) lets its own fraction of the 8.6 kHz
+* noise through, which is added to each device.
+* The trailing 1 of each noise line keeps every device's own contribution.
+noise v(capa, lega) vref lin 2 $f_below $f_above 1
+setplot previous
+let gain = onoise_spectrum / inoise_spectrum
+let share = 1e9 * sqrt(mean((onoise.m.xvtoi.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt / gain)^2))
+set chopped_xm1 = "$&share"
+let share = 1e9 * sqrt(mean((onoise.m.xvtoi.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt / gain)^2))
+set chopped_xm2 = "$&share"
+let share = 1e9 * sqrt(mean((onoise.m.xvtoi.xamp.xm3.msky130_fd_pr__nfet_01v8_lvt / gain)^2))
+set chopped_xm3 = "$&share"
+let share = 1e9 * sqrt(mean((onoise.m.xvtoi.xamp.xm4.msky130_fd_pr__nfet_01v8_lvt / gain)^2))
+set chopped_xm4 = "$&share"
+
+* ---------------------------------------------------------------- comparator threshold at 8.6 kHz
+* Taken at the trip output, so the second stage's share is included. The
+* bench's own tail feed (xcmir and its resistors) is the remainder.
+noise v(ctrip) vcin lin 1 8.6k 8.6k 1
+let gain = onoise_spectrum / inoise_spectrum
+let e_th = onoise_rcth / gain
+let e_comp = sqrt(inoise_spectrum^2 - e_th^2)
+let listed = 0
+foreach dev xmt xmp1 xmp2 xml
+  let comp_{$dev}_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
+  let listed = listed + comp_{$dev}_nv_estimate^2
+  print comp_{$dev}_nv_estimate
+end
+foreach dev xmn1 xmn2 xmcs
+  let comp_{$dev}_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.{$dev}.msky130_fd_pr__nfet_01v8_lvt / gain
+  let listed = listed + comp_{$dev}_nv_estimate^2
+  print comp_{$dev}_nv_estimate
+end
+let comp_xmoffo_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.xmoffo.msky130_fd_pr__pfet_01v8 / gain
+let comp_xmoff1_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.xmoff1.msky130_fd_pr__nfet_01v8 / gain
+let listed = listed + comp_xmoffo_nv_estimate^2 + comp_xmoff1_nv_estimate^2
+let comp_feed_nv_estimate = sqrt(abs((1e9 * $k_comp * e_comp)^2 - listed))
+print comp_xmoffo_nv_estimate comp_xmoff1_nv_estimate comp_feed_nv_estimate
+set e_th = "$&e_th"
+set e_comp = "$&e_comp"
+
+* ---------------------------------------------------------------- comparator white noise and bandwidth
+* The white floor is the lowest point of the input-referred spectrum, where
+* the flicker part has died out and the gain has not yet fallen. The noise
+* bandwidth runs to the output, so the second stage sets it.
+noise v(ctrip) vcin dec 20 1k 1g
+setplot previous
+let gain2 = (onoise_spectrum / inoise_spectrum)^2
+let count = length(frequency)
+let f_lo = frequency[0, count - 2]
+let f_hi = frequency[1, count - 1]
+let g_lo = gain2[0, count - 2]
+let g_hi = gain2[1, count - 1]
+let enbw = mean(0.5 * (g_lo + g_hi) * (f_hi - f_lo)) * (count - 1) / gain2[0]
+let e_white = vecmin(inoise_spectrum)
+set enbw = "$&enbw"
+set e_white = "$&e_white"
+
+* ---------------------------------------------------------------- gauge current path at 8.6 kHz
+noise v(capa, lega) vref lin 1 8.6k 8.6k 1
+let gain = onoise_spectrum / inoise_spectrum
+let e_total = inoise_spectrum
+let e_ref = onoise_rref / gain
+let e_gauge = sqrt(onoise_rgauge^2 + onoise_rforce^2 + onoise_rsense^2) / gain
+* every device below at 8.6 kHz, squared, against the total
+let listed = 0
+
+* op-amp, xm1 to xm4 near f_ch
+let opamp = 0
+foreach dev xm5
+  let opamp_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt / gain
+  let opamp = opamp + opamp_{$dev}_nv_estimate^2
+end
+foreach dev xmt xm6 xmbp xpup
+  let opamp_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
+  let opamp = opamp + opamp_{$dev}_nv_estimate^2
+end
+foreach dev xmbn xoff xinvn xcn1 xcn2 xcin xsi1 xsi2 xsi3 xsi4 xsl1 xsl2 xso1 xso2
+  let opamp_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.xamp.{$dev}.msky130_fd_pr__nfet_01v8 / gain
+  let opamp = opamp + opamp_{$dev}_nv_estimate^2
+end
+foreach dev xinvp xcp1 xcp2 xcip
+  let opamp_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.xamp.{$dev}.msky130_fd_pr__pfet_01v8 / gain
+  let opamp = opamp + opamp_{$dev}_nv_estimate^2
+end
+let opamp_xrz_nv_estimate = 1e9 * sqrt(onoise_r.xvtoi.xamp.xrz.rbody^2 + onoise_r.xvtoi.xamp.xrz.rhead^2) / gain
+let opamp = opamp + opamp_xrz_nv_estimate^2
+let unchopped = 1e18 * (onoise.m.xvtoi.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt^2
++ + onoise.m.xvtoi.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt^2
++ + onoise.m.xvtoi.xamp.xm3.msky130_fd_pr__nfet_01v8_lvt^2
++ + onoise.m.xvtoi.xamp.xm4.msky130_fd_pr__nfet_01v8_lvt^2) / gain^2
+let opamp_xm1_nv_estimate = sqrt($chopped_xm1^2 + ($tail_fraction * 1e9 * onoise.m.xvtoi.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt / gain)^2)
+let opamp_xm2_nv_estimate = sqrt($chopped_xm2^2 + ($tail_fraction * 1e9 * onoise.m.xvtoi.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt / gain)^2)
+let opamp_xm3_nv_estimate = sqrt($chopped_xm3^2 + ($tail_fraction * 1e9 * onoise.m.xvtoi.xamp.xm3.msky130_fd_pr__nfet_01v8_lvt / gain)^2)
+let opamp_xm4_nv_estimate = sqrt($chopped_xm4^2 + ($tail_fraction * 1e9 * onoise.m.xvtoi.xamp.xm4.msky130_fd_pr__nfet_01v8_lvt / gain)^2)
+let listed = listed + opamp + unchopped
+let opamp_unchopped_nv_estimate = sqrt(opamp + unchopped)
+let opamp = opamp + opamp_xm1_nv_estimate^2 + opamp_xm2_nv_estimate^2 + opamp_xm3_nv_estimate^2 + opamp_xm4_nv_estimate^2
+let opamp_nv_estimate = sqrt(opamp)
+
+* follower
+let follower_xmf_nv_estimate = 1e9 * onoise.m.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt / gain
+let listed = listed + follower_xmf_nv_estimate^2
+
+* current limit
+let limit = 0
+foreach dev xmrs
+  let limit_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.{$dev}.msky130_fd_pr__nfet_01v8_lvt / gain
+  let limit = limit + limit_{$dev}_nv_estimate^2
+end
+foreach dev xms
+  let limit_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
+  let limit = limit + limit_{$dev}_nv_estimate^2
+end
+foreach dev xmc
+  let limit_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.{$dev}.msky130_fd_pr__nfet_01v8 / gain
+  let limit = limit + limit_{$dev}_nv_estimate^2
+end
+foreach dev xrs
+  let limit_{$dev}_nv_estimate = 1e9 * sqrt(onoise_r.xvtoi.{$dev}.rbody^2 + onoise_r.xvtoi.{$dev}.rhead^2) / gain
+  let limit = limit + limit_{$dev}_nv_estimate^2
+end
+let limit_nv_estimate = sqrt(limit)
+let listed = listed + limit
+
+* ceiling reference
+let ceiling = 0
+foreach dev xm3 xm4 xmq
+  let ceiling_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.{$dev}.msky130_fd_pr__nfet_01v8_lvt / gain
+  let ceiling = ceiling + ceiling_{$dev}_nv_estimate^2
+end
+foreach dev xm1 xm2 xmt xmbp xpur
+  let ceiling_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
+  let ceiling = ceiling + ceiling_{$dev}_nv_estimate^2
+end
+foreach dev xmbn xswq xsws
+  let ceiling_{$dev}_nv_estimate = 1e9 * onoise.m.xvtoi.{$dev}.msky130_fd_pr__nfet_01v8 / gain
+  let ceiling = ceiling + ceiling_{$dev}_nv_estimate^2
+end
+foreach dev xrq1 xrq2 xrq3 xrq4
+  let ceiling_{$dev}_nv_estimate = 1e9 * sqrt(onoise_r.xvtoi.{$dev}.rbody^2 + onoise_r.xvtoi.{$dev}.rhead^2) / gain
+  let ceiling = ceiling + ceiling_{$dev}_nv_estimate^2
+end
+let ceiling_nv_estimate = sqrt(ceiling)
+let listed = listed + ceiling
+
+* bias
+let bias = 0
+foreach dev xmp1 xmp2 xpdp
+  let bias_{$dev}_nv_estimate = 1e9 * onoise.m.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
+  let bias = bias + bias_{$dev}_nv_estimate^2
+end
+foreach dev xmn1 xmn2 xsu2 xsu3 xpdn xpdk xinvn
+  let bias_{$dev}_nv_estimate = 1e9 * onoise.m.xbias.{$dev}.msky130_fd_pr__nfet_01v8 / gain
+  let bias = bias + bias_{$dev}_nv_estimate^2
+end
+foreach dev xsu1 xinvp
+  let bias_{$dev}_nv_estimate = 1e9 * onoise.m.xbias.{$dev}.msky130_fd_pr__pfet_01v8 / gain
+  let bias = bias + bias_{$dev}_nv_estimate^2
+end
+let bias_xrdeg_nv_estimate = 1e9 * sqrt(onoise_r.xbias.xrdeg.rbody^2 + onoise_r.xbias.xrdeg.rhead^2) / gain
+let bias = bias + bias_xrdeg_nv_estimate^2
+let bias_nv_estimate = sqrt(bias)
+let listed = listed + bias
+
+* mirror input side, without the timing and ramp legs
+let mirror = 0
+foreach dev xmin xmcin xmbi xmq xmcq
+  let mirror_{$dev}_nv_estimate = 1e9 * onoise.m.xmir.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
+  let mirror = mirror + mirror_{$dev}_nv_estimate^2
+end
+foreach dev xmnd xmns
+  let mirror_{$dev}_nv_estimate = 1e9 * onoise.m.xmir.{$dev}.msky130_fd_pr__nfet_01v8 / gain
+  let mirror = mirror + mirror_{$dev}_nv_estimate^2
+end
+let mirror_xmoff_nv_estimate = 1e9 * onoise.m.xmir.xmoff.msky130_fd_pr__pfet_01v8 / gain
+let mirror = mirror + mirror_xmoff_nv_estimate^2
+let listed = listed + mirror
+
+* timing leg A
+let legs = 0
+foreach dev xma xmca
+  let leg = 1e9 * onoise.m.xmir.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
+  let listed = listed + leg^2
+  let leg_{$dev}_nv_estimate = $k_leg * leg
+  let legs = legs + leg_{$dev}_nv_estimate^2
+end
+
+* A sizeable remainder means a device is missing from the lists above.
+let unlisted_nv_estimate = sqrt(abs((1e9 * e_total)^2 - (1e9 * e_ref)^2 - (1e9 * e_gauge)^2 - listed))
+
+* ---------------------------------------------------------------- group shares
+let vref_v = $vref_v
+let amp = opamp + follower_xmf_nv_estimate^2 + limit + ceiling + bias
+let amp_nv_estimate = sqrt(amp)
+let amp_unchopped_nv_estimate = sqrt(amp - opamp + opamp_unchopped_nv_estimate^2)
+let y_amp = 1e-9 * amp_nv_estimate / vref_v
+let y_mirror_input = 1e-9 * sqrt(mirror) / vref_v
+let y_mirror_legs = 1e-9 * sqrt(legs) / vref_v
+let y_vref_source = e_ref / vref_v
+let y_gauge = e_gauge / vref_v
+let y_comp = $k_comp * $e_comp / vref_v
+let y_vth_source = $k_vth * $e_th / vref_v
 let y_total = sqrt(y_amp^2 + y_mirror_input^2 + y_mirror_legs^2 + y_vref_source^2 + y_gauge^2 + y_comp^2 + y_vth_source^2)
 
 * ---------------------------------------------------------------- printout, estimates
+let f_chop_khz = $f_chop_khz
+print f_chop_khz
+print opamp_xm1_nv_estimate opamp_xm2_nv_estimate opamp_xm3_nv_estimate opamp_xm4_nv_estimate
+print opamp_xm5_nv_estimate opamp_xm6_nv_estimate opamp_xmt_nv_estimate opamp_xmbn_nv_estimate opamp_xmbp_nv_estimate
+print opamp_xsi1_nv_estimate opamp_xsi2_nv_estimate opamp_xsi3_nv_estimate opamp_xsi4_nv_estimate
+print opamp_xsl1_nv_estimate opamp_xsl2_nv_estimate opamp_xso1_nv_estimate opamp_xso2_nv_estimate
+print opamp_xcp1_nv_estimate opamp_xcp2_nv_estimate opamp_xcn1_nv_estimate opamp_xcn2_nv_estimate
+print opamp_xcip_nv_estimate opamp_xcin_nv_estimate opamp_xinvp_nv_estimate opamp_xinvn_nv_estimate
+print opamp_xpup_nv_estimate opamp_xoff_nv_estimate opamp_xrz_nv_estimate
+print follower_xmf_nv_estimate
+print limit_xms_nv_estimate limit_xmrs_nv_estimate limit_xrs_nv_estimate limit_xmc_nv_estimate
+print ceiling_xmbn_nv_estimate ceiling_xmbp_nv_estimate ceiling_xmt_nv_estimate ceiling_xm1_nv_estimate
+print ceiling_xm2_nv_estimate ceiling_xm3_nv_estimate ceiling_xm4_nv_estimate ceiling_xmq_nv_estimate
+print ceiling_xrq1_nv_estimate ceiling_xrq2_nv_estimate ceiling_xrq3_nv_estimate ceiling_xrq4_nv_estimate
+print ceiling_xpur_nv_estimate ceiling_xswq_nv_estimate ceiling_xsws_nv_estimate
+print bias_xmp1_nv_estimate bias_xmp2_nv_estimate bias_xmn1_nv_estimate bias_xmn2_nv_estimate bias_xrdeg_nv_estimate
+print bias_xsu1_nv_estimate bias_xsu2_nv_estimate bias_xsu3_nv_estimate bias_xpdn_nv_estimate bias_xpdk_nv_estimate
+print bias_xpdp_nv_estimate bias_xinvp_nv_estimate bias_xinvn_nv_estimate
+print mirror_xmin_nv_estimate mirror_xmcin_nv_estimate mirror_xmbi_nv_estimate mirror_xmq_nv_estimate
+print mirror_xmcq_nv_estimate mirror_xmnd_nv_estimate mirror_xmns_nv_estimate mirror_xmoff_nv_estimate
+print leg_xma_nv_estimate leg_xmca_nv_estimate unlisted_nv_estimate
+print opamp_nv_estimate opamp_unchopped_nv_estimate limit_nv_estimate ceiling_nv_estimate bias_nv_estimate
+
 let comp_nv_estimate = 1e9 * vref_v * y_comp
-let amp_nv_estimate = 1e9 * vref_v * y_amp
 let mirror_input_nv_estimate = 1e9 * vref_v * y_mirror_input
 let mirror_legs_nv_estimate = 1e9 * vref_v * y_mirror_legs
 let vref_source_nv_estimate = 1e9 * vref_v * y_vref_source
@@ -188,17 +388,17 @@ let vref_source_y_estimate = y_vref_source
 let vth_source_y_estimate = y_vth_source
 let gauge_y_estimate = y_gauge
 let total_y_estimate = y_total
-print comp_nv_estimate amp_nv_estimate mirror_input_nv_estimate mirror_legs_nv_estimate
+print comp_nv_estimate amp_nv_estimate amp_unchopped_nv_estimate mirror_input_nv_estimate mirror_legs_nv_estimate
 print vref_source_nv_estimate vth_source_nv_estimate gauge_nv_estimate total_nv_estimate
 print comp_y_estimate amp_y_estimate mirror_input_y_estimate mirror_legs_y_estimate
 print vref_source_y_estimate vth_source_y_estimate gauge_y_estimate total_y_estimate
 
 * The up/down count demodulates y at the resonance, 2/pi f0 y sqrt(1 s).
-let counts_rms_estimate = 2 / pi * (1 / period) * y_total
+let counts_rms_estimate = 2 / pi * (1 / $period) * y_total
 print counts_rms_estimate
 
 * Each period holds one crossing of each comparator.
-let jitter_ps_estimate = 1e12 * sqrt(2) * $e_white * sqrt($enbw) / ramp
+let jitter_ps_estimate = 1e12 * sqrt(2) * $e_white * sqrt($enbw) / $ramp
 print jitter_ps_estimate
 .endc
 .end

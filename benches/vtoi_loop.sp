@@ -1,7 +1,7 @@
 fesga vtoi_loop bench, Tian probe in the g_sense lead
 * ----------------------------------------------------------------------------
 * vtoi_loop.sp
-* V-to-I loop gain with the whole oscillator as load
+* V-to-I loop gain in both chop states, and settling
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/gauge.spice
@@ -27,8 +27,10 @@ rth    th_src  vth 1k
 cth    vth     0  10p
 vact   act_src 0  0
 ract   act_src act_clk 1k
-vchop  chop_src 0 0
-rchop  chop_src chop 1k
+* vchop holds a state for the loop gain, vtoggle toggles it in the transient.
+vchop  chop_src 0  0
+vtoggle chop_pulse chop_src pulse(0 {vdd} 1u 1n 1n 1u 4u)
+rchop  chop_pulse chop 1k
 
 * ---------------------------------------------------------------- gauge and probe
 * The probe breaks the sense lead between the gauge (driving side) and the
@@ -52,24 +54,61 @@ let i_sense = (v(sense_lead) - v(xgauge.top)) / 20
 let rgauge_ohm = v(xgauge.top) / (i_force + i_sense)
 let sense_error_mv = 1000 * (v(g_sense) - v(vref_g))
 print rgauge_ohm sense_error_mv
+let chop_high = v(vdd)
+set chop_high = "$&chop_high"
 
-* ---------------------------------------------------------------- voltage injection
+* ---------------------------------------------------------------- loop gain in state 0
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 40 100 1g
-
-* ---------------------------------------------------------------- current injection
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 100 1g
-
-* ---------------------------------------------------------------- injection ratios
 let tv = -ac1.v(sense_lead) / ac1.v(g_sense)
 let ti = (1 - i(vprobe)) / i(vprobe)
 let tv_re = real(tv)
 let tv_im = imag(tv)
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata vtoi_loop.txt tv_re tv_im ti_re ti_im
+wrdata vtoi_loop_chop0.txt tv_re tv_im ti_re ti_im
+
+* ---------------------------------------------------------------- loop gain in state 1
+alter vchop dc = $chop_high
+alter vprobe acmag = 1
+alter iprobe acmag = 0
+ac dec 40 100 1g
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 100 1g
+let tv = -ac3.v(sense_lead) / ac3.v(g_sense)
+let ti = (1 - i(vprobe)) / i(vprobe)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata vtoi_loop_chop1.txt tv_re tv_im ti_re ti_im
+alter vchop dc = 0
+
+* ---------------------------------------------------------------- chop toggles
+* chop rises at 1 us and falls at 2 us. The settled value of a state is the
+* mean of g_sense over its last 100 ns, and the loop has settled once
+* g_sense stays within 0.2 mV of it (0.05 % of the gauge current). The
+* settling time runs from the chop edge to the last point outside that band.
+* A step of 0.5 ns gives it within about 1 ns of a run at 0.25 ns.
+save g_sense
+tran 0.05n 3u 0 0.5n
+rusage tranpoints trantime
+meas tran v_state1 avg v(g_sense) from=1.9u to=2u
+meas tran v_state0 avg v(g_sense) from=2.9u to=3u
+let t = time
+let in_state1 = (t gt 1u) * (t lt 2u)
+let deviation = in_state1 * abs(v(g_sense) - v_state1) + (1 - in_state1) * abs(v(g_sense) - v_state0)
+let band = 0.2m
+let settle_rise_ns = 1e9 * vecmax(in_state1 * (deviation gt band) * (t - 1u))
+let settle_fall_ns = 1e9 * vecmax((t gt 2u) * (deviation gt band) * (t - 2u))
+let chop_settle_ns = 0.5 * (settle_rise_ns + settle_fall_ns + abs(settle_rise_ns - settle_fall_ns))
+let chop_step_uv = 1e6 * (v_state1 - v_state0)
+let chop_glitch_mv = 1e3 * vecmax(deviation)
+print settle_rise_ns settle_fall_ns chop_settle_ns chop_step_uv chop_glitch_mv
 .endc
 .end
