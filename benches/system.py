@@ -24,20 +24,44 @@ CHOP_EDGES = 2
 
 # Reset is released while act_clk is high, an eighth of a period after its
 # rise, so the next rise comes well after the synchronisers have filled. The
-# calibration ends by 4.1 us at 17.5 MHz, so the window opens on the fall at
-# 4.5 us at every corner. A result is latched about 25 clocks after its
-# closing boundary (1.29 us at tt, 1.45 us at 17.5 MHz), and enable falls
-# only after the 20th.
+# calibration ends within 3.3 us of enable at 17.5 MHz, and the window opens
+# on the first up half after it whose rise follows two act_clk falls, 4.5 us
+# at every corner. A result is latched about 25 clocks after its closing
+# boundary (1.29 us at tt, 1.45 us at 17.5 MHz), and enable falls only after
+# the last.
 ACT_PERIOD = 500e-9
 ACT_FIRST_RISE = 250e-9
 RESET_RELEASE = ACT_FIRST_RISE + ACT_PERIOD + ACT_PERIOD / 8
 ENABLE_RISE = RESET_RELEASE + 50e-9
-WINDOW_OPEN = 4.5e-6
-LAST_RESULT = WINDOW_OPEN + 2 * PERIODS * ACT_PERIOD + 1.6e-6
-STOP = LAST_RESULT + 0.4e-6
-TIMING = cosim.Timing(stop=STOP, enable_rise=ENABLE_RISE, enable_fall=LAST_RESULT + 0.1e-6,
-                      act_period=ACT_PERIOD, act_first_rise=ACT_FIRST_RISE,
-                      reset_release=RESET_RELEASE)
+CALIBRATION = 3.3e-6
+LATCH = 1.6e-6
+
+
+def bench_timing(act_period=ACT_PERIOD, periods=PERIODS):
+    """Record timing and the window's first boundary for an act_clk period.
+
+    The chop check runs longer halves with --at act_period_ns=..., over fewer
+    periods of the same counted time, and the reset and enable times stay
+    those of the 500 ns record.
+    """
+    draft = cosim.Timing(stop=1.0, enable_rise=ENABLE_RISE, enable_fall=1.0,
+                         act_period=act_period, act_first_rise=ACT_FIRST_RISE,
+                         reset_release=RESET_RELEASE)
+    falls = ACT_FIRST_RISE + act_period / 2 + act_period * np.arange(1000)
+    falls = falls[falls > RESET_RELEASE + cosim.RELEASE_SETTLE]
+    for start in cosim.up_halves(draft):
+        rise = start - act_period / 2
+        if rise >= ENABLE_RISE + CALIBRATION and np.count_nonzero(falls < rise) >= 2:
+            window_open = start
+            break
+    last_result = window_open + 2 * periods * act_period + LATCH
+    timing = cosim.Timing(stop=last_result + 0.4e-6, enable_rise=ENABLE_RISE,
+                          enable_fall=last_result + 0.1e-6, act_period=act_period,
+                          act_first_rise=ACT_FIRST_RISE, reset_release=RESET_RELEASE)
+    return timing, window_open
+
+
+TIMING, WINDOW_OPEN = bench_timing()
 
 
 def gauge_steps(timing):
@@ -64,7 +88,7 @@ def block_params(env, chop_edges):
     return params
 
 
-def model_error(params, count):
+def model_error(params, count, timing, periods):
     """Print the model's error against the count, or say on stderr why not.
 
     The count rows are judged whatever the model does, so a missing or
@@ -75,7 +99,7 @@ def model_error(params, count):
     sys.path.insert(0, str(root / "model"))
     try:
         from figures import predict_system
-        predicted = predict_system(params, TIMING, gauge_steps(TIMING))
+        predicted = predict_system(params, timing, gauge_steps(timing), latch=periods)
         error = 100 * (predicted - count) / count
     except Exception as problem:
         print(f"system: no model prediction, {type(problem).__name__}: {problem}", file=sys.stderr)
@@ -84,24 +108,26 @@ def model_error(params, count):
     print(f"model_error_pct = {error:.2f}")
 
 
-def chop_pairs(t, chop, valid, vdd):
-    """Fewest chop rises in a counted half, between the window's first boundary and its last result."""
+def chop_pairs(t, chop, vdd, window_open, act_period, periods):
+    """Fewest chop rises in a counted half of the window."""
     rises = measure.crossings(t, chop, vdd / 2, "rise")
-    halves = np.arange(WINDOW_OPEN, WINDOW_OPEN + 2 * PERIODS * ACT_PERIOD, ACT_PERIOD)
-    counted = halves[halves + ACT_PERIOD <= valid[PERIODS - 1]]
-    return min(np.count_nonzero((rises > start) & (rises < start + ACT_PERIOD)) for start in counted)
+    halves = window_open + act_period * np.arange(2 * periods)
+    return min(np.count_nonzero((rises > start) & (rises < start + act_period)) for start in halves)
 
 
 def main():
     env = cosim.environment()
     vdd = float(env["SIGNOFF_VDD"])
     chop_edges = int(os.environ.get("SIGNOFF_CHOP_EDGES", CHOP_EDGES))
+    act_period = 1e-9 * float(os.environ.get("SIGNOFF_ACT_PERIOD_NS", ACT_PERIOD * 1e9))
+    periods = max(1, round(PERIODS * ACT_PERIOD / act_period))
+    timing, window_open = bench_timing(act_period, periods)
     params = block_params(env, chop_edges)
     # An open or shorted gauge is run by hand with --at rgauge=...
     rgauge = float(os.environ.get("SIGNOFF_RGAUGE", "4000"))
     saved = ["osc_out", "a_chop", "a_valid", "a_done", "a_overflow", "a_osc_dead"] + \
             [f"a_result{k}" for k in range(16)]
-    data = cosim.simulate(env, cosim.deck(env, TIMING, gauge_steps(TIMING), saved, rgauge),
+    data = cosim.simulate(env, cosim.deck(env, timing, gauge_steps(timing), saved, rgauge),
                           chop_edges)
 
     t = data["time"]
@@ -111,17 +137,17 @@ def main():
     counts = [measure.decode_count(cosim.word(data, "a_result", moment + 5e-9, 16, vdd))
               for moment in valid]
     print(f"periods_latched = {len(counts)}")
-    for index in (0, PERIODS - 1):
+    for index in (0, periods - 1):
         if index < len(counts):
             print(f"result{index + 1}_us = {valid[index] * 1e6:.3f}")
     for name, seen in flags.items():
         print(f"{name}_seen = {seen}")
-    if len(counts) < PERIODS:
-        raise SystemExit(f"system: {len(counts)} results latched, {PERIODS} needed")
-    if valid[PERIODS - 1] > TIMING.enable_fall:
-        raise SystemExit("system: the 20th result latched after enable fell")
+    if len(counts) < periods:
+        raise SystemExit(f"system: {len(counts)} results latched, {periods} needed")
+    if valid[periods - 1] > timing.enable_fall:
+        raise SystemExit("system: the last result latched after enable fell")
 
-    pairs = chop_pairs(t, data["v(a_chop)"], valid, vdd)
+    pairs = chop_pairs(t, data["v(a_chop)"], vdd, window_open, act_period, periods)
     print(f"chop_edges = {chop_edges}")
     print(f"chop_pairs_min = {pairs}")
     if chop_edges > 0 and pairs == 0:
@@ -129,8 +155,8 @@ def main():
 
     f0 = measure.frequency(t, data["v(osc_out)"], vdd / 2, settle=0.0)
     print(f"osc_mean_mhz = {f0 / 1e6:.4f}")
-    print(f"count = {counts[PERIODS - 1]}")
-    model_error(params, counts[PERIODS - 1])
+    print(f"count = {counts[periods - 1]}")
+    model_error(params, counts[periods - 1], timing, periods)
 
 
 if __name__ == "__main__":

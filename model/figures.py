@@ -231,8 +231,8 @@ def system_table(params, timing, gauge_points):
     return replay.phase_from_waveform(grid, frequency_at, phase0=0.25)
 
 
-def predict_system(params, timing, gauge_points, seed=1, detail=False):
-    """Count that the system bench latches as its 20th result, from the model.
+def predict_system(params, timing, gauge_points, seed=1, detail=False, latch=SYSTEM_LATCH):
+    """Count that the system bench latches as its last result, the 20th, from the model.
 
     A record without channels or jitter, as the system bench writes it,
     takes an exact interpolator and no jitter. The chop pattern is that of
@@ -243,14 +243,14 @@ def predict_system(params, timing, gauge_points, seed=1, detail=False):
     idle = mean if chop is None else replay.idle_table(mean, chop[1])
     start = replay.window_start(idle, timing.act_period, timing.act_first_rise,
                                 timing.reset_release, timing.enable_rise)
-    falls = start + timing.act_period * np.arange(2 * SYSTEM_LATCH + 2)
+    falls = start + timing.act_period * np.arange(2 * latch + 2)
     table = chopped(mean, falls, chop)
     channels = _channels(params) if "channels" in params else None
     results = replay.replay(table, falls, channels, params.get("jitter_s", 0.0), seed)
     if detail:
-        return {"count": int(results[SYSTEM_LATCH - 1]), "results": results,
+        return {"count": int(results[latch - 1]), "results": results,
                 "table": table, "mean_table": mean, "chop": chop, "start": start}
-    return int(results[SYSTEM_LATCH - 1])
+    return int(results[latch - 1])
 
 
 def system_closed_form(params):
