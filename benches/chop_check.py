@@ -46,7 +46,7 @@ def system_count(tree, name, chop_edges, extra):
                           "--at", f"chop_edges={chop_edges}", *extra],
                          cwd=tree, capture_output=True, text=True)
     (WORK / f"{name}.log").write_text(run.stdout + run.stderr)
-    logs = list(out.glob("spec/system/tt/command.log"))
+    logs = list(out.glob("spec/system/tt*/command.log"))
     text = logs[0].read_text() if logs else ""
     found = re.findall(r"^count = (-?\d+)$", text, re.M)
     if len(found) != 1:
@@ -62,8 +62,9 @@ def main():
         for source, where in (("clean", ROOT), ("source", tree)):
             for mode, edges in (("chopped", chopped_edges), ("unchopped", 0)):
                 runs[f"{record}_{source}_{mode}"] = (where, edges, extra)
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {name: pool.submit(system_count, *run) for name, run in runs.items()}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(system_count, where, name, edges, extra)
+                   for name, (where, edges, extra) in runs.items()}
         counts = {name: future.result() for name, future in futures.items()}
 
     lines = [f"{name}_count = {count}" for name, count in counts.items()]

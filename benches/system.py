@@ -26,15 +26,14 @@ CHOP_EDGES = 2
 # rise, so the next rise comes well after the synchronisers have filled. The
 # calibration ends within 3.3 us of enable at 17.5 MHz, and the window opens
 # on the first up half after it whose rise follows two act_clk falls, 4.5 us
-# at every corner. A result is latched about 25 clocks after its closing
-# boundary (1.29 us at tt, 1.45 us at 17.5 MHz), and enable falls only after
-# the last.
+# at every corner. Result m closes at the window's boundary 2 m + 1 and is
+# latched 0.7 to 0.9 us later, and enable falls only after the last.
 ACT_PERIOD = 500e-9
 ACT_FIRST_RISE = 250e-9
 RESET_RELEASE = ACT_FIRST_RISE + ACT_PERIOD + ACT_PERIOD / 8
 ENABLE_RISE = RESET_RELEASE + 50e-9
 CALIBRATION = 3.3e-6
-LATCH = 1.6e-6
+LATCH = 1.1e-6
 
 
 def bench_timing(act_period=ACT_PERIOD, periods=PERIODS):
@@ -54,7 +53,7 @@ def bench_timing(act_period=ACT_PERIOD, periods=PERIODS):
         if rise >= ENABLE_RISE + CALIBRATION and np.count_nonzero(falls < rise) >= 2:
             window_open = start
             break
-    last_result = window_open + 2 * periods * act_period + LATCH
+    last_result = window_open + (2 * periods + 1) * act_period + LATCH
     timing = cosim.Timing(stop=last_result + 0.4e-6, enable_rise=ENABLE_RISE,
                           enable_fall=last_result + 0.1e-6, act_period=act_period,
                           act_first_rise=ACT_FIRST_RISE, reset_release=RESET_RELEASE)
@@ -118,7 +117,7 @@ def chop_pairs(t, chop, vdd, window_open, act_period, periods):
 def main():
     env = cosim.environment()
     vdd = float(env["SIGNOFF_VDD"])
-    chop_edges = int(os.environ.get("SIGNOFF_CHOP_EDGES", CHOP_EDGES))
+    chop_edges = int(float(os.environ.get("SIGNOFF_CHOP_EDGES", CHOP_EDGES)))
     act_period = 1e-9 * float(os.environ.get("SIGNOFF_ACT_PERIOD_NS", ACT_PERIOD * 1e9))
     periods = max(1, round(PERIODS * ACT_PERIOD / act_period))
     timing, window_open = bench_timing(act_period, periods)

@@ -47,6 +47,28 @@ every channel converts a zero-length and a one-period ramp, and the difference
 calibrates its gain. The controller adds the interpolated phase times the
 boundary's change of weight to the count.
 
+The op-amp's first stage is chopped whole. A switch network gives its input
+pair either (g_sense, vref_g) or the reverse, takes the load gates from the
+drain on the g_sense side and the second-stage drive from the other drain,
+so the offset and flicker noise of the pair and of the load change sign with
+chop while the loop keeps its own. fesga_ctrl drives chop. At every boundary
+chop starts at 0, toggles every M rising edges (CHOP_EDGES, 32 by default)
+for P pairs and then holds 0 through the next boundary, so every half runs
+the same pattern and ends in state 0. P is fixed at the window's first
+boundary from the shorter of the two halves that end there,
+
+    P = floor((N - floor(N / 32) - 4) / (2 M))
+
+where N is the edges of that half, one thirty-second is the margin for drift
+and the four edges cover the synchroniser, the interpolator's last period and
+a spare. At 19.5 MHz a half holds 1135 edges and P = 17 (1088 edges). A slow
+error n of a chopped stage then adds s(t) n to the frequency, and since s
+repeats in every half, a constant n adds the same cycles to every half and
+cancels in the weights. Noise at the resonance is moved to f0 / (2 M) +-
+8.6 kHz, except for the unchopped tail of each half (about 4 %). chop is 0
+through the interpolator's calibration and outside the window, and the
+op-amp holds state 0 while en is low.
+
 2 Pins
 ======
 
@@ -58,6 +80,7 @@ Pin        Direction  Description
 vdd        supply     1.62 to 1.98 V
 vss        ground     also the gauge return
 en         input      1 runs the oscillator, 0 powers every branch down
+chop       input      state of the op-amp's chopper, forced to 0 while en is low
 vref_g     input      0.4 V gauge reference, high impedance
 vth        input      0.4 V comparator threshold, high impedance
 g_force    output     follower source, drives the gauge top
@@ -68,6 +91,7 @@ tdc_*      both       interpolator lines to and from fesga_ctrl
 =========  =========  ==================================================
 
 fesga_ctrl has the following pins. act_clk and enable are asynchronous to clk.
+Its parameter CHOP_EDGES sets M, and M = 0 holds chop at 0.
 
 ==============  =========  ==================================================
 Pin             Direction  Description
@@ -85,6 +109,7 @@ tdc_clr[2:0]    output     discharge of each channel
 tdc_dac[23:0]   output     SAR bits, eight for each channel
 vf              output     actuation drive at the resonance
 up_down         output     vf delayed by a quarter period, 1 counts up
+chop            output     chopper state for fesga_osc, 0 outside the pattern
 result[15:0]    output     signed count, rounded and saturating
 valid           output     one clock pulse at each latch
 done            output     the window has closed and result is final

@@ -17,7 +17,9 @@ review of the first cut. Findings 18 to 20 come from the second review of the
 plan, and 21 to 23 were met in the first-cut runs of the blocks. Findings 24
 to 28 were met in the runs of the drawn core, the model and the controller,
 and 29 and 30 come from the review of the sign-off cost and the chopping
-plan. Each finding was worked through a concrete case. The tables give the
+plan. Findings 31 to 35 come from the review of the plan for chopping
+restarted at every boundary (FESGA design review of the plan, findings 18
+to 22). Each finding was worked through a concrete case. The tables give the
 failing case, its severity, the fix now in the design, and the run or test
 that covers it in this project. Where the cover does not exist yet, the row says so and the item
 stands in signoff/pending.
@@ -357,7 +359,7 @@ following faults.
 -----------------------------------------------------
 
 The review of the plan for the sign-off cost, the interpolator offset and
-chopping found the following faults. Chopping itself is not built yet.
+chopping found the following faults.
 
 .. list-table::
    :header-rows: 1
@@ -391,8 +393,86 @@ chopping found the following faults. Chopping itself is not built yet.
        an integer count or t_start_ns, at ff_cold as well as at tt.
      - minor
      - The step-control rule stands as stated in
-       doc/notes/step_control.rst. The chopping points are open until
-       chopping is built.
-     - The convergence table of doc/notes/step_control.rst. The chopping
-       points have no cover yet, and noise-budget stands in
-       signoff/pending.
+       doc/notes/step_control.rst. fesga_opamp forces state 0 while en is
+       low, and the interpolator calibrates before the first toggle of a
+       window (finding 34). The sense device and the mirror's size are not
+       changed yet.
+     - The convergence table of doc/notes/step_control.rst, the logic
+       bench's chop cases. noise-budget stands in signoff/pending.
+
+1.7 Review of the chopping plan
+-------------------------------
+
+The review of the plan for chopping restarted at every boundary found the
+following faults. The op-amp and the controller are built to it. The
+comparators are not chopped yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 31
+     - Swapping the op-amp's inputs and its pair's drains only exchanges xm1
+       and xm2. The load (xm3, xm4) stays after the switches, so its offset
+       and flicker keep their sign at baseband, about 35 of the 53 nV/rtHz
+       share. A noise bench that moved the whole op-amp share to the chop
+       frequency would report the budget met.
+     - serious
+     - fesga_opamp chops its first stage whole: the inputs, the drains of
+       the pair and the diode side of the load swap together. The noise
+       bench moves only xm1 to xm4 to f_ch +- f_res, adds the unchopped
+       tail of each half, and takes every other device at 8.6 kHz.
+     - The noise bench's per-device shares at every corner, chopped
+       (amp_nv_estimate) and not (amp_unchopped_nv_estimate).
+   * - 32
+     - With act_clk at 2 MHz each half of the system bench holds 8 to 12
+       edges, so with M = 32 chop would stay 0 in every counted half, and
+       the system rows would pass a loop that reverses in state 1. A freq
+       deck held in one state reads f (1 +- e), not the mean.
+     - serious
+     - M (CHOP_EDGES) is a parameter of fesga_ctrl. The system bench runs
+       M = 2, one pair in every half, and fails if a counted half has no
+       toggle. freq and slope toggle chop once and take the mean of both
+       states, and the model replays the bench's own pattern.
+     - system_tt, system_corners and model_agreement at M = 2
+       (chop_pairs_min), freq and slope at every corner.
+   * - 33
+     - A comparator chopped by its inputs and an XOR falls from near the
+       tail in state 1 and adds the XOR's delay, about 0.6 to 0.9 ns on the
+       extracted 2.48 ns at ss_cold, so about 3.3 ns against 3.0 ns.
+     - serious
+     - Chop each comparator's first stage whole, so its output keeps one
+       edge polarity, and judge core_delay in both states.
+     - None yet. The comparators are not chopped, and noise-budget stands
+       in signoff/pending.
+   * - 34
+     - Each boundary's ramp lies in the last period of a half, which runs
+       in one chop state. A gain calibrated on the mean period reads x (1
+       -+ e), about 86 counts at an exact odd ratio for e = 1 %.
+     - serious
+     - chop is 0 through calibration, ARM_WAIT and FIRST_WAIT and in the
+       last edges of every half, so every ramp and every calibration runs
+       in state 0.
+     - The logic bench checks in every case that no ramp and no
+       calibration sees chop high. The model's odd-ratio figures include
+       the pattern.
+   * - 35
+     - Restarting chop at the registered act_clk fall lets each half begin
+       in the state that ended the last one. Where the half holds 0 to 2
+       edges more than a multiple of 2 M, every half starts in one state
+       and ends in the other, and the up and down counts differ by 2 e,
+       about 172 counts at e = 1 %.
+     - serious
+     - The number of pairs is fixed at the window's first boundary from the
+       shorter of the two halves that end there, less one thirty-second
+       and four edges. chop restarts at 0 at every boundary, toggles every
+       M edges for those pairs and holds 0 through the next boundary.
+     - Logic cases chop_edges_1152 to 1154 and 1184 (e = 1 %, result 0),
+       the model's chop_multiple_count figures, tests/test_model.py (the
+       broken rule gives about 170 counts, the built one 0), and the
+       replay against fesga_ctrl in Icarus with the chopped oscillator.

@@ -26,7 +26,11 @@ The figure is a frequency, a period or a delay, never an integer count:
   oscillator slowed to 11 MHz by a fault still gives a figure, and read the
   same 19.524 MHz at tt.
 * comp and core: ``t_d_ns``.
-* vtoi_loop.sp is an AC deck and has no transient step.
+* vtoi_loop.sp was an AC deck when this table was made. Its chop toggle
+  transient (``chop_settle_ns``) came later and takes ``tran 0.05n 3u 0 0.5n``,
+  which agreed within about 1 ns with a 0.25 ns step at tt and ff_cold.
+  The freq and slope decks now run 1.7 us, with chop toggled at 1.0 us, at
+  the step control of the table.
 * The cosim deck of the system and model benches (``benches/cosim.py``):
   the mean oscillator frequency of the system record, and the oscillator
   period that the model bench's interpolator sweep measures.
