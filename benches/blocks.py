@@ -118,7 +118,7 @@ def freq_states(env, rgauge, temp):
     vdd = float(env["SIGNOFF_VDD"])
     state0, state1 = measure.state_frequencies(record["time"], record["osc_out"], record["chop"],
                                                vdd / 2)
-    return {"mean": 0.5 * (state0 + state1), "state0": state0, "state1": state1,
+    return {"rgauge": rgauge, "mean": 0.5 * (state0 + state1), "state0": state0, "state1": state1,
             "probe": record["probe"][-1] / 1e-6}
 
 

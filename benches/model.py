@@ -8,6 +8,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import blocks
@@ -82,25 +83,30 @@ def corner_params(env):
     params = {"corner": os.environ["SIGNOFF_CORNER"], "temp": temp, "vdd": float(env["SIGNOFF_VDD"]),
               "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp)}
 
-    # oscillator in both chop states
+    # oscillator in both chop states, the interpolator sweep beside it once
+    # the nominal frequency is known
     params["freq"], params["freq_states"], probes = [], [], {}
     params["chop_edges"] = CHOP_EDGES
-    for rgauge, point_temp in freq_points(temp):
-        found = blocks.freq_states(env, rgauge, point_temp)
-        params["freq"].append([rgauge, point_temp, found["mean"]])
-        params["freq_states"].append([rgauge, point_temp, found["state0"], found["state1"]])
-        probes[point_temp] = found["probe"]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        for rgauge, point_temp in freq_points(temp):
+            found = blocks.freq_states(env, rgauge, point_temp)
+            params["freq"].append([rgauge, point_temp, found["mean"]])
+            params["freq_states"].append([rgauge, point_temp, found["state0"], found["state1"]])
+            probes[point_temp] = found["probe"]
+            if len(params["freq"]) == 1:
+                sweep = pool.submit(blocks.tdc_channels, env, 1 / frequency(params, NOMINAL, temp))
+
+        # noise, estimates
+        params["jitter_s"], params["y_8k6"] = blocks.noise(env)
+        timing, period, channels = sweep.result()
+
     probe_tc = math.log(probes[temp + TEMP_STEP] / probes[temp - TEMP_STEP]) / (2 * TEMP_STEP)
     print(f"probe_tc_ppm_per_k = {probe_tc * 1e6:.1f}")
     if abs(probe_tc / params["gauge_tc"] - 1) > PROBE_TOLERANCE:
         raise SystemExit(f"model: the res_high_po probe moves {probe_tc * 1e6:.1f} ppm/K against "
                          f"{params['gauge_tc'] * 1e6:.1f} ppm/K of the card")
 
-    # noise, estimates
-    params["jitter_s"], params["y_8k6"] = blocks.noise(env)
-
     # interpolator
-    timing, period, channels = blocks.tdc_channels(env, 1 / frequency(params, NOMINAL, temp))
     print(f"sweep_act_period_ns = {timing.act_period * 1e9:.3f}")
     print(f"sweep_oscillator_period_ns = {period * 1e9:.3f}")
     params["channels"] = [{key: fit[key] for key in ("codes_per_period", "offset_periods", "zero_code",

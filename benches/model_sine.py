@@ -5,6 +5,7 @@
 
 import json
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import blocks
@@ -22,11 +23,12 @@ def corner_params(env):
     params = {"corner": os.environ["SIGNOFF_CORNER"], "temp": temp, "vdd": float(env["SIGNOFF_VDD"]),
               "gauge_tc": blocks.gauge_tc(env["SIGNOFF_HEADER"], temp), "freq": [],
               "freq_states": [], "chop_edges": figures.CHOP_EDGES}
-    for rgauge in oscillator.LOCAL:
-        found = blocks.freq_states(env, rgauge, temp)
-        params["freq"].append([rgauge, temp, found["mean"]])
-        params["freq_states"].append([rgauge, temp, found["state0"], found["state1"]])
-    params["jitter_s"], params["y_8k6"] = blocks.noise(env)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noise = pool.submit(blocks.noise, env)
+        for found in pool.map(lambda rgauge: blocks.freq_states(env, rgauge, temp), oscillator.LOCAL):
+            params["freq"].append([found["rgauge"], temp, found["mean"]])
+            params["freq_states"].append([found["rgauge"], temp, found["state0"], found["state1"]])
+        params["jitter_s"], params["y_8k6"] = noise.result()
     return params
 
 

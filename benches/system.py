@@ -6,6 +6,7 @@
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -121,13 +122,16 @@ def main():
     act_period = 1e-9 * float(os.environ.get("SIGNOFF_ACT_PERIOD_NS", ACT_PERIOD * 1e9))
     periods = max(1, round(PERIODS * ACT_PERIOD / act_period))
     timing, window_open = bench_timing(act_period, periods)
-    params = block_params(env, chop_edges)
     # An open or shorted gauge is run by hand with --at rgauge=...
     rgauge = float(os.environ.get("SIGNOFF_RGAUGE", "4000"))
     saved = ["osc_out", "a_chop", "a_valid", "a_done", "a_overflow", "a_osc_dead"] + \
             [f"a_result{k}" for k in range(16)]
-    data = cosim.simulate(env, cosim.deck(env, timing, gauge_steps(timing), saved, rgauge),
-                          chop_edges)
+    # The model's block runs go beside the whole circuit, which sets the run time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks_run = pool.submit(block_params, env, chop_edges)
+        data = cosim.simulate(env, cosim.deck(env, timing, gauge_steps(timing), saved, rgauge),
+                              chop_edges)
+        params = blocks_run.result()
 
     t = data["time"]
     valid = measure.crossings(t, data["v(a_valid)"], vdd / 2, "rise")

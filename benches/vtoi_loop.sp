@@ -29,7 +29,7 @@ vact   act_src 0  0
 ract   act_src act_clk 1k
 * vchop holds a state for the loop gain, vtoggle toggles it in the transient.
 vchop  chop_src 0  0
-vtoggle chop_pulse chop_src pulse(0 {vdd} 1u 1n 1n 1u 4u)
+vtoggle chop_pulse chop_src pulse(0 {vdd} 0.2u 1n 1n 0.4u 2u)
 rchop  chop_pulse chop 1k
 
 * ---------------------------------------------------------------- gauge and probe
@@ -90,22 +90,22 @@ wrdata vtoi_loop_chop1.txt tv_re tv_im ti_re ti_im
 alter vchop dc = 0
 
 * ---------------------------------------------------------------- chop toggles
-* chop rises at 1 us and falls at 2 us. The settled value of a state is the
+* chop rises at 0.2 us and falls at 0.6 us. The settled value of a state is the
 * mean of g_sense over its last 100 ns, and the loop has settled once
 * g_sense stays within 0.2 mV of it (0.05 % of the gauge current). The
 * settling time runs from the chop edge to the last point outside that band.
 * A step of 0.5 ns gives it within about 1 ns of a run at 0.25 ns.
 save g_sense
-tran 0.05n 3u 0 0.5n
+tran 0.05n 1u 0 0.5n
 rusage tranpoints trantime
-meas tran v_state1 avg v(g_sense) from=1.9u to=2u
-meas tran v_state0 avg v(g_sense) from=2.9u to=3u
+meas tran v_state1 avg v(g_sense) from=0.5u to=0.6u
+meas tran v_state0 avg v(g_sense) from=0.9u to=1u
 let t = time
-let in_state1 = (t gt 1u) * (t lt 2u)
+let in_state1 = (t gt 0.2u) * (t lt 0.6u)
 let deviation = in_state1 * abs(v(g_sense) - v_state1) + (1 - in_state1) * abs(v(g_sense) - v_state0)
 let band = 0.2m
-let settle_rise_ns = 1e9 * vecmax(in_state1 * (deviation gt band) * (t - 1u))
-let settle_fall_ns = 1e9 * vecmax((t gt 2u) * (deviation gt band) * (t - 2u))
+let settle_rise_ns = 1e9 * vecmax(in_state1 * (deviation gt band) * (t - 0.2u))
+let settle_fall_ns = 1e9 * vecmax((t gt 0.6u) * (deviation gt band) * (t - 0.6u))
 let chop_settle_ns = 0.5 * (settle_rise_ns + settle_fall_ns + abs(settle_rise_ns - settle_fall_ns))
 let chop_step_uv = 1e6 * (v_state1 - v_state0)
 let chop_glitch_mv = 1e3 * vecmax(deviation)

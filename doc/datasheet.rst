@@ -436,6 +436,38 @@ every run and the changes that brought the time down.
 
 .. include:: notes/ci_time_summary.rst
 
+Chop check
+----------
+
+``make chop-check`` (benches/chop_check.py) applies a test source to a copy
+of the project: a 10 mV square between the op-amp's input chopper and the
+gate of xm1, +10 mV in every up half and -10 mV in every down half. Without
+chopping it acts as a 2.5 % modulation of the gauge voltage in phase with
+up_down. The check runs the system bench at tt with and without the source,
+with chopping and with chop held at 0 (M = 0), and judges the move of the
+chopped count against at most 1 count. It was run at commit cb1bbe9 with the
+schematic op-amp and the extracted core, and its counts are given in the
+following table.
+
+=====================================  ==========  =========  ===========  ====
+Record                                 M           Clean      With source  Move
+=====================================  ==========  =========  ===========  ====
+system record, 500 ns halves           0           37         28           -9
+system record, 500 ns halves           2           37         32           -5
+long record, 5 us halves, two periods  0           38         29           -9
+long record, 5 us halves, two periods  1           38         37           -1
+=====================================  ==========  =========  ===========  ====
+
+The check fails on the system record. Its halves hold about ten edges, of
+which the pattern covers four (one pair of M = 2 after the two-edge restart,
+with four edges kept for the synchroniser, the interpolator's last period and
+a spare), so about half of every half stays in state 0 and passes the source.
+The long record (``--at act_period_ns=5000``, two periods of the same counted
+time) chops about 90 of 98 edges in every half, and the source moves its
+count by one count, within the limit. In the product a half holds about 1135
+edges, of which the pattern covers 1088. The item stands in signoff/pending
+as chop-check.
+
 Gauge faults
 ------------
 

@@ -132,7 +132,8 @@ def field_counts(params, fields_ut):
         peak = per_tesla * field * 1e-6
         counts.append(figures.window_count(
             params, osc, act_freq, lambda t, peak=peak: -peak * np.sin(math.pi * act_freq * t),
-            still, figures._channels(params)))
+            still, figures._channels(params),
+            chop=figures.chop_of(params, params.get("chop_edges", figures.CHOP_EDGES))))
     return np.array(counts)
 
 

@@ -26,8 +26,8 @@ xmrs  lim ref_gate sink vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.75 nf=8    $ fo
 xrs   sink sink_foot vss sky130_fd_pr__res_high_po w=0.35 l=22.3  $ ceiling about 9.5 x 0.4 V over this unit
 
 * gate pull-down
-xmc   gate lim vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmc   gate lim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2    $ sinks the op-amp's whole output current (xm6) at a low lim
++ as=2.32 ad=1.16 ps=17.16 pd=8.58
 xclim lim gate sky130_fd_pr__cap_mim_m3_1 w=12 l=12    $ splits the poles of the limit loop
 xclv  lim vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20     $ keeps the loop slower than the mirror input
 

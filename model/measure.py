@@ -69,13 +69,13 @@ def frequency(t, v, level, settle=0.5):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def state_frequencies(t, v, chop, level, start=0.5e-6, settle=0.2e-6):
+def state_frequencies(t, v, chop, level, start=0.5e-6, settle=0.1e-6):
     """Frequencies of chop state 0 and state 1 in a record that toggles chop once.
 
     State 0 is counted from start to the toggle, state 1 from settle after
     the toggle to the end, both over whole periods. The defaults are those
-    of the freq and slope decks, where the V-to-I loop settles within 200 ns
-    of a toggle.
+    of the freq and slope decks. The V-to-I loop settles within 60 ns of a
+    toggle under mismatch (vtoi_loop bench).
     """
     t, v = _as_record(t, v)
     toggles = crossings(t, chop, level, "rise")

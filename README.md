@@ -8,7 +8,9 @@ the quadrature of the actuation clock, so it demodulates the gauge's
 modulation at the 8.6 kHz beam resonance into a signed 16-bit count and
 rejects offset and slow drift. A three-channel interpolator measures the
 oscillator's phase at every change of direction, so the count carries no
-whole-cycle quantisation.
+whole-cycle quantisation. The op-amp's first stage is chopped with a pattern
+that the controller restarts at every change of direction, so its offset and
+flicker noise cancel in the count.
 
 ```
 make demo     # set-up, then the whole circuit at typical, about 8 minutes; prints the count
@@ -42,7 +44,7 @@ model's prediction of the same record beside it.
 | Block | File | Content |
 |---|---|---|
 | fesga_bias | ip/fesga_bias.spice | constant-gm reference with start-up, power-down |
-| fesga_opamp | ip/fesga_opamp.spice | two-stage Miller op-amp, pfet_01v8_lvt input pair |
+| fesga_opamp | ip/fesga_opamp.spice | two-stage Miller op-amp, first stage chopped whole (inputs, pair drains, load diode side) |
 | fesga_vtoi | ip/fesga_vtoi.spice | op-amp, NMOS follower, follower current limit |
 | fesga_mirror | ip/fesga_mirror.spice | wide-swing cascoded mirror: capacitors, comparator tails, iramp |
 | fesga_timing | ip/fesga_timing.spice | two cap_mim_m3_1 timing capacitors, discharge switches |
@@ -51,7 +53,7 @@ model's prediction of the same record beside it.
 | fesga_core | ip/fesga_core.spice | mirror, timing, two comparators, latch |
 | fesga_tdc | ip/fesga_tdc.spice | three ramp channels with SAR conversion and own comparators |
 | fesga_osc | ip/fesga_osc.spice | bias, V-to-I, core and interpolator |
-| fesga_ctrl | rtl/fesga_ctrl.sv | synchronisers, quadrature, weighted counter, interpolator sequencing |
+| fesga_ctrl | rtl/fesga_ctrl.sv | synchronisers, quadrature, weighted counter, interpolator sequencing, chop pattern |
 
 ## Results
 
