@@ -23,7 +23,7 @@ vact   act_src 0  0
 ract   act_src act_clk 1k
 * State 0 is measured from 0.5 us, and state 1 from 100 ns after the
 * toggle, when the V-to-I loop has settled.
-vchop  chop_src 0 pwl(0 0 0.7u 0 0.701u {vdd})
+vchop  chop_src 0 pwl(0 0 0.8u 0 0.801u {vdd})
 rchop  chop_src chop 1k
 
 * ---------------------------------------------------------------- gauge
@@ -48,7 +48,7 @@ save osc_out chop vdd#branch
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 option klu
 option trtol=1
-tran 20p 1.0u 0 1n
+tran 20p 1.2u 0 1n
 rusage tranpoints trantime
 
 * ---------------------------------------------------------------- waveforms

@@ -192,7 +192,9 @@ core_delay, ns         ext    2.13     2.48     1.90     2.02          1.98
 =====================  =====  =======  =======  =======  ============  =======
 
 vtoi_pm is judged on the schematic op-amp, here with the extracted core as
-its load. freq_4k, slope and startup are extracted rows of the specification, and the
+its load, in both chop states, and the row reads the worse. freq_4k and
+slope are the mean of both states, from records that toggle chop once and
+measure each state over its own whole periods. freq_4k, slope and startup are extracted rows of the specification, and the
 schematic, which carries no wiring load once the core is drawn, runs about
 10 % faster (24.34 MHz at ff_cold, outside 17 to 23 MHz). Magic also counts
 about 56 fF of met4 over met3 inside each MIM unit, 4 % of the timing
@@ -207,12 +209,20 @@ mirror input at every corner).
 Noise
 -----
 
-The noise bench (benches/noise.sp) runs .noise at 8.6 kHz on standalone
-schematic blocks at their operating points and takes the ramp timing from a
-transient of the whole oscillator on the extracted core. ngspice has no
-periodic noise analysis, so every figure is an estimate. Each share is
-given as the noise at vref_g that gives the same fractional frequency
-noise.
+The noise bench (benches/noise.sp) runs .noise on standalone schematic
+blocks at their operating points and takes the ramp timing from a transient
+of the whole oscillator on the extracted core. ngspice has no periodic noise
+analysis, so every figure is an estimate. Each share is given as the noise
+at vref_g that gives the same fractional frequency noise, and the bench
+prints every device's share as well as the groups below. The devices between
+the op-amp's choppers (xm1 to xm4) are taken at their density at
+f0 / 64 - 8.6 kHz and f0 / 64 + 8.6 kHz, with the unchopped tail of each half
+(about 4 %) at 8.6 kHz added, and every other device at 8.6 kHz. The row
+below the chopped op-amp gives the same op-amp unchopped, and the first cut's
+op-amp, follower and bias gave 52.8, 42.6, 60.3, 62.3 and 47.2 nV/rtHz at the
+five corners (sign-off run of commit d48e4d5). Chopping and the resized
+first stage (doc/notes/opamp_chopping.rst) bring that share to a sixth of
+the first cut's or less.
 
 ==============================  =======  =======  =======  ============  =======
 Share at 8.6 kHz, nV/rtHz       tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
@@ -230,7 +240,8 @@ White period jitter, ps rms     7.8      6.0      12.4     10.0          5.7
 ==============================  =======  =======  =======  ============  =======
 
 The budget is 20 nV/rtHz, 0.7 counts rms and 6 ps, so the noise misses it
-by a factor of about four at every corner. Offset and noise are separate
+by a factor of about three at every corner. The comparators and the mirror
+now set it, and neither is chopped yet. Offset and noise are separate
 figures: the offset row is the model's zero-field count (Model, below).
 
 Interpolator
@@ -313,6 +324,17 @@ written by model/transfer_record.py from a model bench run at tt) and
 prints by how much that moves the count. On short records the replay gives the same
 result and codes as fesga_ctrl in Icarus (tests/test_model_replay.py).
 
+Every block run at 4.000 kOhm and the corner temperature measures both chop
+states, and the replay follows the pattern of fesga_ctrl with M = 32 (the
+system bench's prediction with its own M = 2). The oscillator's phase runs
+at 1 + e_s times the mean rate in state s, with the toggles at whole edges
+after each boundary, and the replay agrees with fesga_ctrl in Icarus on
+results, codes and every toggle for a chopped oscillator with e = 1 %
+(doc/notes/chop_replay.rst). chop_multiple_count is the zero-field count
+with an exact interpolator and no jitter at half counts of 2 M k + 0, 1 and
+2 edges plus one half, where a pattern restarted late would read about
+2 e times the half count.
+
 The reference chain is printed by the model bench: 80 mA, 1 mT and 520 um
 give 41.6 nN, a Q of 54 gives 2.25 uN, and 0.0103 %/uN gives 0.0231 % peak,
 which is 2946 counts in 1 s at 20 MHz, a slope of one and the 2/pi
@@ -373,9 +395,14 @@ model_error_pct                        2.7       2.9       2.9       4.9        
 Logic and flow
 --------------
 
-The logic bench (benches/logic.py) runs 22 cases of tb/tb_fesga_ctrl.sv
+The logic bench (benches/logic.py) runs 35 cases of tb/tb_fesga_ctrl.sv
 in Icarus around behavioural models of the oscillator and interpolator
-(tests/cases/ctrl_cases.csv) and counts 0 failures. The reset
+(tests/cases/ctrl_cases.csv) and counts 0 failures. The behavioural
+oscillator runs 1 % faster in chop state 1 in the chop cases, and the bench
+rebuilds the pattern from the outputs in every case: the same toggles in
+every counted half, no toggle outside a window, and no ramp or calibration
+in state 1. Half counts of 1152 to 1154 and 1184 edges (M = 32) read a
+zero-field result of 0. The reset
 case asserts reset at start, while idle and inside a window, and finds
 0 unknown outputs. flow/flow.py runs the stock OpenROAD flow on
 sky130_fd_sc_hd at a 25 ns clock on clk with act_clk as a 500 ns clock of its

@@ -29,11 +29,13 @@ The figure is a frequency, a period or a delay, never an integer count:
 * vtoi_loop.sp was an AC deck when this table was made. Its chop toggle
   transient (``chop_settle_ns``) came later and takes ``tran 0.05n 3u 0 0.5n``,
   which agreed within about 1 ns with a 0.25 ns step at tt and ff_cold.
-  The freq and slope decks keep their 1 us record and step control, with
-  chop toggled at 0.7 us. Each state is then measured over about four
-  periods (0.5 to 0.7 us and 0.8 to 1.0 us), and their mean agreed within
-  0.006 % with a 1.7 us record measured over ten periods a state at tt,
-  ss_cold and ff_cold.
+  The freq and slope decks keep their step control and run 1.2 us, with
+  chop toggled at 0.8 us. Each state is measured over 300 ns (0.5 to
+  0.8 us and 0.9 to 1.2 us), which holds three whole periods down to
+  10 MHz, where the current-limit fault takes the oscillator. Their mean
+  agreed within 0.001 % with a 1.7 us record measured over ten periods a
+  state at tt and ff_cold. A 1 us record with 200 ns windows agreed within
+  0.006 %, but held too few periods at 11.6 MHz under that fault.
 * The cosim deck of the system and model benches (``benches/cosim.py``):
   the mean oscillator frequency of the system record, and the oscillator
   period that the model bench's interpolator sweep measures.
