@@ -155,56 +155,78 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit d48e4d5, which runs ``signoff run`` on
+clean clone of commit 6f67fb3, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core from its extracted layout
-(Magic, capacitance only), and the bias, op-amp, V-to-I converter and
-interpolator from their schematics. The run ended after 22.3 minutes with
-SIGNOFF PASS for fesga_core and for fesga. The schematic
-rows come from ``signoff sim signoff/fesga.toml freq slope startup comp
---schematic --samples 0`` at commit 3232d05, whose blocks are unchanged,
-with no wiring load on the core. The model's figures come from the model,
-model_sine and system benches of the sign-off run, which run their own
-blocks at each corner.
+(Magic, capacitance only), and the bias, chopped op-amp, V-to-I converter
+and interpolator from their schematics. The run ended after 25.7 minutes
+with SIGNOFF PASS for fesga_core and for fesga. The whole oscillator on the
+schematic core was not run again with the chopped op-amp. The model's
+figures come from the model, model_sine and system benches of the sign-off
+run, which run their own blocks at each corner.
 
-The following table gives the rows at each corner, extracted (ext) from the
-sign-off run and from the schematic (sch) where that was run.
+The following table gives the rows at each corner from the sign-off run.
 
-=====================  =====  =======  =======  =======  ============  =======
-Row                    Run    tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
-=====================  =====  =======  =======  =======  ============  =======
-freq_4k, MHz           ext    19.52    17.76    17.79    21.57         21.81
-freq_4k, MHz           sch    21.53    19.51    19.25    23.82         24.34
-slope                  ext    0.970    0.965    0.991    0.977         0.965
-slope                  sch    0.980    0.984    1.009    0.996         0.971
-startup, ns            ext    196      315      285      182           155
-startup, ns            sch    186      306      317      214           104
-vtoi_pm worst, deg     ext    97.9     95.7     97.9     92.5          99.0
-power, mW              ext    1.155
-system count           ext    37       34       34       41            41
-system prediction      model  38.0     35.0     35.0     43.0          42.0
-model error, %         model  2.7      2.9      2.9      4.9           2.4
-count_sine             model  2774     2510     2582     3086          3081
-count_ramp             model  0        0        -1       1             0
-short_current, uA      ext    152.7    146.3    130.6    175.4         176.8
-short_osc, MHz         ext    29.5     25.6     23.2     37.5          37.8
-core_delay, ns         ext    2.13     2.48     1.90     2.02          1.98
-=====================  =====  =======  =======  =======  ============  =======
+=====================================  ========  ========  ========  ============  ========
+Row                                    tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
+=====================================  ========  ========  ========  ============  ========
+freq_4k, MHz                           19.53     17.77     17.79     21.57         21.81
+slope                                  0.971     0.967     0.990     0.975         0.965
+startup, ns                            192       375       224       185           111
+vtoi_pm worst, deg                     96.4      94.5      93.2      82.7          100.7
+power, mW                              1.397
+system count                           37        34        34        41            42
+system prediction                      38.0      35.0      36.0      43.0          42.0
+model error, %                         2.7       2.9       5.9       4.9           0.0
+count_sine                             2775      2515      2578      3081          3082
+count_ramp                             0         -1        1         1             0
+short_current, uA                      152.7     146.2     130.5     175.2         176.7
+short_osc, MHz                         29.5      25.6      23.2      37.4          37.7
+core_delay, ns                         2.13      2.48      1.90      2.02          1.98
+=====================================  ========  ========  ========  ============  ========
 
 vtoi_pm is judged on the schematic op-amp, here with the extracted core as
-its load, in both chop states, and the row reads the worse. freq_4k and
+its load, in both chop states, and the row reads the worse (section 4,
+Op-amp chopping). freq_4k and
 slope are the mean of both states, from records that toggle chop once and
 measure each state over its own whole periods. freq_4k, slope and startup are extracted rows of the specification, and the
 schematic, which carries no wiring load once the core is drawn, runs about
 10 % faster (24.34 MHz at ff_cold, outside 17 to 23 MHz). Magic also counts
 about 56 fF of met4 over met3 inside each MIM unit, 4 % of the timing
 capacitance, which the capm top plate probably shields in silicon. The
-extracted window of 17.76 to 21.81 MHz keeps the silicon under 23 MHz if
+extracted window of 17.77 to 21.81 MHz keeps the silicon under 23 MHz if
 that part is a double count. The mismatch run of the freq bench (30 fixed
-seeds at tt, extracted) gives a frequency sigma of 1.32 % of the mean,
+seeds at tt, extracted) gives a frequency sigma of 0.91 % of the mean,
 against the 1.5 % stretch row. core_delay is the comparator, latch and
 switch delay t_d of the core alone (benches/core.sp, about 100 uA into the
 mirror input at every corner).
+
+Op-amp chopping
+---------------
+
+The vtoi_loop bench breaks the sense lead with a Tian probe and runs the
+loop gain with chop held at 0 and at 1, at 3.6, 4.0 and 4.4 kOhm. A short
+transient then toggles chop both ways with the core held still, and the
+settling time runs from the chop edge until g_sense stays within 0.2 mV
+(0.05 % of the gauge current) of its settled value in the new state. The
+figures of the sign-off run are given in the following table.
+
+=====================================  =========  =========  =========  ============  ===========
+Figure                                 tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
+=====================================  =========  =========  =========  ============  ===========
+pm at 3600 Ohm, state 0/1, deg         97.0/97.0  94.8/94.8  93.7/93.7  83.4/83.4     101.7/101.7
+pm at 4000 Ohm, state 0/1, deg         96.7/96.7  94.7/94.7  93.5/93.5  83.0/83.0     101.2/101.2
+pm at 4400 Ohm, state 0/1, deg         96.4/96.4  94.5/94.5  93.2/93.2  82.7/82.7     100.7/100.7
+unity gain at 4000 Ohm, MHz            8.4        4.7        5.4        7.5           14.6
+chop settling, worst gauge, ns         11.7       13.7       14.4       14.4          9.0
+=====================================  =========  =========  =========  ============  ===========
+
+Both states are mirror images without mismatch, so the settling covers only
+the switches' charge (a glitch of 3 to 5 mV). Three mismatch samples at tt
+and 4 kOhm (``--samples 3 --at rgauge=4000``, the op-amp of commit
+228a83a) gave a state difference of -1.50 to +1.55 mV
+and a settling time of 46 to 55 ns, within the 200 ns aimed at. The freq
+bench reads the two states within 0.01 % of each other at every corner.
 
 Noise
 -----
@@ -224,20 +246,21 @@ five corners (sign-off run of commit d48e4d5). Chopping and the resized
 first stage (doc/notes/opamp_chopping.rst) bring that share to a sixth of
 the first cut's or less.
 
-==============================  =======  =======  =======  ============  =======
-Share at 8.6 kHz, nV/rtHz       tt       ss_cold  ss_hot   ss_hot_rclow  ff_cold
-==============================  =======  =======  =======  ============  =======
-Comparators, both               50.5     39.7     58.2     57.0          45.4   
-Op-amp, follower and bias       52.8     42.6     60.3     62.3          47.2   
-Mirror input                    26.2     27.1     26.0     26.0          26.1   
-Mirror timing legs              23.3     24.3     24.2     23.7          22.7   
-vref_g source, 1 kOhm           4.1      3.6      4.7      4.7           3.6    
-vth source, 1 kOhm              3.7      3.3      4.4      4.3           3.2    
-Gauge, 4 kOhm                   8.2      7.2      9.4      9.4           7.2    
-Sum                             81.6     69.2     91.8     92.2          74.5   
-Sum, counts rms in 1 s          2.54     1.96     2.60     3.17          2.59   
-White period jitter, ps rms     7.8      6.0      12.4     10.0          5.7    
-==============================  =======  =======  =======  ============  =======
+=====================================  ========  ========  ========  ============  ========
+Share, nV/rtHz at vref_g               tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
+=====================================  ========  ========  ========  ============  ========
+Comparators, both, 8.6 kHz             50.5      39.7      58.2      57.0          45.4
+Op-amp, follower and bias, chopped     9.1       9.8       11.5      9.9           6.9
+Same, unchopped                        17.3      16.7      19.5      18.8          14.7
+Mirror input                           26.2      27.1      26.0      26.0          26.1
+Mirror timing legs                     23.3      24.3      24.3      23.7          22.7
+vref_g source, 1 kOhm                  4.1       3.6       4.7       4.7           3.6
+vth source, 1 kOhm                     3.7       3.3       4.4       4.3           3.2
+Gauge, 4 kOhm                          8.2       7.2       9.4       9.4           7.2
+Sum                                    62.9      55.4      70.1      68.6          58.1
+Sum, counts rms in 1 s                 1.95      1.57      1.99      2.36          2.02
+White period jitter, ps rms            7.8       6.0       12.4      10.0          5.7
+=====================================  ========  ========  ========  ============  ========
 
 The budget is 20 nV/rtHz, 0.7 counts rms and 6 ps, so the noise misses it
 by a factor of about three at every corner. The comparators and the mirror
@@ -258,15 +281,15 @@ run are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-codes per period, channel 0            157.3     153.5     154.4     200.4         161.8
-codes per period, channel 1            157.2     153.7     153.2     199.1         161.7
-codes per period, channel 2            156.1     153.2     154.8     200.2         161.1
-zero codes, channels 0/1/2             28/28/28  27/27/27  28/28/28  27/27/27      26/26/26
-calibrated gain against fit, worst %   -0.80     0.53      -1.53     -0.72         0.56
-largest residual, codes                0.38      0.44      0.41      0.34          0.47
+codes per period, channel 0            157.5     154.7     154.6     200.5         162.4
+codes per period, channel 1            157.5     153.7     153.5     200.1         161.6
+codes per period, channel 2            157.1     153.7     154.8     200.0         162.4
+zero codes, channels 0/1/2             28/28/28  27/27/27  28/28/28  27/27/27      27/27/27
+calibrated gain against fit, worst %   -0.97     -1.12     -1.13     -0.76         -0.88
+largest residual, codes                0.45      0.36      0.47      0.44          0.32
 =====================================  ========  ========  ========  ============  ========
 
-The zero codes of 26 to 28 hold four sigma of the comparator offset above
+The zero codes of 27 to 28 hold four sigma of the comparator offset above
 code 0, and the largest calibration code, 226 at ss_hot_rclow, stays 29
 codes below 255.
 
@@ -353,23 +376,26 @@ resolution is that noise in uT.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-f0 at 4.000 kOhm, MHz                  19.524    17.765    17.788    21.574        21.810
-slope of the fit                       0.9703    0.9651    0.9914    0.9770        0.9649
-frequency against temperature, ppm/K   -53.3     -111.9    303.6     250.3         -175.8
+f0 at 4.000 kOhm, MHz                  19.526    17.765    17.789    21.574        21.812
+chop state difference, %               0.0006    -0.0041   -0.0007   0.0012        0.0009
+chop pairs a half, M = 32              17        15        15        18            19
+slope of the fit                       0.9706    0.9672    0.9900    0.9752        0.9652
+frequency against temperature, ppm/K   -50.0     -103.9    304.0     259.8         -176.3
 gauge_tc of res_high_po, ppm/K         508       354       704       704           354
-ideal count, 2/pi S f0 0.023 %         2774      2510      2582      3086          3082
-count_sine, counts                     2774      2510      2582      3086          3081
-move by the tt interpolator, counts    0         0         0         0             1
-sensitivity, counts/uT                 2.77      2.51      2.58      3.09          3.08
-count_ramp, counts                     0         0         -1        1             0
-offset, uT                             0.00      0.00      0.39      0.32          0.00
+ideal count, 2/pi S f0 0.023 %         2775      2516      2578      3081          3083
+count_sine, counts                     2775      2515      2578      3081          3082
+move by the tt interpolator, counts    -1        1         0         0             1
+sensitivity, counts/uT                 2.77      2.52      2.58      3.08          3.08
+count_ramp, counts                     0         -1        1         1             0
 white period jitter, ps (estimate)     7.8       6.0       12.4      10.0          5.7
-count_noise_rms_estimate, counts       2.54      1.96      2.60      3.17          2.59
-resolution, uT rms (estimate)          0.92      0.78      1.01      1.03          0.84
+count_noise_rms_estimate, counts       1.95      1.57      1.99      2.36          2.02
+resolution, uT rms (estimate)          0.70      0.62      0.77      0.77          0.65
 odd ratio f0 / f_res                   2271      2065      2069      2509          2537
-odd_ratio_quiet_count                  -78       6         -112      -34           34
-odd_ratio_count                        -7        1         -7        1             1
-odd_ratio_drift_count                  1         0         0         1             0
+odd_ratio_quiet_count                  -118      -50       -11       -50           -90
+odd_ratio_count                        -11       -3        -7        4             -1
+odd_ratio_drift_count                  0         2         1         1             0
+chop_multiple_count, e measured        0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
+chop_multiple_count, e = 1 %           0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
 =====================================  ========  ========  ========  ============  ========
 
 The rows sensitivity (at least 2000 counts, worst corner) and offset
@@ -387,9 +413,10 @@ against the latched count are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-count, transistors and logic           37        34        34        41            41
-model_count                            38.0      35.0      35.0      43.0          42.0
-model_error_pct                        2.7       2.9       2.9       4.9           2.4
+count, transistors and logic           37        34        34        41            42
+model_count                            38.0      35.0      36.0      43.0          42.0
+model_error_pct                        2.7       2.9       5.9       4.9           0.0
+chop pairs in every half, M = 2        1         1         1         1             1
 =====================================  ========  ========  ========  ============  ========
 
 Logic and flow
@@ -413,16 +440,16 @@ own, then times the routed layout with its extracted parasitics at the slow
 =====================================  ====================
 Figure                                 Value
 =====================================  ====================
-setup slack, slow corner, ns           5.841
-setup slack, fast corner, ns           11.481
-hold slack, slow corner, ns            0.291
-hold slack, fast corner, ns            0.113
+setup slack, slow corner, ns           7.403
+setup slack, fast corner, ns           11.483
+hold slack, slow corner, ns            0.264
+hold slack, fast corner, ns            0.100
 detailed router violations             0
-cells                                  4070
-cell area, um^2                        40010
-core area, um^2                        81847
-die area, um^2                         84844
-flow run time, minutes                 8.6
+cells                                  4426
+cell area, um^2                        43296
+core area, um^2                        88375
+die area, um^2                         91654
+flow run time, minutes                 8.7
 =====================================  ====================
 
 Planted faults
@@ -436,25 +463,25 @@ the following table.
 ===================================  ===============================  =========================================
 Fault                                Check                            Result
 ===================================  ===============================  =========================================
-opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm 7 deg at ss_hot_rclow
-ctrl_result_scale.patch              logic_bench, signoff/fesga.toml  caught, 10 failed cases at tt
+opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm -22 deg at ss_hot_rclow
+ctrl_result_scale.patch              logic_bench, signoff/fesga.toml  caught, 12 failed cases at tt
 layout_ramp_leg_via.patch            lvs, signoff/fesga_core.toml     caught by lvs
-vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -2736 to -22
+vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -1487 to 537
 ===================================  ===============================  =========================================
 
 vtoi_limit_sense.patch gives the current limit's sense device twice its
 fingers, so the ceiling falls below the gauge current at 4 kOhm. The limit
-then holds the follower, and the oscillator runs at 11.6 to 19.8 MHz with a
-frequency that no longer falls as the gauge grows, so count_sine turns
-negative at every corner. Its row, sensitivity, comes from the model_sine
+then holds the follower, and the oscillator runs at 11.6 to 19.7 MHz with a
+frequency that barely follows the gauge, so count_sine falls to -1487 to
+537 against at least 2000. Its row, sensitivity, comes from the model_sine
 bench, which reruns three oscillator runs and the noise deck at each corner
-under the patch, and the fault took 3.4 minutes after the rows in the
+under the patch, and the faults took 2.5 minutes after the rows in the
 sign-off run.
 
 Sign-off run time
 -----------------
 
-The sign-off run took 22.3 minutes on 8 cores, within the 30 minutes aimed
+The sign-off run took 25.7 minutes on 8 cores, within the 30 minutes aimed
 at, with all four planted faults caught in the same run. Its runs are given
 in the following table, one row a bench, with the start of the first run,
 the longest run, the summed wall time and the transient time points. The
@@ -567,8 +594,8 @@ each corner, .noise estimates.
 .. image:: noise_shares.png
 
 All five were written by ``python3 doc/plots.py`` from the spec folder of
-the sign-off run of commit c507546 (extracted core, and the model for the
-third and fourth), whose figures the run of commit d48e4d5 repeats exactly.
+the sign-off run of commit 6f67fb3 (extracted core, and the model for the
+third and fourth). The noise shares take the chopped op-amp.
 
 6 Layout
 ========
@@ -597,8 +624,8 @@ leg's mirror drain, and lvs catches it in the same run.
 The picture is written by doc/layout_plot.py from the GDS.
 
 fesga_ctrl is placed and routed by flow/flow.py (Logic and flow, section 4)
-in 81847 um^2 of core (84844 um^2 of die) with 4070 cells of
-40010 um^2. Its layout is the flow's own and is not part of the drawn core.
+in 88375 um^2 of core (91654 um^2 of die) with 4426 cells of
+43296 um^2. Its layout is the flow's own and is not part of the drawn core.
 
 7 Not yet met
 =============
@@ -611,11 +638,13 @@ items stand open.
 =========================  ==================================================================
 Item                       State
 =========================  ==================================================================
-noise_counts (stretch)     1.96 to 3.17 counts rms in 1 s against 0.7 (.noise estimate).
-                           Chopping (FESGA architecture, section 8.2) is the next step.
+noise_counts (stretch)     1.57 to 2.36 counts rms in 1 s against 0.7 (.noise estimate).
+                           The comparators and the mirror set it, and are not chopped.
+chop check                 the test source moves the chopped system count by -5 against 1
+                           (Chop check, section 4).
 period_jitter (stretch)    5.7 to 12.4 ps against 6 ps (.noise estimate), met at ff_cold only.
-tdc_gain (stretch)         -1.53 to +0.56 % against +-0.7 %, worst at ss_hot.
-interpolator residue       -112 to +34 counts at an exact odd ratio without jitter or drift
+tdc_gain (stretch)         -1.13 to -0.76 % against +-0.7 %, worst at ss_hot.
+interpolator residue       -118 to -11 counts at an exact odd ratio without jitter or drift
                            (Model, section 4).
 comparator offset          zero codes 22 to 33 under mismatch, none clipped, but the gain
                            error reaches -1.08 % against +-1 % (Interpolator, section 4).

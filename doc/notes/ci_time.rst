@@ -57,10 +57,37 @@ ff_cold took 16.7 minutes, the flow ended at 17.9 minutes, and the faults
 took 3.4 minutes after the last row. The sum of its run times was 151.3
 minutes, 18.9 minutes over 8 cores.
 
+With chopping the op-amp grew about four times, the freq and slope decks
+measure both chop states, and the vtoi_loop bench runs a toggle transient.
+The clean-clone run of commit cb1bbe9 took 37.6 minutes, with a sum of run
+times of about 235 minutes, and failed short_current at ss_hot_rclow
+(doc/notes/short_current_opamp.rst). Its freq decks ran 1.7 us, its
+vtoi_loop transient 3 us, and every command bench ran its block decks one
+after another. The following changes were made against it.
+
+* The freq and slope decks run 1.2 us, with chop toggled at 0.8 us.
+* The vtoi_loop transient toggles chop at 0.2 and 0.6 us and stops at 1 us.
+* The system bench runs its three block decks beside the whole circuit,
+  the model bench runs its interpolator sweep beside its block decks once
+  the nominal frequency is known, and model_sine runs its noise deck beside
+  its oscillator runs.
+
+The clean-clone run of commit 5d2d94e, with 1 us freq decks, took 25.9
+minutes but failed to catch the current-limit fault, because model_sine
+under that fault at ss_hot found fewer than two periods in a 200 ns state
+window. The freq and slope decks then went to
+1.2 us with 300 ns state windows. The clean-clone run of commit 6f67fb3 on
+an otherwise idle machine took 25.7 minutes (1541 s) with SIGNOFF PASS for
+both configurations and all four planted faults caught. Its system run at
+ff_cold took 20.9 minutes, the rows ended at 21.9 minutes, and the faults
+took 2.5 minutes after them. The sum of its run times was 187 minutes,
+23.4 minutes over 8 cores.
+
 4 Table
 -------
 
-The following table gives every run of the last clean-clone sign-off: its
+The following table gives every run of the clean-clone sign-off of commit
+6f67fb3: its
 start after the first run, its wall time and its transient time points
 (a dash where the run printed none).
 

@@ -31,7 +31,7 @@ The figure is a frequency, a period or a delay, never an integer count:
   which agreed within about 1 ns with a 0.25 ns step at tt and ff_cold.
   The freq and slope decks keep their step control and run 1.2 us, with
   chop toggled at 0.8 us. Each state is measured over 300 ns (0.5 to
-  0.8 us and 0.9 to 1.2 us), which holds three whole periods down to
+  0.8 us and 0.9 to 1.2 us), which holds at least two whole periods down to
   10 MHz, where the current-limit fault takes the oscillator. Their mean
   agreed within 0.001 % with a 1.7 us record measured over ten periods a
   state at tt and ff_cold. A 1 us record with 200 ns windows agreed within

@@ -14,7 +14,7 @@ flicker noise cancel in the count.
 
 ```
 make demo     # set-up, then the whole circuit at typical, about 8 minutes; prints the count
-make check    # set-up, tests and sign-off, about 25 minutes on 8 cores
+make check    # set-up, tests and sign-off, about 26 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
@@ -64,65 +64,77 @@ schematics. The figures come from these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit d48e4d5, 22.3 minutes on 8 cores, SIGNOFF PASS |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 6f67fb3, 25.7 minutes on 8 cores, SIGNOFF PASS |
 | core_delay, area, drc, lvs, pex, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
-| schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, with no wiring load on the core |
+| schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, before the op-amp was chopped, with no wiring load on the core |
 
 | Row | Limit | Extracted, worst corner | Extracted range | Schematic range | Status |
 |---|---|---|---|---|---|
-| freq_4k | 17 to 23 MHz | 17.76 MHz, ss_cold | 17.76 to 21.81 MHz | 19.25 to 24.34 MHz | met extracted |
-| slope | at least 0.85 | 0.965, ff_cold | 0.965 to 0.991 | 0.971 to 1.009 | met |
-| vtoi_pm | at least 55 deg | 92.5 deg, ss_hot_rclow rgauge=4400 | 92.5 to 99.4 deg | same, schematic row | met |
-| startup | at most 1000 ns | 315 ns, ss_cold | 155 to 315 ns | 104 to 317 ns | met |
-| power | at most 1.5 mW, tt | 1.155 mW | | 1.087 mW (before the interpolator's preamplifier) | met |
-| freq_sigma (stretch) | at most 1.5 % | 1.32 %, 30 samples at tt | | | met |
-| system_tt | 26 to 48 counts | 37 counts | | 38 counts (before the layout) | met |
-| system_corners | 26 to 48 counts | 34 counts, ss_cold and ss_hot | 34 to 41 counts | | met |
-| model_agreement | at most 15 % | +4.9 %, ss_hot_rclow (model against the system count) | +2.4 to +4.9 % | | met |
-| sensitivity | at least 2000 counts | 2510 counts, ss_cold (model_sine) | 2510 to 3086 counts | | met |
-| offset | within +-2 counts | -1 count, ss_hot (model) | -1 to 1 counts | | met |
-| logic_bench, logic_reset | 0 | 0 failures in 22 cases, 0 unknown outputs (Icarus) | | | met |
-| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | setup 5.841 ns, hold 0.113 ns, 0 violations (OpenROAD, slow and fast) | | | met |
+| freq_4k | 17 to 23 MHz | 17.77 MHz, ss_cold (mean of both chop states) | 17.77 to 21.81 MHz | 19.25 to 24.34 MHz | met extracted |
+| slope | at least 0.85 | 0.965, ff_cold | 0.965 to 0.990 | 0.971 to 1.009 | met |
+| vtoi_pm | at least 55 deg | 82.7 deg, ss_hot_rclow rgauge=4400, worse chop state | 82.7 to 101.7 deg | same, schematic row | met |
+| startup | at most 1000 ns | 375 ns, ss_cold | 111 to 375 ns | 104 to 317 ns | met |
+| power | at most 1.5 mW, tt | 1.397 mW | | 1.087 mW (before the interpolator's preamplifier and the chopped op-amp) | met |
+| freq_sigma (stretch) | at most 1.5 % | 0.91 %, 30 samples at tt | | | met |
+| system_tt | 26 to 48 counts | 37 counts (chop M = 2) | | 38 counts (before the layout) | met |
+| system_corners | 26 to 48 counts | 34 counts, ss_cold and ss_hot | 34 to 42 counts | | met |
+| model_agreement | at most 15 % | +5.9 %, ss_hot (model against the system count) | 0.0 to +5.9 % | | met |
+| sensitivity | at least 2000 counts | 2515 counts, ss_cold (model_sine) | 2515 to 3082 counts | | met |
+| offset | within +-2 counts | -1 count, ss_cold (model) | -1 to 1 counts | | met |
+| logic_bench, logic_reset | 0 | 0 failures in 35 cases, 0 unknown outputs (Icarus) | | | met |
+| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | setup 7.403 ns, hold 0.100 ns, 0 violations (OpenROAD, slow and fast) | | | met |
 
 The project adds the following rows of its own.
 
 | Row | Limit | Worst corner | Range | Status |
 |---|---|---|---|---|
 | core_delay (core alone) | at most 3.0 ns | 2.48 ns, ss_cold | 1.90 to 2.48 ns | met |
-| short_current | 130 to 200 uA | 130.6 uA, ss_hot | 130.6 to 176.8 uA | met |
-| short_osc | at most 40 MHz | 37.8 MHz, ff_cold | 23.2 to 37.8 MHz | met |
+| short_current | 130 to 200 uA | 130.5 uA, ss_hot | 130.5 to 176.7 uA | met |
+| short_osc | at most 40 MHz | 37.7 MHz, ff_cold | 23.2 to 37.7 MHz | met |
 | mirror_headroom | at least 50 mV | 98 mV, ss_cold | 98 to 124 mV | met |
 | tail_headroom | at least 50 mV | 278 mV, ss_cold | 278 to 685 mV | met |
-| noise_counts (stretch, estimate) | at most 0.7 counts rms | 3.17 counts, ss_hot_rclow | 1.96 to 3.17 counts | missed, listed |
+| noise_counts (stretch, estimate) | at most 0.7 counts rms | 2.36 counts, ss_hot_rclow | 1.57 to 2.36 counts | missed, listed |
 | period_jitter (stretch, estimate) | at most 6 ps | 12.4 ps, ss_hot | 5.7 to 12.4 ps | missed, listed |
-| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.53 %, ss_hot | -1.53 to 0.56 % | missed, listed |
+| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.13 %, ss_hot | -1.13 to -0.76 % | missed, listed |
 
-The sign-off run of commit d48e4d5 took 22.3 minutes on 8 cores and ended
+The op-amp's first stage is chopped. Its share of the noise estimate fell
+from 42.6 to 62.3 nV/rtHz at vref_g (sign-off run of d48e4d5) to 6.9 to
+11.5 nV/rtHz, and the same op-amp unchopped would give 14.7 to 19.5. The
+comparators (39.7 to 58.2) and the mirror (input 26, timing legs 23 to 24)
+now set the noise. `make chop-check` places a 10 mV square in phase with
+up_down between the op-amp's input chopper and one gate. It moves the
+system count by -9 without chopping and by -5 with chopping, against at most
+1, because the pattern covers only four of about ten edges in each 500 ns
+half of the system record. On a record with 5 us halves it moves the count
+by -1 (commit cb1bbe9, listed in signoff/pending).
+
+The sign-off run of commit 6f67fb3 took 25.7 minutes on 8 cores and ended
 with SIGNOFF PASS for both configurations, with all four planted faults
 caught in the same run. Its runs are given in the following table, one row
 a bench (doc/ci_time.py, the whole table in doc/notes/ci_time.rst). The
-flow uses two cores, and the other runs one each.
+flow uses two cores, and the system, model and model_sine runs run two
+ngspice processes at a time for part of their length.
 
 | Bench | Runs | Start, min | Longest, min | Sum, min | Points |
 |---|---|---|---|---|---|
 | fesga_core/drc | 1 | 0.0 | 0.1 | 0.1 | - |
-| fesga/spec/system | 5 | 0.0 | 16.7 | 56.5 | 583650 |
-| fesga/spec/model_sine | 5 | 0.0 | 2.6 | 8.5 | 71775 |
-| fesga_core/spec/core | 5 | 0.0 | 0.6 | 2.9 | 61039 |
-| fesga_core/faults/layout_ramp_leg_via | 1 | 0.6 | 0.0 | 0.0 | - |
-| fesga/spec/model | 5 | 1.6 | 9.6 | 33.2 | 325769 |
-| fesga/spec/flow | 1 | 9.2 | 8.7 | 8.7 | - |
-| fesga/spec/logic | 1 | 9.5 | 0.3 | 0.3 | - |
-| fesga/spec/freq | 35 | 9.8 | 0.5 | 10.5 | 118366 |
-| fesga/spec/slope | 5 | 10.4 | 1.0 | 3.1 | 33110 |
-| fesga/spec/vtoi_loop | 15 | 10.9 | 0.1 | 0.9 | - |
-| fesga/spec/startup | 5 | 11.4 | 0.6 | 2.2 | 21488 |
-| fesga/spec/noise | 5 | 14.1 | 1.2 | 3.8 | 22195 |
-| fesga/spec/comp | 5 | 14.7 | 1.2 | 5.4 | 60667 |
-| fesga/spec/vtoi_short | 5 | 15.8 | 1.1 | 4.5 | 52696 |
-| fesga/faults/vtoi_limit_sense | 6 | 18.5 | 3.4 | 8.8 | 65248 |
-| fesga/faults/ctrl_result_scale | 2 | 18.5 | 0.3 | 0.6 | - |
-| fesga/faults/opamp_compensation | 16 | 18.5 | 0.5 | 1.2 | - |
+| fesga_core/spec/core | 5 | 0.0 | 1.2 | 5.4 | 61039 |
+| fesga/spec/system | 5 | 0.0 | 20.9 | 78.9 | 596334 |
+| fesga/spec/model_sine | 5 | 0.0 | 3.4 | 14.9 | 83141 |
+| fesga_core/faults/layout_ramp_leg_via | 1 | 1.2 | 0.1 | 0.1 | - |
+| fesga/spec/model | 5 | 3.4 | 7.7 | 30.6 | 345056 |
+| fesga/spec/flow | 1 | 11.5 | 8.8 | 8.8 | - |
+| fesga/spec/logic | 1 | 13.3 | 1.1 | 1.1 | - |
+| fesga/spec/freq | 35 | 14.3 | 0.9 | 13.4 | 145593 |
+| fesga/spec/slope | 5 | 15.1 | 1.2 | 4.3 | 40686 |
+| fesga/spec/vtoi_loop | 15 | 15.9 | 0.3 | 3.6 | 30688 |
+| fesga/spec/startup | 5 | 16.8 | 0.6 | 2.1 | 21588 |
+| fesga/spec/noise | 5 | 19.3 | 1.2 | 3.7 | 22098 |
+| fesga/spec/comp | 5 | 19.6 | 1.0 | 4.4 | 60692 |
+| fesga/spec/vtoi_short | 5 | 20.2 | 1.1 | 4.0 | 53312 |
+| fesga/faults/vtoi_limit_sense | 6 | 21.9 | 2.5 | 6.6 | 74758 |
+| fesga/faults/opamp_compensation | 16 | 21.9 | 1.3 | 3.8 | 30683 |
+| fesga/faults/ctrl_result_scale | 2 | 21.9 | 0.7 | 1.4 | - |
 
 The drawn core measures 30365 um^2. Its drc (KLayout and Magic), lvs and
 pex pass, and the planted fault tests/faults/layout_ramp_leg_via.patch (one
@@ -131,17 +143,17 @@ tests/faults/opamp_compensation.patch (Miller capacitor ten times too small)
 makes vtoi_pm fail, tests/faults/ctrl_result_scale.patch (the result
 shifted by one bit too few) makes logic_bench fail, and
 tests/faults/vtoi_limit_sense.patch (the current limit's sense device with
-twice its fingers) makes sensitivity fail with count_sine at -2736 to -22,
+twice its fingers) makes sensitivity fail with count_sine at -1487 to 537,
 in the faults check of signoff/fesga.toml. The noise estimate at the
-resonance is 1.96 to 3.17 counts rms in 1 s against a budget of 0.7 counts.
-The model gives 2510 to 3086 counts for the reference field of 1 mT (2.51
-to 3.09 counts/uT) and a zero-field count of -1 to 1 under the 10 C ramp,
-so the noise estimate is a resolution of 0.78 to 1.03 uT rms in 1 s
-(model_sine and model benches, sign-off run of d48e4d5). The interpolator
+resonance is 1.57 to 2.36 counts rms in 1 s against a budget of 0.7 counts.
+The model gives 2515 to 3082 counts for the reference field of 1 mT (2.52
+to 3.08 counts/uT) and a zero-field count of -1 to 1 under the 10 C ramp,
+so the noise estimate is a resolution of 0.62 to 0.77 uT rms in 1 s
+(model_sine and model benches, sign-off run of 6f67fb3). The interpolator
 comparator's offset sigma is 5.2 mV, and under mismatch every zero code
 lies between 22 and 33, with a calibrated gain error of -1.08 to +0.61 %
 against +-1 % (ten fixed-seed samples at tt, listed in signoff/pending).
-fesga_ctrl routes in 81847 um^2 of core with 4070 cells (flow/flow.py,
+fesga_ctrl routes in 88375 um^2 of core with 4426 cells (flow/flow.py,
 same run). The datasheet, doc/datasheet.rst, gives every figure at each
 corner, the model, the noise shares, the interpolator's transfer and its
 mismatch run, the logic and flow, the crossing runs and the layout.
