@@ -59,10 +59,11 @@ tdc-mismatch: setup layout
 	$(SIGNOFF) sim benches/mismatch.toml tdc --corner tt --samples 10 -j 4 \
 	  --out build/mismatch | tee build/mismatch.log
 
-# A 10 mV square in phase with up_down, patched in between the op-amp's input
-# chopper and one gate, with chopping and with chop held at 0
+# A 10 mV square in phase with up_down, patched in between the input chopper
+# and one gate of the op-amp or of comparator A, with chopping and with chop
+# held at 0. GROUP=opamp or GROUP=comp runs one of the two.
 chop-check: setup layout
-	$(PYTHON) benches/chop_check.py
+	$(PYTHON) benches/chop_check.py $(if $(GROUP),--group $(GROUP))
 
 plots:
 	$(PYTHON) doc/plots.py

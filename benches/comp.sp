@@ -48,19 +48,19 @@ vnin   nin_src 0  dc 0.4 ac 1
 rnin   nin_src ninp 10
 vnth   nth_src 0  0.4
 rnth   nth_src ninn 10
-xncomp vdd 0 ninp ninn nidrain ntrip nen nen_b fesga_comp
+xncomp vdd 0 ninp ninn nidrain ntrip nen nen_b nen nen_b fesga_comp
 cnload ntrip  0   10f
 
 .control
 * ---------------------------------------------------------------- comparator noise, estimate
 * KLU gives wrong .noise results, so the sparse solver is chosen here.
 option sparse
-noise v(xncomp.o1) vnin lin 1 8.6k 8.6k
+noise v(xncomp.db) vnin lin 1 8.6k 8.6k
 let noise_8k6_nv_rthz_estimate = 1e9 * inoise_spectrum
 print noise_8k6_nv_rthz_estimate
 * The band stops near the first stage bandwidth, above which the input-referred
 * noise only grows as the gain falls.
-noise v(xncomp.o1) vnin dec 20 1k 100meg
+noise v(xncomp.db) vnin dec 20 1k 100meg
 let noise_input_uv_rms_estimate = 1e6 * inoise_total
 print noise_input_uv_rms_estimate
 

@@ -54,7 +54,7 @@ rcin   cin_src cinp 10 noisy=0
 vcth   cth_src 0   0.4
 rcth   cth_src cinn 1k
 ccth   cinn    0   10p
-xccomp vdd 0 cinp cinn cidrain ctrip cen cen_b fesga_comp
+xccomp vdd 0 cinp cinn cidrain ctrip cen cen_b cen cen_b fesga_comp
 ccload ctrip   0   10f
 
 * ---------------------------------------------------------------- oscillator for the ramp timing
@@ -159,6 +159,22 @@ set chopped_xm3 = "$&share"
 let share = 1e9 * sqrt(mean((onoise.m.xvtoi.xamp.xm4.msky130_fd_pr__nfet_01v8_lvt / gain)^2))
 set chopped_xm4 = "$&share"
 
+* ---------------------------------------------------------------- first stage of the comparator near f_ch
+* Each comparator takes chop through its own retiming latch, at the same
+* f_ch, so its pair and loads (xmp1, xmp2, xmn1, xmn2) are taken as the
+* op-amp's xm1 to xm4 above. The bench's comparator sits in state 0.
+noise v(ctrip) vcin lin 2 $f_below $f_above 1
+setplot previous
+let gain = onoise_spectrum / inoise_spectrum
+let share = 1e9 * $k_comp * sqrt(mean((onoise.m.xccomp.xmp1.msky130_fd_pr__pfet_01v8_lvt / gain)^2))
+set chopped_xmp1 = "$&share"
+let share = 1e9 * $k_comp * sqrt(mean((onoise.m.xccomp.xmp2.msky130_fd_pr__pfet_01v8_lvt / gain)^2))
+set chopped_xmp2 = "$&share"
+let share = 1e9 * $k_comp * sqrt(mean((onoise.m.xccomp.xmn1.msky130_fd_pr__nfet_01v8_lvt / gain)^2))
+set chopped_xmn1 = "$&share"
+let share = 1e9 * $k_comp * sqrt(mean((onoise.m.xccomp.xmn2.msky130_fd_pr__nfet_01v8_lvt / gain)^2))
+set chopped_xmn2 = "$&share"
+
 * ---------------------------------------------------------------- comparator threshold at 8.6 kHz
 * Taken at the trip output, so the second stage's share is included. The
 * bench's own tail feed (xcmir and its resistors) is the remainder.
@@ -167,23 +183,48 @@ let gain = onoise_spectrum / inoise_spectrum
 let e_th = onoise_rcth / gain
 let e_comp = sqrt(inoise_spectrum^2 - e_th^2)
 let listed = 0
-foreach dev xmt xmp1 xmp2 xml
+
+* outside the choppers
+foreach dev xmt xml
   let comp_{$dev}_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.{$dev}.msky130_fd_pr__pfet_01v8_lvt / gain
   let listed = listed + comp_{$dev}_nv_estimate^2
   print comp_{$dev}_nv_estimate
 end
-foreach dev xmn1 xmn2 xmcs
+foreach dev xmcs1 xmcs2
   let comp_{$dev}_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.{$dev}.msky130_fd_pr__nfet_01v8_lvt / gain
   let listed = listed + comp_{$dev}_nv_estimate^2
   print comp_{$dev}_nv_estimate
 end
+foreach dev xsi1 xsi2 xsi3 xsi4 xsl1 xsl2 xss1 xss2 xmoff1 xmoff2
+  let comp_{$dev}_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.{$dev}.msky130_fd_pr__nfet_01v8 / gain
+  let listed = listed + comp_{$dev}_nv_estimate^2
+  print comp_{$dev}_nv_estimate
+end
 let comp_xmoffo_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.xmoffo.msky130_fd_pr__pfet_01v8 / gain
-let comp_xmoff1_nv_estimate = 1e9 * $k_comp * onoise.m.xccomp.xmoff1.msky130_fd_pr__nfet_01v8 / gain
-let listed = listed + comp_xmoffo_nv_estimate^2 + comp_xmoff1_nv_estimate^2
-let comp_feed_nv_estimate = sqrt(abs((1e9 * $k_comp * e_comp)^2 - listed))
-print comp_xmoffo_nv_estimate comp_xmoff1_nv_estimate comp_feed_nv_estimate
+let listed = listed + comp_xmoffo_nv_estimate^2
+print comp_xmoffo_nv_estimate
+
+* between the choppers, near f_ch with the tail at 8.6 kHz
+let unchopped = 1e18 * $k_comp^2 * (onoise.m.xccomp.xmp1.msky130_fd_pr__pfet_01v8_lvt^2
++ + onoise.m.xccomp.xmp2.msky130_fd_pr__pfet_01v8_lvt^2
++ + onoise.m.xccomp.xmn1.msky130_fd_pr__nfet_01v8_lvt^2
++ + onoise.m.xccomp.xmn2.msky130_fd_pr__nfet_01v8_lvt^2) / gain^2
+let comp_xmp1_nv_estimate = sqrt($chopped_xmp1^2 + ($tail_fraction * 1e9 * $k_comp * onoise.m.xccomp.xmp1.msky130_fd_pr__pfet_01v8_lvt / gain)^2)
+let comp_xmp2_nv_estimate = sqrt($chopped_xmp2^2 + ($tail_fraction * 1e9 * $k_comp * onoise.m.xccomp.xmp2.msky130_fd_pr__pfet_01v8_lvt / gain)^2)
+let comp_xmn1_nv_estimate = sqrt($chopped_xmn1^2 + ($tail_fraction * 1e9 * $k_comp * onoise.m.xccomp.xmn1.msky130_fd_pr__nfet_01v8_lvt / gain)^2)
+let comp_xmn2_nv_estimate = sqrt($chopped_xmn2^2 + ($tail_fraction * 1e9 * $k_comp * onoise.m.xccomp.xmn2.msky130_fd_pr__nfet_01v8_lvt / gain)^2)
+let chopped = comp_xmp1_nv_estimate^2 + comp_xmp2_nv_estimate^2 + comp_xmn1_nv_estimate^2 + comp_xmn2_nv_estimate^2
+print comp_xmp1_nv_estimate comp_xmp2_nv_estimate comp_xmn1_nv_estimate comp_xmn2_nv_estimate
+
+* feed and group
+let comp_feed_nv_estimate = sqrt(abs((1e9 * $k_comp * e_comp)^2 - listed - unchopped))
+print comp_feed_nv_estimate
+let comp_unchopped = 1e9 * $k_comp * e_comp
+let comp_chopped = sqrt(comp_unchopped^2 - unchopped + chopped)
 set e_th = "$&e_th"
 set e_comp = "$&e_comp"
+set comp_unchopped = "$&comp_unchopped"
+set comp_chopped = "$&comp_chopped"
 
 * ---------------------------------------------------------------- comparator white noise and bandwidth
 * The white floor is the lowest point of the input-referred spectrum, where
@@ -345,7 +386,7 @@ let y_mirror_input = 1e-9 * sqrt(mirror) / vref_v
 let y_mirror_legs = 1e-9 * sqrt(legs) / vref_v
 let y_vref_source = e_ref / vref_v
 let y_gauge = e_gauge / vref_v
-let y_comp = $k_comp * $e_comp / vref_v
+let y_comp = 1e-9 * $comp_chopped / vref_v
 let y_vth_source = $k_vth * $e_th / vref_v
 let y_total = sqrt(y_amp^2 + y_mirror_input^2 + y_mirror_legs^2 + y_vref_source^2 + y_gauge^2 + y_comp^2 + y_vth_source^2)
 
@@ -374,6 +415,7 @@ print leg_xma_nv_estimate leg_xmca_nv_estimate unlisted_nv_estimate
 print opamp_nv_estimate opamp_unchopped_nv_estimate limit_nv_estimate ceiling_nv_estimate bias_nv_estimate
 
 let comp_nv_estimate = 1e9 * vref_v * y_comp
+let comp_unchopped_nv_estimate = $comp_unchopped
 let mirror_input_nv_estimate = 1e9 * vref_v * y_mirror_input
 let mirror_legs_nv_estimate = 1e9 * vref_v * y_mirror_legs
 let vref_source_nv_estimate = 1e9 * vref_v * y_vref_source
@@ -388,7 +430,8 @@ let vref_source_y_estimate = y_vref_source
 let vth_source_y_estimate = y_vth_source
 let gauge_y_estimate = y_gauge
 let total_y_estimate = y_total
-print comp_nv_estimate amp_nv_estimate amp_unchopped_nv_estimate mirror_input_nv_estimate mirror_legs_nv_estimate
+print comp_nv_estimate comp_unchopped_nv_estimate amp_nv_estimate amp_unchopped_nv_estimate
+print mirror_input_nv_estimate mirror_legs_nv_estimate
 print vref_source_nv_estimate vth_source_nv_estimate gauge_nv_estimate total_nv_estimate
 print comp_y_estimate amp_y_estimate mirror_input_y_estimate mirror_legs_y_estimate
 print vref_source_y_estimate vth_source_y_estimate gauge_y_estimate total_y_estimate

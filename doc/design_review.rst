@@ -19,7 +19,8 @@ to 28 were met in the runs of the drawn core, the model and the controller,
 and 29 and 30 come from the review of the sign-off cost and the chopping
 plan. Findings 31 to 35 come from the review of the plan for chopping
 restarted at every boundary (FESGA design review of the plan, findings 18
-to 22). Each finding was worked through a concrete case. The tables give the
+to 22). Findings 36 to 40 were met in the runs of the chopped comparators,
+the larger mirror and the redrawn core. Each finding was worked through a concrete case. The tables give the
 failing case, its severity, the fix now in the design, and the run or test
 that covers it in this project. Where the cover does not exist yet, the row says so and the item
 stands in signoff/pending.
@@ -404,8 +405,8 @@ chopping found the following faults.
 -------------------------------
 
 The review of the plan for chopping restarted at every boundary found the
-following faults. The op-amp and the controller are built to it. The
-comparators are not chopped yet.
+following faults. The op-amp, the controller and the comparators are built
+to it.
 
 .. list-table::
    :header-rows: 1
@@ -448,8 +449,8 @@ comparators are not chopped yet.
      - serious
      - Chop each comparator's first stage whole, so its output keeps one
        edge polarity, and judge core_delay in both states.
-     - None yet. The comparators are not chopped, and noise-budget stands
-       in signoff/pending.
+     - Rows core_delay_chop0 and core_delay_chop1 of signoff/fesga_core.toml
+       on the extracted core at every corner (section 1.8, finding 36).
    * - 34
      - Each boundary's ramp lies in the last period of a half, which runs
        in one chop state. A gain calibrated on the mean period reads x (1
@@ -476,3 +477,65 @@ comparators are not chopped yet.
        the model's chop_multiple_count figures, tests/test_model.py (the
        broken rule gives about 170 counts, the built one 0), and the
        replay against fesga_ctrl in Icarus with the chopped oscillator.
+
+1.8 Chopped comparators, larger mirror and redrawn core
+-------------------------------------------------------
+
+The runs of the chopped comparators, the mirror at four times its gate area
+and the redrawn core met the following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 36
+     - The output chopper passed o1 to the output device through nfet_01v8
+       switches. At ss_cold they carry o1 only to 0.76 V, 40 mV above the
+       load diode's trip level, and the extracted core's t_d reached
+       4.53 ns against 3.0 ns.
+     - serious
+     - Each first-stage drain has its own output device, picked by a switch
+       in its source at vss. The input and load-gate switches and the
+       latch's phi pull-ups grew to 4 um.
+     - core_delay, core_delay_chop0 and core_delay_chop1 on the extracted
+       core at every corner.
+   * - 37
+     - The mirror input's gate capacitance grew four times, so its pole came
+       down, and the current limit rang at about 23 MHz with the gauge
+       shorted, 20 to 40 uA peak to peak after 1.2 us at ss_hot_rclow.
+     - serious
+     - Both limit loop capacitors doubled (xclim 17 x 17 um, xclv
+       28 x 28 um).
+     - short_ripple_ua of the vtoi_short bench is printed at every corner
+       and gates nothing. short_current and short_osc are rows.
+   * - 38
+     - The limit's sense device xms kept the first-cut length while the
+       mirror input moved to 8 um fingers 4 um long, so the ceiling would
+       follow a different model bin (finding 24 of the plan review).
+     - minor
+     - xms is two fingers of the mirror's 8 um by 4 um unit, one tenth of
+       the input, and the fault patch vtoi_limit_sense.patch follows it.
+     - short_current at every corner, and the fault vtoi_limit_sense,
+       which must fail sensitivity.
+   * - 39
+     - At the mirror's new size its input and timing legs give 14 to
+       16 nV/rtHz at vref_g, mostly channel thermal noise. Longer units
+       (5 and 6 um, and 6 um fingers 6 um long) lowered the schematic count
+       at ss_hot_rclow by 3 to 4 % only, and a shorter one raised it.
+     - minor
+     - None. The mirror stays at 8 um by 4 um, and the count's noise
+       estimate stands at 0.77 to 1.04 counts rms in signoff/pending.
+     - The noise bench's shares at every corner.
+   * - 40
+     - Comparator loads at four times their area (16/1 um) lowered the
+       chopped comparator share by about 13 % in the schematic at
+       ss_hot_rclow, but took the schematic t_d at ss_cold from 2.56 to
+       2.95 ns, before any wiring.
+     - minor
+     - None. The loads stay at 8/0.5 um.
+     - doc/notes/noise_chopped_comparators.rst.

@@ -3,7 +3,7 @@
 * NAND latch, switch drivers and output buffer
 * ----------------------------------------------------------------------------
 
-.subckt fesga_latch vdd vss en en_b trip_a trip_b gate_a gate_b osc_out
+.subckt fesga_latch vdd vss en en_b trip_a trip_b gate_a gate_b osc_out phia phib
 
 * ---------------------------------------------------------------- enable inverter
 xpe    en_b   en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -11,7 +11,7 @@ xne    en_b   en     vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 as=0.29 
 
 * ---------------------------------------------------------------- latch side A
 * The spare input is tied high so that both sides carry the same load and delay.
-xpa1   phia   trip_a vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
+xpa1   phia   trip_a vdd  vdd  sky130_fd_pr__pfet_01v8     w=4   l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ twice the others, phi rises through its wiring and the retime input
 xpa2   phia   phib   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
 xpa3   phia   vdd    vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches the other inputs
 xna1   phia   trip_a na1  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring
@@ -20,7 +20,7 @@ xna3   na2    vdd    vss  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 
 
 * ---------------------------------------------------------------- latch side B
 * en enters this side only, so the latch rests with capacitor A charging first.
-xpb1   phib   trip_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
+xpb1   phib   trip_b vdd  vdd  sky130_fd_pr__pfet_01v8     w=4   l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xpa1
 xpb2   phib   phia   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wide, phi rises through its wiring
 xpb3   phib   en     vdd  vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches the other inputs
 xnb1   phib   trip_b nb1  vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ wide, the stack pulls phi down through its wiring

@@ -17,7 +17,7 @@
 
 xbias vdd vss en nbias fesga_bias
 xvtoi vdd vss en chop nbias vref_g g_sense g_force idrain fesga_vtoi
-xcore vdd vss en vth idrain iramp osc_out fesga_core
+xcore vdd vss en chop vth idrain iramp osc_out fesga_core
 xtdc  vdd vss en iramp osc_out act_clk
 + tdc_sync tdc_meas tdc_cal tdc_arm0 tdc_arm1 tdc_arm2 tdc_clr0 tdc_clr1 tdc_clr2
 + tdc_d0_0 tdc_d0_1 tdc_d0_2 tdc_d0_3 tdc_d0_4 tdc_d0_5 tdc_d0_6 tdc_d0_7

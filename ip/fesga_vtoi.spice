@@ -19,8 +19,8 @@ xmf   idrain gate g_force vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=24
 * and no replica narrower than 7 um shares the follower's model bin.
 
 * sense and sink
-xms   lim idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2    $ about 1/9.5 of the mirror input, in its 4 um fingers
-+ as=2.32 ad=1.16 ps=17.16 pd=8.58
+xms   lim idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2    $ one tenth of the mirror input, in its 8 um fingers and model bin
++ as=4.64 ad=2.32 ps=33.16 pd=16.58
 xmrs  lim ref_gate sink vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.75 nf=8    $ four times xmq
 + as=11.6 ad=9.28 ps=82.9 pd=66.32
 xrs   sink sink_foot vss sky130_fd_pr__res_high_po w=0.35 l=22.3  $ ceiling about 9.5 x 0.4 V over this unit
@@ -28,8 +28,8 @@ xrs   sink sink_foot vss sky130_fd_pr__res_high_po w=0.35 l=22.3  $ ceiling abou
 * gate pull-down
 xmc   gate lim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2    $ sinks the op-amp's whole output current (xm6) at a low lim
 + as=2.32 ad=1.16 ps=17.16 pd=8.58
-xclim lim gate sky130_fd_pr__cap_mim_m3_1 w=12 l=12    $ splits the poles of the limit loop
-xclv  lim vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20     $ keeps the loop slower than the mirror input
+xclim lim gate sky130_fd_pr__cap_mim_m3_1 w=17 l=17    $ splits the poles of the limit loop, twice the first cut's for the larger mirror
+xclv  lim vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28     $ keeps the loop slower than the mirror input, whose gate area grew four times
 
 * ---------------------------------------------------------------- ceiling reference
 * An OTA and an NMOS follower hold vref_g across four resistor units. The sink

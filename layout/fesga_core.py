@@ -11,6 +11,7 @@ import klayout.db as db
 
 # ---------------------------------------------------------------- comparator sizes
 # Devices of ip/fesga_comp.spice as total w, l, finger w and lvt flavour.
+# The chopper switches are drawn in comparator() as single fingers.
 # Every w must give an even number of fingers, because fingers are drawn in
 # pairs on one drain.
 COMP = {
@@ -50,18 +51,25 @@ POWER_SPINE = 2.0
 SPINE_GAP   = 0.8
 ROW_GAP     = 1.5
 
-MIM         = 25.6
+MIM         = 25.1
 MIM_GAP     = 4.0
 MIM_PITCH   = MIM + MIM_GAP
 SHEET_EDGE  = 2.5     # met3 sheet beyond the outer units
 POWER_NETS  = ("vdd", "vss")
-FAST        = ("o1_", "trip_", "phi", "gate_", "d1_")   # nets of the delay path, nearest their rows
+FAST        = ("trip_", "phi", "gate_", "da_", "db_")   # nets of the delay path, nearest their rows
 APART       = {"capa": -1, "capb": 1}   # the ramps take the first and last slots
-PORTS       = ("vdd", "vss", "en", "vth", "idrain", "iramp", "osc_out")
+RAMP_GAP    = {"chop": 6.0}   # spine clearance from the ramp exits
+PORTS       = ("vdd", "vss", "en", "chop", "vth", "idrain", "iramp", "osc_out")
+DIRECTIONS  = {"vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"), "en": ("INPUT", "SIGNAL"),
+               "chop": ("INPUT", "SIGNAL"), "vth": ("INPUT", "SIGNAL"), "idrain": ("INOUT", "SIGNAL"),
+               "iramp": ("OUTPUT", "SIGNAL"), "osc_out": ("OUTPUT", "SIGNAL")}
+LEF_LAYERS  = (("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4"))
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("fesga_core")
+scratch = layout.create_cell("scratch")
+canvas = top
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
@@ -75,18 +83,18 @@ def box(x0, y0, x1, y1):
 
 
 def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(box(x0, y0, x1, y1))
+    canvas.shapes(layer[name]).insert(box(x0, y0, x1, y1))
 
 
 def square(name, x, y, size):
     cx, cy, half = nm(x), nm(y), nm(size / 2)
-    top.shapes(layer[name]).insert(db.Box(cx - half, cy - half, cx + half, cy + half))
+    canvas.shapes(layer[name]).insert(db.Box(cx - half, cy - half, cx + half, cy + half))
 
 
 def frame(name, x0, y0, x1, y1, width):
     outer = db.Region(box(x0 - width / 2, y0 - width / 2, x1 + width / 2, y1 + width / 2))
     inner = db.Region(box(x0 + width / 2, y0 + width / 2, x1 - width / 2, y1 - width / 2))
-    top.shapes(layer[name]).insert(outer - inner)
+    canvas.shapes(layer[name]).insert(outer - inner)
 
 
 # ---------------------------------------------------------------- strips of fingers
@@ -138,7 +146,9 @@ def group(strips, ring, centre, well=None):
 # ---------------------------------------------------------------- circuit
 def comparator(side, centre):
     inp, out = ("capa", "trip_a") if side == "a" else ("capb", "trip_b")
-    tail, d1, o1 = "tail_" + side, "d1_" + side, "o1_" + side
+    tail = "tail_" + side
+    g1, g2, da, db, lg, s1, s2 = ("%s_%s" % (net, side) for net in ("g1", "g2", "da", "db", "lg", "s1", "s2"))
+    ph0, ph1 = "ph0_" + side, "ph1_" + side
     wt, lt, ft, vt = COMP["xmt"]
     wp, lp, fp, vp = COMP["xmp"]
     wn, ln, fn, vn = COMP["xmn"]
@@ -146,14 +156,19 @@ def comparator(side, centre):
     wl, ll, fl, vl = COMP["xml"]
     assert lt == ll and ft == fl and vt == vl, "tail and output load share one strip"
 
-    pair = paired(abba(pairs(wp, fp)), {"a": (inp, d1), "b": ("vth", o1)}, tail, tail, fp, lp, vp)
-    load = paired(abba(pairs(wn, fn)), {"a": (d1, d1), "b": (d1, o1)}, "vss", "vss", fn, ln, vn)
-    stage = chain(fc, lc, ["vss"] + [o1, out, o1, "vss"] * pairs(wc, fc), vc)
-    idle = chain(1, 0.15, [o1, "en_b", "vss"], lvt=False)
+    pair = paired(abba(pairs(wp, fp)), {"a": (g1, da), "b": (g2, db)}, tail, tail, fp, lp, vp)
+    load = paired(abba(pairs(wn, fn)), {"a": (lg, da), "b": (lg, db)}, "vss", "vss", fn, ln, vn)
+    # xmcs1 on db and xmcs2 on da, interdigitated, each picked by its source switch
+    assert pairs(wc, fc) == 1, "one finger pair for each output device"
+    stage = chain(fc, lc, [s1, db, out, da, s2, da, out, db, s1], vc)
+    sources = chain(4, 0.15, ["vss", ph0, s1, ph0, "vss", ph1, s2, ph1, "vss"], lvt=False)
+    idle = chain(1, 0.15, [db, "en_b", "vss", "en_b", da], lvt=False)
+    chopper = chain(4, 0.15, [g1, ph0, inp, ph1, g2, ph0, "vth", ph1, g1], lvt=False)
+    steer = chain(4, 0.15, [da, ph0, lg, ph1, db], lvt=False)
     bias = ["vdd"] + ["idrain", tail, "idrain", "vdd"] * pairs(wt, ft)
     bias += ["idrain", out, "idrain", "vdd"] * pairs(wl, fl)
     rest = chain(1, 0.15, ["vdd", "en", out], lvt=False)
-    first = [idle, load, stage]
+    first = [chopper, steer, load, idle, stage, sources]
     second = [chain(ft, lt, bias, vt), rest]
     if side == "b":
         first = [flip(strip) for strip in reversed(first)]
@@ -167,17 +182,48 @@ def flip(strip):
     return chain(strip["w"], list(reversed(strip["l"])), list(reversed(strip["nets"])), strip["lvt"])
 
 
-# Common centroid of the mirror legs: I input, A and B timing capacitors,
-# R interpolator ramp, Q cascode bias. The cascode row repeats it without Q.
-MIRROR_ORDER = "IABIRIABIRIABIQIBAIRIBAI"
-MIRROR_LEGS = {"I": ("idrain", "nin"), "A": ("idrain", "na"), "B": ("idrain", "nb"),
-               "R": ("idrain", "nr"), "Q": ("idrain", "nbias")}
-CASCODE_LEGS = {"I": ("nin", "idrain"), "A": ("na", "capa"), "B": ("nb", "capb"),
-                "R": ("nr", "iramp")}
+def retime(side, centre):
+    phi, gate, ph0, ph1 = "phi" + side, "gate_" + side, "ph0_" + side, "ph1_" + side
+    m, nm, shut, no, hold, x, y, z, np = ("%s_%s" % (net, side) for net in
+                                          ("m", "nm", "open", "no", "hold", "x", "y", "z", "np"))
+    nmos = [
+        chain(1, 0.15, [m, phi, nm, gate, "vss", "en", no, m, shut]),
+        chain(1, 0.15, [ph0, z, np, "en", "vss"]),
+        chain(0.5, 0.15, ["chop", shut, x, hold, z, y, "vss", x, y]),
+        chain(0.5, 0.15, [hold, shut, "vss", ph0, ph1]),
+    ]
+    pmos = [
+        chain(1, 0.15, [hold, shut, "vdd", phi, m, gate, "vdd", m, shut, "en", "vdd", z, ph0, "en", "vdd", ph0, ph1]),
+        chain(1, 0.15, ["chop", hold, x, shut, z, y, "vdd", x, y]),
+    ]
+    for strip in nmos + pmos:
+        strip["lvt"] = False
+    if side == "b":
+        nmos = [flip(strip) for strip in reversed(nmos)]
+        pmos = [flip(strip) for strip in reversed(pmos)]
+    return group(nmos, "vss", centre), group(pmos, "vdd", centre, "vdd")
 
 
-def mirror(centre):
-    return group([paired(MIRROR_ORDER, MIRROR_LEGS, "vdd", "vdd", 4.0, 2.0)], "vdd", centre, "vdd")
+# ---------------------------------------------------------------- mirror
+# Islands of two fingers on one source, each finger one leg: I input, A and B
+# timing capacitors, R interpolator ramp, Q cascode bias. The second row is
+# the mirror image of the first, so every leg has its centroid at the centre
+# of the two rows. The cascode row keeps the order in pairs, without Q.
+MIRROR_ORDER  = "IABIRIABIRIABIQIBAIRIBAI"
+MIRROR_DRAINS = {"I": "nin", "A": "na", "B": "nb", "R": "nr", "Q": "nbias"}
+CASCODE_LEGS  = {"I": ("nin", "idrain"), "A": ("na", "capa"), "B": ("nb", "capb"),
+                 "R": ("nr", "iramp")}
+MIRROR_W, MIRROR_L = 8.0, 4.0
+
+
+def mirror(order, centre):
+    dummy = chain(MIRROR_W, MIRROR_L, ["vdd", "vdd", "vdd"])
+    strips = [dummy]
+    for left, right in zip(order[0::2], order[1::2]):
+        nets = [MIRROR_DRAINS[left], "idrain", "vdd", "idrain", MIRROR_DRAINS[right]]
+        strips.append(chain(MIRROR_W, MIRROR_L, nets))
+    strips.append(dummy)
+    return group(strips, "vdd", centre, "vdd")
 
 
 def cascode(centre):
@@ -196,7 +242,7 @@ def cascode(centre):
 
 
 def bias_nmos(centre):
-    return group([chain(2.0, 2.0, ["nbias", "nbias", "vss", "nbias", "pcas"], lvt=False)], "vss", centre)
+    return group([chain(4.0, 4.0, ["nbias", "nbias", "vss", "nbias", "pcas"], lvt=False)], "vss", centre)
 
 
 def switch(side, centre):
@@ -215,8 +261,8 @@ def latch(centre):
         chain(3, 0.15, ["vss", "oa", "osc_out"]),
     ]
     pmos = [
-        chain(2, 0.15, ["phia", "trip_a", "vdd", "phib", "phia", "vdd", "vdd",
-                        "en", "phib", "phia", "vdd", "trip_b", "phib"]),
+        chain(2, 0.15, ["vdd", "trip_a", "phia", "trip_a", "vdd", "phib", "phia", "vdd", "vdd",
+                        "en", "phib", "phia", "vdd", "trip_b", "phib", "trip_b", "vdd"]),
         chain(2, 0.15, ["gate_a", "phia_b", "vdd", "en", "gate_a"]),
         chain(3, 0.15, ["phia_b", "phia", "vdd", "phib", "phib_b"]),
         chain(2, 0.15, ["gate_b", "phib_b", "vdd", "en", "gate_b"]),
@@ -244,6 +290,8 @@ EXIT_B   = X_MID - 1.2
 
 comp_a = comparator("a", 0.0)
 comp_b = comparator("b", 0.0)
+retime_a = retime("a", 0.0)
+retime_b = retime("b", 0.0)
 latch_n, latch_p = latch(X_MID)
 
 
@@ -256,24 +304,42 @@ def pack(groups, gap):
         x += width + gap
 
 
-stage_row = [comp_a[0], switch("a", 0.0), latch_n, switch("b", 0.0), comp_b[0]]
+stage_row = [bias_nmos(0.0), comp_a[0], switch("a", 0.0), retime_a[0], latch_n,
+             retime_b[0], switch("b", 0.0), comp_b[0]]
 pack(stage_row, 1.0)
-pack([comp_a[2], latch_p, comp_b[2]], 1.8)   # separate n-wells, 1.27 apart
+# The p row follows the stage row, latch over latch and each retime cell
+# next to it, so every net local to a cell finds its spine within both halves.
+def beside(item, anchor, side, gap):
+    outer = (group_width(item) + group_width(anchor)) / 2 + 2 * (RING_GAP + RING) + gap
+    item["centre"] = anchor["centre"] + side * outer
+
+
+latch_p["centre"] = latch_n["centre"]
+beside(retime_a[1], latch_p, -1, 1.8)   # separate n-wells, 1.27 apart
+beside(comp_a[2], retime_a[1], -1, 1.8)
+beside(retime_b[1], latch_p, 1, 1.8)
+beside(comp_b[2], retime_b[1], 1, 1.8)
 for side in (0, 1):
-    pair, stage = (comp_a, comp_b)[side][1], stage_row[4 * side]
+    pair, stage = (comp_a, comp_b)[side][1], (comp_a, comp_b)[side][0]
     outer = group_width(pair) / 2 - group_width(stage) / 2
     pair["centre"] = stage["centre"] + (-outer if side == 0 else outer)
 
-# Each comparator's output stage, its switch and the latch share two rows, so
-# the delay path stays within those rows and their channels. The input pairs sit under
-# them, next to the capacitor array, with o1 one channel away.
+# Each comparator with its switches, its retime cell and the latch share two
+# rows, so the delay path stays within those rows and their channels. The
+# input pairs sit under them, next to the capacitor array, with da and db one
+# channel away.
 ROWS = [
     ("p", [comp_a[1], comp_b[1]]),
-    ("n", [bias_nmos(stage_row[0]["centre"] - 17.0)] + stage_row),
-    ("p", [comp_a[2], latch_p, comp_b[2]]),
+    ("n", stage_row),
+    ("p", [comp_a[2], retime_a[1], latch_p, retime_b[1], comp_b[2]]),
     ("p", [cascode(X_MID)]),
-    ("p", [mirror(X_MID)]),
+    ("p", [mirror(MIRROR_ORDER, X_MID)]),
+    ("p", [mirror(MIRROR_ORDER[::-1], X_MID)]),
 ]
+
+# The stage row has its drains below, so da and db of both comparators stay
+# in the one channel between it and the input pairs.
+FLIPPED = (1,)
 
 # ---------------------------------------------------------------- net census
 # A column whose net meets nothing but its neighbour in the same strip gets
@@ -289,6 +355,7 @@ contacted |= set(POWER_NETS)
 
 terminals = []   # (channel, net, x, stub end y)
 tracks = {}      # (channel, net) -> (y, height)
+pins = {}        # port -> met3 spine boxes
 
 
 # ---------------------------------------------------------------- one finger strip
@@ -429,21 +496,42 @@ index_range = []
 spanning = {"capa", "capb"}   # and nets local to groups that share no x range
 
 
-def draw_row(number, kind, groups, y):
+def draw_row(number, kind, groups, y, flipped=False):
+    """One row and its two channels, gates below, or above when flipped."""
+    global canvas
     channel = "r%d" % number
     group_ranges(groups)
     wmax = max(strip["w"] for item in groups for strip in item["strips"])
 
     gate_slots, gate_heights = slots(groups, "gate")
     sd_slots, sd_heights = slots(groups, "sd")
-    height = sum(gate_heights) + TRACK_GAP * len(gate_heights)
-    gate_tracks, _ = positions(gate_slots, gate_heights, y + height + TRACK_GAP, upward=False)
+    below = (sd_slots, sd_heights) if flipped else (gate_slots, gate_heights)
+    above = (gate_slots, gate_heights) if flipped else (sd_slots, sd_heights)
+    height = sum(below[1]) + TRACK_GAP * len(below[1])
+    low_tracks, _ = positions(*below, y + height + TRACK_GAP, upward=False)
     ring_bottom = y + height + TRACK_GAP + 0.5
-    yd = ring_bottom + RING + RING_GAP + 0.2 + PAD_DROP
-    ring_top = ring_bottom
+
+    # a flipped row is drawn upright apart and mirrored into place
+    first = len(terminals)
+    base = 0.0 if flipped else ring_bottom
+    canvas = scratch if flipped else top
+    yd = base + RING + RING_GAP + 0.2 + PAD_DROP
+    ring_top = base
     for item in groups:
         _, ring_top = draw_group(item, kind, yd, wmax, channel)
-    sd_tracks, y_end = positions(sd_slots, sd_heights, ring_top + 0.5 - TRACK_GAP, upward=True)
+    canvas = top
+    if flipped:
+        mirror = db.Trans(db.Trans.M0, db.Vector(0, nm(ring_bottom + ring_top)))
+        for index in layout.layer_indexes():
+            top.shapes(index).insert(scratch.shapes(index), mirror)
+        scratch.clear_shapes()
+        for k in range(first, len(terminals)):
+            side, net, x, end = terminals[k]
+            terminals[k] = (side, net, x, ring_bottom + ring_top - end)
+        ring_top += ring_bottom
+
+    high_tracks, y_end = positions(*above, ring_top + 0.5 - TRACK_GAP, upward=True)
+    gate_tracks, sd_tracks = (high_tracks, low_tracks) if flipped else (low_tracks, high_tracks)
     for net, place in gate_tracks.items():
         tracks[(channel + "gate", net)] = place
     for net, place in sd_tracks.items():
@@ -533,8 +621,11 @@ def draw_spines(exit_bottom):
             low, high = target - 60.0, target + 60.0
         candidates = sorted((round(low + k * 0.1, 2) for k in range(int((high - low) / 0.1) + 1)),
                             key=lambda x: (abs(x - target), x))
+        # chop moves while a ramp runs, so its spine keeps clear of the exits
+        # to avoid a step on the running ramp
         free = [x for x in candidates
-                if all(abs(x - other) >= (SPINE + width) / 2 + SPINE_GAP for other, width in taken)]
+                if all(abs(x - other) >= (SPINE + width) / 2 + SPINE_GAP for other, width in taken)
+                and min(abs(x - EXIT_A), abs(x - EXIT_B)) >= RAMP_GAP.get(net, 0.0)]
         assert free, "no room for the spine of " + net
         x = free[0]
         spines[net] = [x]
@@ -553,7 +644,7 @@ def draw_spines(exit_bottom):
         rect("met2", min(xs) - 0.2, y - height / 2, max(xs) + 0.2, y + height / 2)
     for channel, net, x, y_end in terminals:
         y, _ = tracks[(channel, net)]
-        reach = y + 0.16 if channel.endswith("sd") else y - 0.16
+        reach = y + 0.16 if y > y_end else y - 0.16
         rect("met1", x - M1 / 2, y_end, x + M1 / 2, reach)
         square("via", x, y, 0.15)
 
@@ -567,6 +658,8 @@ def draw_spines(exit_bottom):
             inside = -SHEET_EDGE - 1.0 < x < ARRAY + SHEET_EDGE + 1.0
             bottom = ARRAY + SHEET_EDGE - 1.0 if net == "vss" and inside else low
             rect("met3", x - width / 2, bottom, x + width / 2, high)
+            if net in PORTS:
+                pins.setdefault(net, []).append(box(x - width / 2, bottom, x + width / 2, high))
             for level in levels:
                 for dx in ((-0.6, 0.0, 0.6) if net in POWER_NETS else (0.0,)):
                     square("via2", x + dx, level, 0.2)
@@ -575,7 +668,7 @@ def draw_spines(exit_bottom):
     return spines
 
 
-# ---------------------------------------------------------------- build
+# ---------------------------------------------------------------- slot ownership
 def group_ranges(groups):
     index_range[:] = []
     for item in groups:
@@ -594,15 +687,63 @@ def find_spanning():
     owner.clear()
 
 
+# ---------------------------------------------------------------- abstract
+def write_lef(path):
+    size = top.bbox()
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             "MACRO fesga_core", "  CLASS BLOCK ;", "  FOREIGN fesga_core ;", "  ORIGIN 0 0 ;",
+             "  SIZE %.3f BY %.3f ;" % (size.width() * layout.dbu, size.height() * layout.dbu),
+             "  SYMMETRY X Y ;"]
+    covered = db.Region()
+    for net in PORTS:
+        direction, use = DIRECTIONS[net]
+        lines += ["  PIN " + net, "    DIRECTION %s ;" % direction, "    USE %s ;" % use, "    PORT",
+                  "      LAYER met3 ;"]
+        for piece in pins[net]:
+            lines.append("        RECT %s ;" % corners(piece))
+            covered.insert(piece)
+        lines += ["    END", "  END " + net]
+
+    lines.append("  OBS")
+    for name, lef_name in LEF_LAYERS:
+        metal = db.Region(top.begin_shapes_rec(layer[name])).merged()
+        if name == "met3":
+            metal -= covered
+        lines.append("    LAYER %s ;" % lef_name)
+        for polygon in metal.each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                lines.append("      RECT %s ;" % corners(piece.bbox()))
+    lines += ["  END", "END fesga_core", "", "END LIBRARY", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def corners(piece):
+    return "%.3f %.3f %.3f %.3f" % tuple(value * layout.dbu for value in
+                                         (piece.left, piece.bottom, piece.right, piece.top))
+
+
+# ---------------------------------------------------------------- build
 def main():
     find_spanning()
     exit_bottom = draw_capacitors()
     y = ARRAY + SHEET_EDGE + 2.5
     for number, (kind, groups) in enumerate(ROWS):
-        y = draw_row(number, kind, groups, y)
+        y = draw_row(number, kind, groups, y, flipped=number in FLIPPED)
     draw_spines(exit_bottom)
+    layout.delete_cell(scratch.cell_index())
+
+    # origin at the lower left corner, as the abstract has it
+    corner = top.bbox().p1
+    shift = db.Trans(-corner.x, -corner.y)
+    top.transform(shift)
+    for net in pins:
+        pins[net] = [piece.transformed(shift) for piece in pins[net]]
+
     os.makedirs("build/gds", exist_ok=True)
+    os.makedirs("build/lef", exist_ok=True)
     layout.write("build/gds/fesga_core.gds")
+    write_lef("build/lef/fesga_core.lef")
     bbox = top.dbbox()
     print("build/gds/fesga_core.gds %.1f x %.1f um" % (bbox.width(), bbox.height()))
 
