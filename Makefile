@@ -73,11 +73,16 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each to its own log, and the logs are
-# printed in turn once both have finished.
+# printed in turn once both have finished. The drawn core's short runs take
+# two cores, so they do not hold up the whole-circuit runs that start beside
+# them.
+CORE_JOBS := 2
+
 signoff: setup layout
 	@mkdir -p build/logs
 	@pids=""; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	  jobs=""; [ "$$config" = signoff/fesga_core.toml ] && jobs="-j $(CORE_JOBS)"; \
+	  $(SIGNOFF) run $$config $$jobs > build/logs/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \

@@ -32,28 +32,29 @@ cclk   clk     0   5f
 .control
 * Each chop state runs on its own from enable, chop held at 0 and then at
 * vdd. While en is low every comparator takes chop, so the second run holds
-* both in state 1 from the start.
+* both in state 1 from the start. The tenth period is settled at every
+* corner and still within the record at 17 MHz.
 save v(vdd) v(vth) v(idrain) v(xdut.capa) v(xdut.capb) v(xdut.trip_a) v(xdut.gate_b)
 let state = 0
 while state < 2
-  tran 20p 1.2u 0 100p
+  tran 20p 0.75u 0 100p
   rusage tranpoints trantime
   let half = v(vdd)[0] / 2
   let capa = v(xdut.capa)
   let capb = v(xdut.capb)
   let over = capa - v(vth)
-  meas tran t_cross when over=0 rise=12
-  meas tran t_trip  when v(xdut.trip_a)=half fall=12
-  meas tran t_gate  when v(xdut.gate_b)=half fall=12
-  meas tran t_low   when capb=0.1 rise=12
-  meas tran t_high  when capb=0.3 rise=12
+  meas tran t_cross when over=0 rise=10
+  meas tran t_trip  when v(xdut.trip_a)=half fall=10
+  meas tran t_gate  when v(xdut.gate_b)=half fall=10
+  meas tran t_low   when capb=0.1 rise=10
+  meas tran t_high  when capb=0.3 rise=10
   let ramp = 0.2 / (t_high - t_low)
   let t_start = t_low - 0.1 / ramp
   let t_comp_ns = 1e9 * (t_trip - t_cross)
   let t_latch_ns = 1e9 * (t_gate - t_trip)
   let t_switch_ns = 1e9 * (t_start - t_gate)
   let t_d_ns = t_comp_ns + t_latch_ns + t_switch_ns
-  meas tran v_idrain avg v(idrain) from=1.0u to=1.2u
+  meas tran v_idrain avg v(idrain) from=0.55u to=0.75u
   let i_drain_ua = 1e6 * (v_idrain + 3.3) / 40e3
   if state = 0
     let t_comp_chop0_ns = t_comp_ns
