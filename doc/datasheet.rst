@@ -15,7 +15,7 @@ beam driven at its 8.6 kHz resonance into a signed 16-bit count. A two-stage
 Miller op-amp and an NMOS follower hold 0.4 V across the gauge through Kelvin
 pins, so the gauge current is vref_g / R_g. A wide-swing cascoded
 pfet_01v8_lvt mirror copies half of that current into each of two MIM
-capacitors of two 25.6 um units each. While one capacitor charges, its partner is held at vss. When the
+capacitors of two 25.1 um units each. While one capacitor charges, its partner is held at vss. When the
 charging capacitor reaches vth, its comparator sets a NAND latch, which
 releases the partner and discharges the first. Each half period is
 
@@ -25,7 +25,8 @@ with k = 1/2 and t_d the comparator, latch and switch delay. The comparator
 tails are biased from the gauge current, so t_d grows with R_g and the slope
 of frequency against gauge stays close to one. The comparator loads are
 nfet_01v8_lvt devices, which have far less flicker noise than the standard
-devices at the same size.
+devices at the same size. The mirror's input and legs are 8 um fingers 4 um
+long, where their flicker noise falls below their channel noise.
 
 The oscillator clocks fesga_ctrl. The controller synchronises the actuation
 clock act_clk through two flops, derives vf at the resonance and up_down a
@@ -65,9 +66,21 @@ a spare. At 19.5 MHz a half holds 1135 edges and P = 17 (1088 edges). A slow
 error n of a chopped stage then adds s(t) n to the frequency, and since s
 repeats in every half, a constant n adds the same cycles to every half and
 cancels in the weights. Noise at the resonance is moved to f0 / (2 M) +-
-8.6 kHz, except for the unchopped tail of each half (about 4 %). chop is 0
+8.6 kHz, except for the unchopped tail of each half (about 4 to 8 %). chop is 0
 through the interpolator's calibration and outside the window, and the
 op-amp holds state 0 while en is low.
+
+The first stage of each core comparator is chopped whole in the same way.
+Its inputs swap, the load gates follow the drain on the ramp side, and each
+drain has its own output device, of which a switch in its source picks the
+one of the state, so the output keeps one edge polarity and no switch sits
+in series with a gate on the delay path except the input switch. A
+comparator's switches move only while its own capacitor is held discharged.
+The core latches chop for each comparator (fesga_retime) while the NAND
+latch holds that capacitor discharged, so comparator A takes a new state at
+the rising osc_out edge after which the controller changes chop, and
+comparator B half a period later. Every ramp therefore runs wholly in one
+state, and the pattern in the count is the controller's.
 
 2 Pins
 ======
@@ -80,7 +93,7 @@ Pin        Direction  Description
 vdd        supply     1.62 to 1.98 V
 vss        ground     also the gauge return
 en         input      1 runs the oscillator, 0 powers every branch down
-chop       input      state of the op-amp's chopper, forced to 0 while en is low
+chop       input      chop state of the op-amp and both comparators, 0 while en is low
 vref_g     input      0.4 V gauge reference, high impedance
 vth        input      0.4 V comparator threshold, high impedance
 g_force    output     follower source, drives the gauge top
@@ -155,51 +168,55 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit 6f67fb3, which runs ``signoff run`` on
+clean clone of commit 523963f, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
-In that run every bench simulates the core from its extracted layout
-(Magic, capacitance only), and the bias, chopped op-amp, V-to-I converter
-and interpolator from their schematics. The run ended after 25.7 minutes
-with SIGNOFF PASS for fesga_core and for fesga. The whole oscillator on the
-schematic core was not run again with the chopped op-amp. The model's
-figures come from the model, model_sine and system benches of the sign-off
-run, which run their own blocks at each corner.
+In that run every bench simulates the core, with its chopped comparators,
+from its extracted layout (Magic, capacitance only), and the bias, chopped
+op-amp, V-to-I converter and interpolator from their schematics. The run
+ended after 35.4 minutes with SIGNOFF PASS for fesga_core and for fesga.
+The model's figures come from the model, model_sine and system benches of
+the sign-off run, which run their own blocks at each corner.
 
 The following table gives the rows at each corner from the sign-off run.
 
-=====================================  ========  ========  ========  ============  ========
-Row                                    tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
-=====================================  ========  ========  ========  ============  ========
-freq_4k, MHz                           19.53     17.77     17.79     21.57         21.81
-slope                                  0.971     0.967     0.990     0.975         0.965
-startup, ns                            192       375       224       185           111
-vtoi_pm worst, deg                     96.4      94.5      93.2      82.7          100.7
-power, mW                              1.397
-system count                           37        34        34        41            42
-system prediction                      38.0      35.0      36.0      43.0          42.0
-model error, %                         2.7       2.9       5.9       4.9           0.0
-count_sine                             2775      2515      2578      3081          3082
-count_ramp                             0         -1        1         1             0
-short_current, uA                      152.7     146.2     130.5     175.2         176.7
-short_osc, MHz                         29.5      25.6      23.2      37.4          37.7
-core_delay, ns                         2.13      2.48      1.90      2.02          1.98
-=====================================  ========  ========  ========  ============  ========
+=====================================  =========  =========  =========  ============  =========
+Row                                    tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
+=====================================  =========  =========  =========  ============  =========
+freq_4k, MHz                           19.69      17.97      17.79      21.47         22.06
+slope                                  0.963      0.957      0.973      0.954         0.956
+startup, ns                            225        358        255        262           189
+vtoi_pm worst, deg                     95.4       93.8       92.3       81.8          99.5
+power, mW                              1.448
+system count                           36         33         32         38            40
+system prediction                      38.0       35.0       35.0       41.0          43.0
+model error, %                         5.6        6.1        9.4        7.9           7.5
+count_sine                             2773       2516       2532       2995          3087
+count_ramp                             1          1          0          1             1
+short_current, uA                      155.1      149.3      132.5      177.5         179.9
+short_osc, MHz                         30.0       26.3       23.3       37.0          38.6
+core_delay, state 0/1, ns              2.40/2.39  2.76/2.73  2.46/2.43  2.53/2.50     2.15/2.11
+mirror_headroom, mV                    132        111        125        125           133
+=====================================  =========  =========  =========  ============  =========
 
 vtoi_pm is judged on the schematic op-amp, here with the extracted core as
 its load, in both chop states, and the row reads the worse (section 4,
-Op-amp chopping). freq_4k and
-slope are the mean of both states, from records that toggle chop once and
-measure each state over its own whole periods. freq_4k, slope and startup are extracted rows of the specification, and the
-schematic, which carries no wiring load once the core is drawn, runs about
-10 % faster (24.34 MHz at ff_cold, outside 17 to 23 MHz). Magic also counts
-about 56 fF of met4 over met3 inside each MIM unit, 4 % of the timing
-capacitance, which the capm top plate probably shields in silicon. The
-extracted window of 17.77 to 21.81 MHz keeps the silicon under 23 MHz if
-that part is a double count. The mismatch run of the freq bench (30 fixed
-seeds at tt, extracted) gives a frequency sigma of 0.91 % of the mean,
-against the 1.5 % stretch row. core_delay is the comparator, latch and
-switch delay t_d of the core alone (benches/core.sp, about 100 uA into the
-mirror input at every corner).
+Op-amp chopping). freq_4k and slope are the mean of both states, from
+records that toggle chop once and measure each state over its own whole
+periods. freq_4k, slope and startup are extracted rows of the
+specification. The whole oscillator on the schematic core, which carries no
+wiring load, was not run with the final core.
+Magic also counts about 56 fF of met4 over met3 inside each MIM unit, 4 %
+of the timing capacitance, which the capm top plate probably shields in
+silicon. The extracted window of 17.79 to 22.06 MHz keeps the silicon
+under 23 MHz if that part is a double count. The mismatch run of the freq
+bench (30 fixed seeds at tt, extracted) gives a frequency sigma of 0.27 %
+of the mean, against the 1.5 % stretch row, where the first core with
+unchopped comparators gave 0.91 %, because each comparator's offset now
+enters both states with opposite signs and the freq figure is their mean.
+core_delay is the comparator, latch and switch delay t_d of the core alone
+in the slower chop state (section 4, Comparator chopping), and
+mirror_headroom the mirror input's saturation margin of the comp bench's
+standalone mirror.
 
 Op-amp chopping
 ---------------
@@ -214,19 +231,51 @@ figures of the sign-off run are given in the following table.
 =====================================  =========  =========  =========  ============  ===========
 Figure                                 tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
 =====================================  =========  =========  =========  ============  ===========
-pm at 3600 Ohm, state 0/1, deg         97.0/97.0  94.8/94.8  93.7/93.7  83.4/83.4     101.7/101.7
-pm at 4000 Ohm, state 0/1, deg         96.7/96.7  94.7/94.7  93.5/93.5  83.0/83.0     101.2/101.2
-pm at 4400 Ohm, state 0/1, deg         96.4/96.4  94.5/94.5  93.2/93.2  82.7/82.7     100.7/100.7
-unity gain at 4000 Ohm, MHz            8.4        4.7        5.4        7.5           14.6
-chop settling, worst gauge, ns         11.7       13.7       14.4       14.4          9.0
+pm at 3600 Ohm, state 0/1, deg         95.9/95.9  94.1/94.1  92.8/92.8  82.6/82.6     100.4/100.4
+pm at 4000 Ohm, state 0/1, deg         95.7/95.7  94.0/94.0  92.5/92.5  82.2/82.2     99.9/99.9
+pm at 4400 Ohm, state 0/1, deg         95.4/95.4  93.8/93.8  92.3/92.3  81.8/81.8     99.5/99.5
+unity gain at 4000 Ohm, MHz            8.4        4.7        5.4        7.5           14.7
+chop settling, worst gauge, ns         13.5       16.4       15.6       15.5          9.8
 =====================================  =========  =========  =========  ============  ===========
 
 Both states are mirror images without mismatch, so the settling covers only
 the switches' charge (a glitch of 3 to 5 mV). Three mismatch samples at tt
 and 4 kOhm (``--samples 3 --at rgauge=4000``, the op-amp of commit
 228a83a) gave a state difference of -1.50 to +1.55 mV
-and a settling time of 46 to 55 ns, within the 200 ns aimed at. The freq
-bench reads the two states within 0.01 % of each other at every corner.
+and a settling time of 46 to 55 ns, within the 200 ns aimed at. The op-amp
+moves the frequency by less than 0.01 % between its states, and the
+0.17 to 0.18 % that the freq bench reads now comes from the comparators
+(Comparator chopping, below).
+
+Comparator chopping
+-------------------
+
+The core bench (benches/core.sp) runs the core alone on its extraction with
+about 100 uA into the mirror input, once with chop held at 0 and once at 1
+from enable, and takes t_d from the ramp crossing of A to the start of the
+ramp of B in each state. Rows core_delay_chop0 and core_delay_chop1 hold
+each state to 3.0 ns, and core_delay the slower one. The figures of the
+sign-off run are given in the following table.
+
+=====================================  =========  =========  =========  ============  =========
+Figure                                 tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
+=====================================  =========  =========  =========  ============  =========
+t_comp, state 0/1, ns                  2.22/2.19  2.43/2.40  2.41/2.38  2.35/2.32     1.87/1.85
+t_d, state 0, ns                       2.40       2.76       2.46       2.53          2.15
+t_d, state 1, ns                       2.39       2.73       2.43       2.50          2.11
+t_d, state 1 - state 0, ps             -14        -24        -30        -26           -40
+freq, state 1 - state 0, %             0.174      0.178      0.165      0.180         0.172
+=====================================  =========  =========  =========  ============  =========
+
+The two states differ by the layout of the switches alone, and the freq
+bench reads them 0.17 to 0.18 % apart, state 1 the faster. State 1 thus
+shortens each half period by 39 to 49 ps in the whole circuit, against
+14 to 40 ps of t_d in the core bench alone. The difference cancels in the count with the pattern
+(chop_multiple_count, Model). The first cut of the chopped comparator
+switched the gate of one output device between the drains through
+nfet_01v8 pass switches, which at ss_cold carried it only 40 mV above the
+trip level, and the extracted t_d reached 4.53 ns there
+(doc/notes/comparator_chopping.rst, doc/notes/core_layout_chopped_delay.rst).
 
 Noise
 -----
@@ -236,36 +285,60 @@ blocks at their operating points and takes the ramp timing from a transient
 of the whole oscillator on the extracted core. ngspice has no periodic noise
 analysis, so every figure is an estimate. Each share is given as the noise
 at vref_g that gives the same fractional frequency noise, and the bench
-prints every device's share as well as the groups below. The devices between
-the op-amp's choppers (xm1 to xm4) are taken at their density at
-f0 / 64 - 8.6 kHz and f0 / 64 + 8.6 kHz, with the unchopped tail of each half
-(about 4 %) at 8.6 kHz added, and every other device at 8.6 kHz. The row
-below the chopped op-amp gives the same op-amp unchopped, and the first cut's
-op-amp, follower and bias gave 52.8, 42.6, 60.3, 62.3 and 47.2 nV/rtHz at the
-five corners (sign-off run of commit d48e4d5). Chopping and the resized
-first stage (doc/notes/opamp_chopping.rst) bring that share to a sixth of
-the first cut's or less.
+prints every device's share as well as the groups below. The devices
+between the choppers, xm1 to xm4 of the op-amp and xmp1, xmp2, xmn1 and
+xmn2 of each comparator, are taken at their density at f0 / 64 - 8.6 kHz
+and f0 / 64 + 8.6 kHz, with the unchopped tail of each half (4 to 8 %, set
+by the whole pairs that fit) at 8.6 kHz added, and every other device at
+8.6 kHz. The rows marked unchopped give the same groups with every device
+at 8.6 kHz. The shares of the sign-off run are given in the following
+table.
 
 =====================================  ========  ========  ========  ============  ========
 Share, nV/rtHz at vref_g               tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-Comparators, both, 8.6 kHz             50.5      39.7      58.2      57.0          45.4
+Comparators, both, chopped             11.4      10.1      15.8      15.1          9.1
+Same, unchopped                        50.5      39.2      58.0      56.6          45.5
 Op-amp, follower and bias, chopped     9.1       9.8       11.5      9.9           6.9
 Same, unchopped                        17.3      16.7      19.5      18.8          14.7
+Mirror input                           15.7      15.9      16.4      16.4          15.2
+Mirror timing legs                     14.0      14.3      15.0      14.6          13.3
+vref_g source, 1 kOhm                  4.1       3.6       4.7       4.7           3.6
+vth source, 1 kOhm                     3.7       3.2       4.3       4.2           3.2
+Gauge, 4 kOhm                          8.2       7.2       9.4       9.4           7.2
+Sum                                    27.4      27.0      31.6      30.6          24.7
+Sum, counts rms in 1 s                 0.86      0.77      0.90      1.04          0.87
+White period jitter, ps rms            9.4       7.8       15.3      12.4          7.0
+=====================================  ========  ========  ========  ============  ========
+
+Before the comparators were chopped and the mirror grew, the same bench gave
+the following shares (sign-off run of commit 6f67fb3, first core, mirror
+units of 4 um by 2 um).
+
+=====================================  ========  ========  ========  ============  ========
+Share, nV/rtHz at vref_g, before       tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
+=====================================  ========  ========  ========  ============  ========
+Comparators, both, unchopped           50.5      39.7      58.2      57.0          45.4
+Op-amp, follower and bias, chopped     9.1       9.8       11.5      9.9           6.9
 Mirror input                           26.2      27.1      26.0      26.0          26.1
 Mirror timing legs                     23.3      24.3      24.3      23.7          22.7
-vref_g source, 1 kOhm                  4.1       3.6       4.7       4.7           3.6
-vth source, 1 kOhm                     3.7       3.3       4.4       4.3           3.2
-Gauge, 4 kOhm                          8.2       7.2       9.4       9.4           7.2
 Sum                                    62.9      55.4      70.1      68.6          58.1
 Sum, counts rms in 1 s                 1.95      1.57      1.99      2.36          2.02
 White period jitter, ps rms            7.8       6.0       12.4      10.0          5.7
 =====================================  ========  ========  ========  ============  ========
 
-The budget is 20 nV/rtHz, 0.7 counts rms and 6 ps, so the noise misses it
-by a factor of about three at every corner. The comparators and the mirror
-now set it, and neither is chopped yet. Offset and noise are separate
-figures: the offset row is the model's zero-field count (Model, below).
+Chopping takes the comparators to 20 to 27 % of their unchopped share, and the mirror at four times its gate area lowers its input and legs
+by about 40 %. The count's noise estimate falls from 1.57 to 2.36 to 0.77
+to 1.04 counts rms in 1 s, which at the model's sensitivity is a resolution
+of 0.28 to 0.35 uT rms (Model, below). The budget is 20 nV/rtHz,
+0.7 counts rms and 6 ps, and 1 count is exceeded at ss_hot_rclow alone,
+where the oscillator runs fastest of the slow corners. The mirror input and
+legs, now mostly channel thermal noise, the chopped comparators and the
+gauge itself lead. Three attempts to go further are recorded in
+doc/notes/noise_chopped_comparators.rst. The white period jitter grew with
+the comparators' input switches and second output device, and misses its
+budget at every corner. Offset and noise are separate figures: the offset
+row is the model's zero-field count (Model, below).
 
 Interpolator
 ------------
@@ -281,16 +354,16 @@ run are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-codes per period, channel 0            157.5     154.7     154.6     200.5         162.4
-codes per period, channel 1            157.5     153.7     153.5     200.1         161.6
-codes per period, channel 2            157.1     153.7     154.8     200.0         162.4
-zero codes, channels 0/1/2             28/28/28  27/27/27  28/28/28  27/27/27      27/27/27
-calibrated gain against fit, worst %   -0.97     -1.12     -1.13     -0.76         -0.88
-largest residual, codes                0.45      0.36      0.47      0.44          0.32
+codes per period, channel 0            156.0     152.3     153.1     199.9         160.0
+codes per period, channel 1            156.0     151.5     153.2     201.1         159.5
+codes per period, channel 2            154.8     152.4     153.0     199.8         160.4
+zero codes, channels 0/1/2             27/27/27  27/27/27  27/27/27  27/27/27      28/28/28
+calibrated gain against fit, worst %   -0.63     -0.89     -0.13     -1.04         -1.52
+largest residual, codes                0.39      0.36      0.59      0.23          0.32
 =====================================  ========  ========  ========  ============  ========
 
 The zero codes of 27 to 28 hold four sigma of the comparator offset above
-code 0, and the largest calibration code, 226 at ss_hot_rclow, stays 29
+code 0, and the largest calibration code, 227 at ss_hot_rclow, stays 28
 codes below 255.
 
 Each channel's comparator is a static PMOS preamplifier ahead of a
@@ -376,24 +449,24 @@ resolution is that noise in uT.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-f0 at 4.000 kOhm, MHz                  19.526    17.765    17.789    21.574        21.812
-chop state difference, %               0.0006    -0.0041   -0.0007   0.0012        0.0009
+f0 at 4.000 kOhm, MHz                  19.693    17.972    17.794    21.467        22.064
+chop state difference, %               -0.0871   -0.0891   -0.0823   -0.0902       -0.0858
 chop pairs a half, M = 32              17        15        15        18            19
-slope of the fit                       0.9706    0.9672    0.9900    0.9752        0.9652
-frequency against temperature, ppm/K   -50.0     -103.9    304.0     259.8         -176.3
+slope of the fit                       0.9625    0.9569    0.9726    0.9538        0.9563
+frequency against temperature, ppm/K   -108.2    -148.3    160.5     96.3          -227.6
 gauge_tc of res_high_po, ppm/K         508       354       704       704           354
-ideal count, 2/pi S f0 0.023 %         2775      2516      2578      3081          3083
-count_sine, counts                     2775      2515      2578      3081          3082
-move by the tt interpolator, counts    -1        1         0         0             1
-sensitivity, counts/uT                 2.77      2.52      2.58      3.08          3.08
-count_ramp, counts                     0         -1        1         1             0
-white period jitter, ps (estimate)     7.8       6.0       12.4      10.0          5.7
-count_noise_rms_estimate, counts       1.95      1.57      1.99      2.36          2.02
-resolution, uT rms (estimate)          0.70      0.62      0.77      0.77          0.65
-odd ratio f0 / f_res                   2271      2065      2069      2509          2537
-odd_ratio_quiet_count                  -118      -50       -11       -50           -90
-odd_ratio_count                        -11       -3        -7        4             -1
-odd_ratio_drift_count                  0         2         1         1             0
+ideal count, 2/pi S f0 0.023 %         2775      2518      2534      2998          3090
+count_sine, counts                     2773      2516      2532      2995          3087
+move by the tt interpolator, counts    0         0         1         1             0
+sensitivity, counts/uT                 2.77      2.52      2.53      3.00          3.09
+count_ramp, counts                     1         1         0         1             1
+white period jitter, ps (estimate)     9.4       7.8       15.3      12.4          7.0
+count_noise_rms_estimate, counts       0.86      0.77      0.90      1.04          0.87
+resolution, uT rms (estimate)          0.31      0.31      0.35      0.35          0.28
+odd ratio f0 / f_res                   2289      2089      2069      2497          2565
+odd_ratio_quiet_count                  -17       -34       -44       -50           -125
+odd_ratio_count                        -3        7         1         7             -26
+odd_ratio_drift_count                  0         1         0         1             0
 chop_multiple_count, e measured        0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
 chop_multiple_count, e = 1 %           0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
 =====================================  ========  ========  ========  ============  ========
@@ -413,9 +486,9 @@ against the latched count are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-count, transistors and logic           37        34        34        41            42
-model_count                            38.0      35.0      36.0      43.0          42.0
-model_error_pct                        2.7       2.9       5.9       4.9           0.0
+count, transistors and logic           36        33        32        38            40
+model_count                            38.0      35.0      35.0      41.0          43.0
+model_error_pct                        5.6       6.1       9.4       7.9           7.5
 chop pairs in every half, M = 2        1         1         1         1             1
 =====================================  ========  ========  ========  ============  ========
 
@@ -463,30 +536,36 @@ the following table.
 ===================================  ===============================  =========================================
 Fault                                Check                            Result
 ===================================  ===============================  =========================================
-opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm -22 deg at ss_hot_rclow
+opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm -25 deg at ss_hot_rclow
 ctrl_result_scale.patch              logic_bench, signoff/fesga.toml  caught, 12 failed cases at tt
 layout_ramp_leg_via.patch            lvs, signoff/fesga_core.toml     caught by lvs
-vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -1487 to 537
+vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -164 to 1231
 ===================================  ===============================  =========================================
 
 vtoi_limit_sense.patch gives the current limit's sense device twice its
 fingers, so the ceiling falls below the gauge current at 4 kOhm. The limit
-then holds the follower, and the oscillator runs at 11.6 to 19.7 MHz with a
-frequency that barely follows the gauge, so count_sine falls to -1487 to
-537 against at least 2000. Its row, sensitivity, comes from the model_sine
+then holds the follower, and the oscillator runs at 11.9 to 21.0 MHz with a
+frequency that barely follows the gauge, so count_sine falls to -164 to
+1231 against at least 2000. Its row, sensitivity, comes from the model_sine
 bench, which reruns three oscillator runs and the noise deck at each corner
-under the patch, and the faults took 2.5 minutes after the rows in the
-sign-off run.
+under the patch, and the faults took 3.3 minutes after the rows in
+the sign-off run.
 
 Sign-off run time
 -----------------
 
-The sign-off run took 25.7 minutes on 8 cores, within the 30 minutes aimed
+The sign-off run took 35.4 minutes on 8 cores, over the 30 minutes aimed
 at, with all four planted faults caught in the same run. Its runs are given
 in the following table, one row a bench, with the start of the first run,
 the longest run, the summed wall time and the transient time points. The
-flow uses two cores and every other run one. doc/notes/ci_time.rst gives
-every run and the changes that brought the time down.
+flow uses two cores, the drawn core's configuration two, and every other
+run one. The redrawn core's extra devices (retime cells, switches and a
+second output device in each comparator, 335 devices against 257) cost
+about 15 % a time point in every run of the whole oscillator, and the
+system run at ff_cold, which carries the sign-off, grew from 20.9 to
+29.3 minutes. doc/notes/ci_time.rst gives every run and the changes that
+brought the time down before. The item stands in signoff/pending as
+ci-time.
 
 .. include:: notes/ci_time_summary.rst
 
@@ -494,33 +573,43 @@ Chop check
 ----------
 
 ``make chop-check`` (benches/chop_check.py) applies a test source to a copy
-of the project: a 10 mV square between the op-amp's input chopper and the
-gate of xm1, +10 mV in every up half and -10 mV in every down half. Without
-chopping it acts as a 2.5 % modulation of the gauge voltage in phase with
-up_down. The check runs the system bench at tt with and without the source,
-with chopping and with chop held at 0 (M = 0), and judges the move of the
-chopped count against at most 1 count. It was run at commit cb1bbe9 with the
-schematic op-amp and the extracted core, and its counts are given in the
+of the project and runs the system bench at tt with and without the
+source, with chopping and with chop held at 0 (M = 0). It judges the move
+of the chopped count against at most 1 count. ``GROUP=opamp`` puts a 10 mV
+square between the op-amp's input chopper and the gate of xm1, +10 mV in
+every up half and -10 mV in every down half, which without chopping acts as
+a 2.5 % modulation of the gauge voltage in phase with up_down.
+``GROUP=comp`` puts the same square between comparator A's input chopper
+and the gate of xmp1, a 2.5 % modulation of A's threshold. A source inside
+the drawn core would fail its LVS, so the comparator group simulates the
+core from its schematic in its clean runs as well. The op-amp group ran at
+commit cb1bbe9 with the extracted core and the unchopped comparators, and
+the comparator group at commit bf28515. Their counts are given in the
 following table.
 
-=====================================  ==========  =========  ===========  ====
-Record                                 M           Clean      With source  Move
-=====================================  ==========  =========  ===========  ====
-system record, 500 ns halves           0           37         28           -9
-system record, 500 ns halves           2           37         32           -5
-long record, 5 us halves, two periods  0           38         29           -9
-long record, 5 us halves, two periods  1           38         37           -1
-=====================================  ==========  =========  ===========  ====
+=============================  =====================================  ==  =====  ===========  ====
+Source                         Record                                 M   Clean  With source  Move
+=============================  =====================================  ==  =====  ===========  ====
+op-amp, xm1                    system record, 500 ns halves           0   37     28           -9
+op-amp, xm1                    system record, 500 ns halves           2   37     32           -5
+op-amp, xm1                    long record, 5 us halves, two periods  0   38     29           -9
+op-amp, xm1                    long record, 5 us halves, two periods  1   38     37           -1
+comparator A, xmp1             system record, 500 ns halves           0   40     45           +5
+comparator A, xmp1             system record, 500 ns halves           2   41     43           +2
+comparator A, xmp1             long record, 5 us halves, two periods  0   43     48           +5
+comparator A, xmp1             long record, 5 us halves, two periods  1   43     44           +1
+=============================  =====================================  ==  =====  ===========  ====
 
-The check fails on the system record. Its halves hold about ten edges, of
-which the pattern covers four (one pair of M = 2 after the two-edge restart,
-with four edges kept for the synchroniser, the interpolator's last period and
-a spare), so about half of every half stays in state 0 and passes the source.
-The long record (``--at act_period_ns=5000``, two periods of the same counted
-time) chops about 90 of 98 edges in every half, and the source moves its
-count by one count, within the limit. In the product a half holds about 1135
-edges, of which the pattern covers 1088. The item stands in signoff/pending
-as chop-check.
+The check fails on the system record for both sources. Its halves hold
+about ten edges, of which the pattern covers four (one pair of M = 2 after
+the two-edge restart, with four edges kept for the synchroniser, the
+interpolator's last period and a spare), so about half of every half stays
+in state 0 and passes the source. The long record
+(``--at act_period_ns=5000``, two periods of the same counted time) chops
+about 90 of 98 edges in every half, and either source moves its count by
+one count, within the limit. In the product a half holds about 1135 edges,
+of which the pattern covers 1088. The item stands in signoff/pending as
+chop-check.
 
 Gauge faults
 ------------
@@ -545,7 +634,8 @@ Crossing runs
 
 Each block's shortest bench was run once outside CI at the crossing corners
 of benches/crossings.toml (``make crossings``, extracted core, commit
-3232d05). The corners are tt with high and with low passives, ss at
+3232d05). They were not run again with the chopped op-amp and comparators
+or the redrawn core. The corners are tt with high and with low passives, ss at
 -40 C and 1.62 V with low passives, and ff at 125 C and 1.62 V with low
 passives, the op-amp's largest bias. The figures are given in the following
 table.
@@ -594,30 +684,41 @@ each corner, .noise estimates.
 .. image:: noise_shares.png
 
 All five were written by ``python3 doc/plots.py`` from the spec folder of
-the sign-off run of commit 6f67fb3 (extracted core, and the model for the
-third and fourth). The noise shares take the chopped op-amp.
+the sign-off run of commit 523963f (extracted core, and the model for the
+third and fourth). The noise shares take the chopped op-amp and comparators.
 
 6 Layout
 ========
 
 The core (mirror, timing capacitors, discharge switches, both comparators
-and the latch) is drawn by layout/fesga_core.py, a klayout.db script that
-writes build/gds/fesga_core.gds. Its area is 30365 um^2 (128.8 x 235.8 um),
-and its extracted wiring capacitance is 1387 fF in all. The timing
-capacitors are a 4 x 4 array of 25.6 um units with A and B on the diagonals
-of the inner four and shorted dummies around them. Each discharge switch
-sits beside its capacitor's exit. The mirror is one row of two-finger units
-in centroid order with dummies at both ends, with the cascodes above in the
-same order. Each comparator's input pair and loads are interdigitated ABBA
-with end dummies, and side A and side B are placed alike about the latch.
-Every group has its own guard ring, and all seven ports are labelled on met3
-in the top cell.
+with their retime cells, and the latch) is drawn by layout/fesga_core.py, a
+klayout.db script that writes build/gds/fesga_core.gds. Its area is
+35998 um^2 (131.5 x 273.8 um), and its extracted wiring capacitance is
+2237 fF in all. The timing capacitors are a 4 x 4 array of 25.1 um
+units with A and B on the diagonals of the inner four and shorted dummies
+around them. Each discharge switch sits beside its capacitor's exit. The
+mirror's 48 fingers of 8 um by 4 um lie in two rows of two-finger islands,
+the upper row the mirror image of the lower one, so that the input, both
+timing legs, the ramp leg and the bias leg have one common centroid, with
+dummies at the row ends and the cascodes above in the same order. Each
+comparator's input pair and loads are interdigitated ABBA with end
+dummies, its chopper switches, output devices and source switches sit in
+its own group beside them, and its retime cell lies between it and the
+latch in both rows. Side A and side B are placed alike about the latch.
+Every group has its own guard ring, and all eight ports are labelled on
+met3 in the top cell.
+
+The same script writes the LEF abstract build/lef/fesga_core.lef: CLASS
+BLOCK, the size of the cell, every port a pin on its met3 spine (vdd POWER,
+vss GROUND, en, chop and vth inputs, idrain inout, iramp and osc_out
+outputs), and every other shape of li1 and met1 to met4 as obstruction.
 
 signoff/fesga_core.toml signs the core off on its own: drc in KLayout and
-Magic, lvs, pex and the row core_delay at the five corners. It ends with
-SIGNOFF PASS in the sign-off run. The planted fault
-tests/faults/layout_ramp_leg_via.patch leaves out one via2 of the ramp
-leg's mirror drain, and lvs catches it in the same run.
+Magic, lvs, pex, lef and the rows core_delay, core_delay_chop0 and
+core_delay_chop1 at the five corners. It ends with SIGNOFF PASS in the
+sign-off run. The planted fault tests/faults/layout_ramp_leg_via.patch
+leaves out one via2 of the ramp leg's mirror drain, and lvs catches it in
+the same run.
 
 .. image:: fesga_core_layout.png
 
@@ -638,13 +739,13 @@ items stand open.
 =========================  ==================================================================
 Item                       State
 =========================  ==================================================================
-noise_counts (stretch)     1.57 to 2.36 counts rms in 1 s against 0.7 (.noise estimate).
-                           The comparators and the mirror set it, and are not chopped.
-chop check                 the test source moves the chopped system count by -5 against 1
-                           (Chop check, section 4).
-period_jitter (stretch)    5.7 to 12.4 ps against 6 ps (.noise estimate), met at ff_cold only.
-tdc_gain (stretch)         -1.13 to -0.76 % against +-0.7 %, worst at ss_hot.
-interpolator residue       -118 to -11 counts at an exact odd ratio without jitter or drift
+noise_counts (stretch)     0.77 to 1.04 counts rms in 1 s against 0.7 (.noise estimate), above
+                           1 count at ss_hot_rclow alone. Three attempts are recorded.
+chop check                 the test sources move the chopped system count by -5 (op-amp) and
+                           +2 (comparator) against 1 (Chop check, section 4).
+period_jitter (stretch)    7.0 to 15.3 ps against 6 ps (.noise estimate), missed at every corner.
+tdc_gain (stretch)         -1.52 to -0.13 % against +-0.7 %, worst at ff_cold.
+interpolator residue       -125 to -17 counts at an exact odd ratio without jitter or drift
                            (Model, section 4).
 comparator offset          zero codes 22 to 33 under mismatch, none clipped, but the gain
                            error reaches -1.08 % against +-1 % (Interpolator, section 4).

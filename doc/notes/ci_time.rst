@@ -83,11 +83,28 @@ ff_cold took 20.9 minutes, the rows ended at 21.9 minutes, and the faults
 took 2.5 minutes after them. The sum of its run times was 187 minutes,
 23.4 minutes over 8 cores.
 
+The chopped comparators, their retime cells and the redrawn core raised the
+extracted core from 257 to 335 devices. A freq deck at tt alone, one
+thread, took 2.66 ms a time point on the old core and 3.06 ms on the new
+one, 15 % more, and 5 % more points. Leaving out or grounding the 646
+wiring capacitors changed nothing, so the devices set the cost. The
+clean-clone run of commit bf28515 took 35.0 minutes. Its system run at
+ff_cold took 28.3 minutes, and its core bench ran two 1.2 us records a
+corner, 4.1 minutes each, beside the system runs. The core bench then took
+its tenth period from 0.75 us records, and signoff/fesga_core.toml runs on
+two cores beside the whole circuit. The clean-clone run of commit 523963f
+took 35.4 minutes with SIGNOFF PASS for both configurations and all four
+planted faults caught. Its core bench took 2.0 minutes a corner, but the
+system run at ff_cold took 29.3 minutes, the rows ended at 31.0 minutes
+and the faults took 3.3 minutes after them. The runs on this machine slow
+each other down: three freq decks side by side took 21 to 23 s each
+against 13 s alone. The time stays over the 30 minutes aimed at.
+
 4 Table
 -------
 
 The following table gives every run of the clean-clone sign-off of commit
-6f67fb3: its
+523963f: its
 start after the first run, its wall time and its transient time points
 (a dash where the run printed none).
 

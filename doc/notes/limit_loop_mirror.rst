@@ -17,3 +17,7 @@ The same bench (schematic core, build/scratch configuration) then reads a
 ripple of 0.20, 0.31 and 0.39 uA at ss_hot, ss_hot_rclow and ff_cold, with
 short_current 134.1, 179.5 and 179.1 uA. Either capacitor alone gave 0.4 to
 0.7 uA at ss_hot_rclow. The ceiling itself does not depend on them.
+
+On the extracted core the sign-off run of 523963f reads a ripple of 0.41 to
+0.96 uA over the five corners, with short_current 132.5 to 179.9 uA and
+short_osc 23.3 to 38.6 MHz.

@@ -21,10 +21,8 @@ the remainder of the group. They are now listed, and the remainder falls from
 ---------
 
 The figures below are .noise estimates of the noise bench on the extracted
-core of the final design, from
-``signoff sim signoff/fesga.toml noise --corner tt,ss_cold,ss_hot,ss_hot_rclow,ff_cold --samples 0``
-on the working tree ahead of the commit that adds the chopped comparators.
-The table gives the shares at vref_g in nV/rtHz.
+core, from the clean-clone sign-off run of commit 523963f (the design of
+bf28515). The table gives the shares at vref_g in nV/rtHz.
 
 ==================================  ======  =======  ======  ============  =======
 Share, nV/rtHz at vref_g            tt      ss_cold  ss_hot  ss_hot_rclow  ff_cold
@@ -87,5 +85,7 @@ that copy shows where it acts. At tt it reads 20.969 MHz in chop state 0 and
 21.466 MHz in state 1, against 21.218 MHz in both states for the copy
 without the source (schematic core, working tree after commit efee549). The
 source therefore shifts comparator A's threshold by 2.5 % and the frequency
-by about 1.2 % in either state, with opposite signs. The system runs of the check are
-given in the datasheet.
+by about 1.2 % in either state, with opposite signs. The system runs of the check (commit
+bf28515, tt) moved the count by +5 without chopping and +2 with chopping
+on the system record, and by +5 and +1 on the long record with 5 us
+halves. The datasheet gives the counts.
