@@ -3,7 +3,7 @@
 * Wide-swing cascoded gauge current mirror
 * ----------------------------------------------------------------------------
 
-* The input and the legs are drawn as 8 um fingers 4 um long. Their flicker
+* The input and the legs are drawn as 16 um fingers 4 um long. Their flicker
 * noise set the count's noise once the op-amp and comparators were chopped,
 * and twice the width and length of the first cut quarter it in power at the
 * same overdrive, so the ss_cold headroom stays.
@@ -11,7 +11,7 @@
 .subckt fesga_mirror vdd vss en idrain capa capb iramp
 
 * ---------------------------------------------------------------- input
-xmin   nin    idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 as=46.4 ad=46.4 ps=320.58 pd=320.58 $ l=4 for matching and low flicker noise, 20 fingers
+xmin   nin    idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=4 as=46.4 ad=46.4 ps=320.58 pd=320.58 $ l=4 for matching and low flicker noise, 10 fingers
 xmcin  idrain pcas   nin vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ W/L of 80 keeps the cascode overdrive small
 
 * ---------------------------------------------------------------- timing capacitor legs, k = 1/2

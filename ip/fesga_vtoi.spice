@@ -19,8 +19,8 @@ xmf   idrain gate g_force vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=24
 * and no replica narrower than 7 um shares the follower's model bin.
 
 * sense and sink
-xms   lim idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2    $ one tenth of the mirror input, in its 8 um fingers and model bin
-+ as=4.64 ad=2.32 ps=33.16 pd=16.58
+xms   lim idrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4    $ one tenth of the mirror input, one of its 16 um fingers, same model bin
++ as=4.64 ad=4.64 ps=32.58 pd=32.58
 xmrs  lim ref_gate sink vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.75 nf=8    $ four times xmq
 + as=11.6 ad=9.28 ps=82.9 pd=66.32
 xrs   sink sink_foot vss sky130_fd_pr__res_high_po w=0.35 l=22.3  $ ceiling about 9.5 x 0.4 V over this unit

@@ -15,11 +15,11 @@ import klayout.db as db
 # Every w must give an even number of fingers, because fingers are drawn in
 # pairs on one drain.
 COMP = {
-    "xmt":  (40.0, 1.0, 4.0, True),
-    "xmp":  (40.0, 0.5, 4.0, True),
+    "xmt":  (40.0, 1.0, 10.0, True),
+    "xmp":  (40.0, 0.5, 10.0, True),
     "xmn":  (8.0,  0.5, 2.0, True),
     "xmcs": (9.6,  0.5, 4.8, True),
-    "xml":  (24.0, 1.0, 4.0, True),
+    "xml":  (24.0, 1.0, 12.0, True),
 }
 
 # ---------------------------------------------------------------- layers
@@ -133,7 +133,7 @@ def group_width(group):
     width, previous = 0.0, None
     for strip in group["strips"]:
         if previous is not None:
-            width += VT_GAP if previous["lvt"] != strip["lvt"] else SEG_GAP
+            width += VT_GAP if previous["lvt"] != strip["lvt"] else group.get("gap", SEG_GAP)
         width += strip_width(strip)
         previous = strip
     return width
@@ -154,7 +154,6 @@ def comparator(side, centre):
     wn, ln, fn, vn = COMP["xmn"]
     wc, lc, fc, vc = COMP["xmcs"]
     wl, ll, fl, vl = COMP["xml"]
-    assert lt == ll and ft == fl and vt == vl, "tail and output load share one strip"
 
     pair = paired(abba(pairs(wp, fp)), {"a": (g1, da), "b": (g2, db)}, tail, tail, fp, lp, vp)
     load = paired(abba(pairs(wn, fn)), {"a": (lg, da), "b": (lg, db)}, "vss", "vss", fn, ln, vn)
@@ -165,11 +164,11 @@ def comparator(side, centre):
     idle = chain(1, 0.15, [db, "en_b", "vss", "en_b", da], lvt=False)
     chopper = chain(4, 0.15, [g1, ph0, inp, ph1, g2, ph0, "vth", ph1, g1], lvt=False)
     steer = chain(4, 0.15, [da, ph0, lg, ph1, db], lvt=False)
-    bias = ["vdd"] + ["idrain", tail, "idrain", "vdd"] * pairs(wt, ft)
-    bias += ["idrain", out, "idrain", "vdd"] * pairs(wl, fl)
+    bias = chain(ft, lt, ["vdd"] + ["idrain", tail, "idrain", "vdd"] * pairs(wt, ft), vt)
+    load_p = chain(fl, ll, ["vdd"] + ["idrain", out, "idrain", "vdd"] * pairs(wl, fl), vl)
     rest = chain(1, 0.15, ["vdd", "en", out], lvt=False)
     first = [chopper, steer, load, idle, stage, sources]
-    second = [chain(ft, lt, bias, vt), rest]
+    second = [bias, load_p, rest]
     if side == "b":
         first = [flip(strip) for strip in reversed(first)]
         second = [flip(strip) for strip in reversed(second)]
@@ -206,14 +205,16 @@ def retime(side, centre):
 
 # ---------------------------------------------------------------- mirror
 # Islands of two fingers on one source, each finger one leg: I input, A and B
-# timing capacitors, R interpolator ramp, Q cascode bias. The second row is
-# the mirror image of the first, so every leg has its centroid at the centre
-# of the two rows. The cascode row keeps the order in pairs, without Q.
+# timing capacitors, R interpolator ramp, Q cascode bias, in centroid order
+# with a dummy at each end. The cascode row keeps the order one finger a
+# leg, without Q. Wide fingers keep the device count of the extraction, and
+# so the cost of every run of the whole circuit, down.
 MIRROR_ORDER  = "IABIRIABIRIABIQIBAIRIBAI"
 MIRROR_DRAINS = {"I": "nin", "A": "na", "B": "nb", "R": "nr", "Q": "nbias"}
 CASCODE_LEGS  = {"I": ("nin", "idrain"), "A": ("na", "capa"), "B": ("nb", "capb"),
                  "R": ("nr", "iramp")}
-MIRROR_W, MIRROR_L = 8.0, 4.0
+MIRROR_W, MIRROR_L = 16.0, 4.0
+CASCODE_W, CASCODE_GAP = 4.0, 3.0
 
 
 def mirror(order, centre):
@@ -227,18 +228,17 @@ def mirror(order, centre):
 
 
 def cascode(centre):
-    strips = [chain(2.0, 0.5, ["vdd", "vdd", "vdd"])]
+    strips = [chain(CASCODE_W, 0.5, ["vdd", "vdd", "vdd"])]
     for key in MIRROR_ORDER.replace("Q", ""):
         source, drain = CASCODE_LEGS[key]
-        piece = [source, "pcas", drain, "pcas", source]
-        if strips[-1]["nets"][-1] == source:
-            strips[-1] = chain(2.0, 0.5, strips[-1]["nets"] + piece[1:])
-        else:
-            strips.append(chain(2.0, 0.5, piece))
-    strips.append(chain(2.0, 0.5, ["vdd", "vdd", "vdd"]))
+        strips.append(chain(CASCODE_W, 0.5, [source, "pcas", drain]))
+    strips.append(chain(CASCODE_W, 0.5, ["vdd", "vdd", "vdd"]))
     strips.append(chain(4.0, [4.0, 0.5], ["vdd", "pcas", "nq", "pcas", "pcas"]))
     strips.append(chain(1.0, 0.15, ["idrain", "en", "vdd"], lvt=False))
-    return group(strips, "vdd", centre, "vdd")
+    # single fingers spread under the mirror, so each leg's drain finds a spine
+    spread = group(strips, "vdd", centre, "vdd")
+    spread["gap"] = CASCODE_GAP
+    return spread
 
 
 def bias_nmos(centre):
@@ -334,7 +334,6 @@ ROWS = [
     ("p", [comp_a[2], retime_a[1], latch_p, retime_b[1], comp_b[2]]),
     ("p", [cascode(X_MID)]),
     ("p", [mirror(MIRROR_ORDER, X_MID)]),
-    ("p", [mirror(MIRROR_ORDER[::-1], X_MID)]),
 ]
 
 # The stage row has its drains below, so da and db of both comparators stay
@@ -400,7 +399,7 @@ def draw_group(item, kind, yd, wmax, channel):
     lvt_runs = []
     for strip in item["strips"]:
         if previous is not None:
-            x += VT_GAP if previous["lvt"] != strip["lvt"] else SEG_GAP
+            x += VT_GAP if previous["lvt"] != strip["lvt"] else item.get("gap", SEG_GAP)
         draw_strip(strip, kind, x, yd, channel)
         if strip["lvt"]:
             if previous is not None and previous["lvt"]:
