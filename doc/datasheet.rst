@@ -25,7 +25,7 @@ with k = 1/2 and t_d the comparator, latch and switch delay. The comparator
 tails are biased from the gauge current, so t_d grows with R_g and the slope
 of frequency against gauge stays close to one. The comparator loads are
 nfet_01v8_lvt devices, which have far less flicker noise than the standard
-devices at the same size. The mirror's input and legs are 8 um fingers 4 um
+devices at the same size. The mirror's input and legs are 16 um fingers 4 um
 long, where their flicker noise falls below their channel noise.
 
 The oscillator clocks fesga_ctrl. The controller synchronises the actuation
@@ -168,12 +168,12 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit 523963f, which runs ``signoff run`` on
+clean clone of commit 60c7ee9, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core, with its chopped comparators,
 from its extracted layout (Magic, capacitance only), and the bias, chopped
 op-amp, V-to-I converter and interpolator from their schematics. The run
-ended after 35.4 minutes with SIGNOFF PASS for fesga_core and for fesga.
+ended after 26.6 minutes with SIGNOFF PASS for fesga_core and for fesga.
 The model's figures come from the model, model_sine and system benches of
 the sign-off run, which run their own blocks at each corner.
 
@@ -182,19 +182,19 @@ The following table gives the rows at each corner from the sign-off run.
 =====================================  =========  =========  =========  ============  =========
 Row                                    tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
 =====================================  =========  =========  =========  ============  =========
-freq_4k, MHz                           19.69      17.97      17.79      21.47         22.06
-slope                                  0.963      0.957      0.973      0.954         0.956
-startup, ns                            225        358        255        262           189
+freq_4k, MHz                           19.62      17.96      17.64      21.26         22.03
+slope                                  0.959      0.959      0.969      0.957         0.957
+startup, ns                            225        358        255        215           189
 vtoi_pm worst, deg                     95.4       93.8       92.3       81.8          99.5
-power, mW                              1.448
-system count                           36         33         32         38            40
-system prediction                      38.0       35.0       35.0       41.0          43.0
-model error, %                         5.6        6.1        9.4        7.9           7.5
-count_sine                             2773       2516       2532       2995          3087
-count_ramp                             1          1          0          1             1
-short_current, uA                      155.1      149.3      132.5      177.5         179.9
-short_osc, MHz                         30.0       26.3       23.3       37.0          38.6
-core_delay, state 0/1, ns              2.40/2.39  2.76/2.73  2.46/2.43  2.53/2.50     2.15/2.11
+power, mW                              1.428
+system count                           35         33         32         38            41
+system prediction                      38.0       35.0       34.0       41.0          43.0
+model error, %                         8.6        6.1        6.2        7.9           4.9
+count_sine                             2755       2521       2502       2978          3087
+count_ramp                             1          1          1          1             -1
+short_current, uA                      154.9      149.4      132.6      177.6         179.3
+short_osc, MHz                         29.8       26.3       23.2       36.7          38.4
+core_delay, state 0/1, ns              2.46/2.48  2.73/2.75  2.66/2.68  2.73/2.75     2.14/2.16
 mirror_headroom, mV                    132        111        125        125           133
 =====================================  =========  =========  =========  ============  =========
 
@@ -207,9 +207,9 @@ specification. The whole oscillator on the schematic core, which carries no
 wiring load, was not run with the final core.
 Magic also counts about 56 fF of met4 over met3 inside each MIM unit, 4 %
 of the timing capacitance, which the capm top plate probably shields in
-silicon. The extracted window of 17.79 to 22.06 MHz keeps the silicon
+silicon. The extracted window of 17.64 to 22.03 MHz keeps the silicon
 under 23 MHz if that part is a double count. The mismatch run of the freq
-bench (30 fixed seeds at tt, extracted) gives a frequency sigma of 0.27 %
+bench (30 fixed seeds at tt, extracted) gives a frequency sigma of 0.26 %
 of the mean, against the 1.5 % stretch row, where the first core with
 unchopped comparators gave 0.91 %, because each comparator's offset now
 enters both states with opposite signs and the freq figure is their mean.
@@ -231,11 +231,11 @@ figures of the sign-off run are given in the following table.
 =====================================  =========  =========  =========  ============  ===========
 Figure                                 tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
 =====================================  =========  =========  =========  ============  ===========
-pm at 3600 Ohm, state 0/1, deg         95.9/95.9  94.1/94.1  92.8/92.8  82.6/82.6     100.4/100.4
+pm at 3600 Ohm, state 0/1, deg         95.9/95.9  94.1/94.1  92.8/92.6  82.6/82.5     100.4/100.4
 pm at 4000 Ohm, state 0/1, deg         95.7/95.7  94.0/94.0  92.5/92.5  82.2/82.2     99.9/99.9
 pm at 4400 Ohm, state 0/1, deg         95.4/95.4  93.8/93.8  92.3/92.3  81.8/81.8     99.5/99.5
 unity gain at 4000 Ohm, MHz            8.4        4.7        5.4        7.5           14.7
-chop settling, worst gauge, ns         13.5       16.4       15.6       15.5          9.8
+chop settling, worst gauge, ns         13.6       16.2       15.7       15.7          9.7
 =====================================  =========  =========  =========  ============  ===========
 
 Both states are mirror images without mismatch, so the settling covers only
@@ -244,7 +244,7 @@ and 4 kOhm (``--samples 3 --at rgauge=4000``, the op-amp of commit
 228a83a) gave a state difference of -1.50 to +1.55 mV
 and a settling time of 46 to 55 ns, within the 200 ns aimed at. The op-amp
 moves the frequency by less than 0.01 % between its states, and the
-0.17 to 0.18 % that the freq bench reads now comes from the comparators
+0.07 to 0.08 % that the freq bench reads now comes from the comparators
 (Comparator chopping, below).
 
 Comparator chopping
@@ -260,17 +260,16 @@ sign-off run are given in the following table.
 =====================================  =========  =========  =========  ============  =========
 Figure                                 tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
 =====================================  =========  =========  =========  ============  =========
-t_comp, state 0/1, ns                  2.22/2.19  2.43/2.40  2.41/2.38  2.35/2.32     1.87/1.85
-t_d, state 0, ns                       2.40       2.76       2.46       2.53          2.15
-t_d, state 1, ns                       2.39       2.73       2.43       2.50          2.11
-t_d, state 1 - state 0, ps             -14        -24        -30        -26           -40
-freq, state 1 - state 0, %             0.174      0.178      0.165      0.180         0.172
+t_comp, state 0/1, ns                  2.21/2.22  2.31/2.31  2.56/2.57  2.46/2.48     1.81/1.82
+t_d, state 0, ns                       2.46       2.73       2.66       2.73          2.14
+t_d, state 1, ns                       2.48       2.75       2.68       2.75          2.16
+t_d, state 1 - state 0, ps             17         23         19         27            18
+freq, state 1 - state 0, %             0.076      0.073      0.065      0.084         0.074
 =====================================  =========  =========  =========  ============  =========
 
-The two states differ by the layout of the switches alone, and the freq
-bench reads them 0.17 to 0.18 % apart, state 1 the faster. State 1 thus
-shortens each half period by 39 to 49 ps in the whole circuit, against
-14 to 40 ps of t_d in the core bench alone. The difference cancels in the count with the pattern
+The two states differ by the layout of the switches alone. The freq bench
+reads them 0.065 to 0.084 % apart, 17 to 20 ps of each half period, and
+the core bench alone 17 to 27 ps apart in t_d. The difference cancels in the count with the pattern
 (chop_multiple_count, Model). The first cut of the chopped comparator
 switched the gate of one output device between the drains through
 nfet_01v8 pass switches, which at ss_cold carried it only 40 mV above the
@@ -297,17 +296,17 @@ table.
 =====================================  ========  ========  ========  ============  ========
 Share, nV/rtHz at vref_g               tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-Comparators, both, chopped             11.4      10.1      15.8      15.1          9.1
-Same, unchopped                        50.5      39.2      58.0      56.6          45.5
+Comparators, both, chopped             11.3      10.1      15.6      14.9          9.1
+Same, unchopped                        50.3      39.2      57.5      56.1          45.4
 Op-amp, follower and bias, chopped     9.1       9.8       11.5      9.9           6.9
 Same, unchopped                        17.3      16.7      19.5      18.8          14.7
 Mirror input                           15.7      15.9      16.4      16.4          15.2
-Mirror timing legs                     14.0      14.3      15.0      14.6          13.3
+Mirror timing legs                     14.0      14.3      14.9      14.5          13.3
 vref_g source, 1 kOhm                  4.1       3.6       4.7       4.7           3.6
-vth source, 1 kOhm                     3.7       3.2       4.3       4.2           3.2
+vth source, 1 kOhm                     3.7       3.2       4.2       4.1           3.2
 Gauge, 4 kOhm                          8.2       7.2       9.4       9.4           7.2
-Sum                                    27.4      27.0      31.6      30.6          24.7
-Sum, counts rms in 1 s                 0.86      0.77      0.90      1.04          0.87
+Sum                                    27.4      27.0      31.5      30.4          24.7
+Sum, counts rms in 1 s                 0.85      0.77      0.88      1.03          0.87
 White period jitter, ps rms            9.4       7.8       15.3      12.4          7.0
 =====================================  ========  ========  ========  ============  ========
 
@@ -329,7 +328,7 @@ White period jitter, ps rms            7.8       6.0       12.4      10.0       
 
 Chopping takes the comparators to 20 to 27 % of their unchopped share, and the mirror at four times its gate area lowers its input and legs
 by about 40 %. The count's noise estimate falls from 1.57 to 2.36 to 0.77
-to 1.04 counts rms in 1 s, which at the model's sensitivity is a resolution
+to 1.03 counts rms in 1 s, which at the model's sensitivity is a resolution
 of 0.28 to 0.35 uT rms (Model, below). The budget is 20 nV/rtHz,
 0.7 counts rms and 6 ps, and 1 count is exceeded at ss_hot_rclow alone,
 where the oscillator runs fastest of the slow corners. The mirror input and
@@ -354,16 +353,16 @@ run are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-codes per period, channel 0            156.0     152.3     153.1     199.9         160.0
-codes per period, channel 1            156.0     151.5     153.2     201.1         159.5
-codes per period, channel 2            154.8     152.4     153.0     199.8         160.4
+codes per period, channel 0            156.2     151.8     154.7     201.9         159.2
+codes per period, channel 1            156.5     151.7     154.3     201.7         159.5
+codes per period, channel 2            155.0     152.2     154.3     201.8         159.4
 zero codes, channels 0/1/2             27/27/27  27/27/27  27/27/27  27/27/27      28/28/28
-calibrated gain against fit, worst %   -0.63     -0.89     -0.13     -1.04         -1.52
-largest residual, codes                0.39      0.36      0.59      0.23          0.32
+calibrated gain against fit, worst %   -0.98     -0.79     -0.43     -0.44         -0.92
+largest residual, codes                0.51      0.34      0.43      0.29          0.40
 =====================================  ========  ========  ========  ============  ========
 
 The zero codes of 27 to 28 hold four sigma of the comparator offset above
-code 0, and the largest calibration code, 227 at ss_hot_rclow, stays 28
+code 0, and the largest calibration code, 229 at ss_hot_rclow, stays 26
 codes below 255.
 
 Each channel's comparator is a static PMOS preamplifier ahead of a
@@ -449,24 +448,24 @@ resolution is that noise in uT.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-f0 at 4.000 kOhm, MHz                  19.693    17.972    17.794    21.467        22.064
-chop state difference, %               -0.0871   -0.0891   -0.0823   -0.0902       -0.0858
+f0 at 4.000 kOhm, MHz                  19.621    17.960    17.639    21.262        22.035
+chop state difference, %               -0.0379   -0.0364   -0.0323   -0.0422       -0.0371
 chop pairs a half, M = 32              17        15        15        18            19
-slope of the fit                       0.9625    0.9569    0.9726    0.9538        0.9563
-frequency against temperature, ppm/K   -108.2    -148.3    160.5     96.3          -227.6
+slope of the fit                       0.9594    0.9588    0.9691    0.9569        0.9571
+frequency against temperature, ppm/K   -178.3    -162.1    47.4      6.0           -273.2
 gauge_tc of res_high_po, ppm/K         508       354       704       704           354
-ideal count, 2/pi S f0 0.023 %         2775      2518      2534      2998          3090
-count_sine, counts                     2773      2516      2532      2995          3087
-move by the tt interpolator, counts    0         0         1         1             0
-sensitivity, counts/uT                 2.77      2.52      2.53      3.00          3.09
-count_ramp, counts                     1         1         0         1             1
+ideal count, 2/pi S f0 0.023 %         2756      2522      2503      2979          3088
+count_sine, counts                     2755      2521      2502      2978          3087
+move by the tt interpolator, counts    0         -1        0         -1            0
+sensitivity, counts/uT                 2.75      2.52      2.50      2.98          3.09
+count_ramp, counts                     1         1         1         1             -1
 white period jitter, ps (estimate)     9.4       7.8       15.3      12.4          7.0
-count_noise_rms_estimate, counts       0.86      0.77      0.90      1.04          0.87
+count_noise_rms_estimate, counts       0.85      0.77      0.88      1.03          0.87
 resolution, uT rms (estimate)          0.31      0.31      0.35      0.35          0.28
-odd ratio f0 / f_res                   2289      2089      2069      2497          2565
-odd_ratio_quiet_count                  -17       -34       -44       -50           -125
-odd_ratio_count                        -3        7         1         7             -26
-odd_ratio_drift_count                  0         1         0         1             0
+odd ratio f0 / f_res                   2281      2089      2051      2473          2563
+odd_ratio_quiet_count                  19        67        109       34            118
+odd_ratio_count                        0         -9        -7        -5            14
+odd_ratio_drift_count                  1         0         1         0             0
 chop_multiple_count, e measured        0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
 chop_multiple_count, e = 1 %           0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
 =====================================  ========  ========  ========  ============  ========
@@ -486,9 +485,9 @@ against the latched count are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-count, transistors and logic           36        33        32        38            40
-model_count                            38.0      35.0      35.0      41.0          43.0
-model_error_pct                        5.6       6.1       9.4       7.9           7.5
+count, transistors and logic           35        33        32        38            41
+model_count                            38.0      35.0      34.0      41.0          43.0
+model_error_pct                        8.6       6.1       6.2       7.9           4.9
 chop pairs in every half, M = 2        1         1         1         1             1
 =====================================  ========  ========  ========  ============  ========
 
@@ -539,33 +538,30 @@ Fault                                Check                            Result
 opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm -25 deg at ss_hot_rclow
 ctrl_result_scale.patch              logic_bench, signoff/fesga.toml  caught, 12 failed cases at tt
 layout_ramp_leg_via.patch            lvs, signoff/fesga_core.toml     caught by lvs
-vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -164 to 1231
+vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -900 to 851
 ===================================  ===============================  =========================================
 
 vtoi_limit_sense.patch gives the current limit's sense device twice its
 fingers, so the ceiling falls below the gauge current at 4 kOhm. The limit
-then holds the follower, and the oscillator runs at 11.9 to 21.0 MHz with a
-frequency that barely follows the gauge, so count_sine falls to -164 to
-1231 against at least 2000. Its row, sensitivity, comes from the model_sine
+then holds the follower, and the oscillator runs at 11.8 to 21.1 MHz with a
+frequency that barely follows the gauge, so count_sine falls to -900 to
+851 against at least 2000. Its row, sensitivity, comes from the model_sine
 bench, which reruns three oscillator runs and the noise deck at each corner
-under the patch, and the faults took 3.3 minutes after the rows in
+under the patch, and the faults took 2.6 minutes after the rows in
 the sign-off run.
 
 Sign-off run time
 -----------------
 
-The sign-off run took 35.4 minutes on 8 cores, over the 30 minutes aimed
+The sign-off run took 26.6 minutes on 8 cores, within the 30 minutes aimed
 at, with all four planted faults caught in the same run. Its runs are given
 in the following table, one row a bench, with the start of the first run,
 the longest run, the summed wall time and the transient time points. The
 flow uses two cores, the drawn core's configuration two, and every other
-run one. The redrawn core's extra devices (retime cells, switches and a
-second output device in each comparator, 335 devices against 257) cost
-about 15 % a time point in every run of the whole oscillator, and the
-system run at ff_cold, which carries the sign-off, grew from 20.9 to
-29.3 minutes. doc/notes/ci_time.rst gives every run and the changes that
-brought the time down before. The item stands in signoff/pending as
-ci-time.
+run one. Every run of the whole oscillator pays for each device of the
+extracted core, so the core is drawn with fewer, wider fingers, 242
+devices where the first drawing of the chopped comparators had 335
+(doc/notes/ci_time.rst).
 
 .. include:: notes/ci_time_summary.rst
 
@@ -684,7 +680,7 @@ each corner, .noise estimates.
 .. image:: noise_shares.png
 
 All five were written by ``python3 doc/plots.py`` from the spec folder of
-the sign-off run of commit 523963f (extracted core, and the model for the
+the sign-off run of commit 60c7ee9 (extracted core, and the model for the
 third and fourth). The noise shares take the chopped op-amp and comparators.
 
 6 Layout
@@ -693,16 +689,16 @@ third and fourth). The noise shares take the chopped op-amp and comparators.
 The core (mirror, timing capacitors, discharge switches, both comparators
 with their retime cells, and the latch) is drawn by layout/fesga_core.py, a
 klayout.db script that writes build/gds/fesga_core.gds. Its area is
-35998 um^2 (131.5 x 273.8 um), and its extracted wiring capacitance is
-2237 fF in all. The timing capacitors are a 4 x 4 array of 25.1 um
+35659 um^2 (131.5 x 271.2 um), and its extracted wiring capacitance is
+2112 fF in all. The timing capacitors are a 4 x 4 array of 25.1 um
 units with A and B on the diagonals of the inner four and shorted dummies
 around them. Each discharge switch sits beside its capacitor's exit. The
-mirror's 48 fingers of 8 um by 4 um lie in two rows of two-finger islands,
-the upper row the mirror image of the lower one, so that the input, both
-timing legs, the ramp leg and the bias leg have one common centroid, with
-dummies at the row ends and the cascodes above in the same order. Each
-comparator's input pair and loads are interdigitated ABBA with end
-dummies, its chopper switches, output devices and source switches sit in
+mirror's 24 fingers of 16 um by 4 um lie in one row of two-finger islands
+in centroid order, with a dummy at each end and the cascodes, one 4 um
+finger a leg, above in the same order. The input and both timing legs have
+their centroids within a tenth of a finger of the row's centre. Each
+comparator's input pair (10 um fingers) and loads are interdigitated ABBA
+with end dummies, its chopper switches, output devices and source switches sit in
 its own group beside them, and its retime cell lies between it and the
 latch in both rows. Side A and side B are placed alike about the latch.
 Every group has its own guard ring, and all eight ports are labelled on
@@ -739,13 +735,13 @@ items stand open.
 =========================  ==================================================================
 Item                       State
 =========================  ==================================================================
-noise_counts (stretch)     0.77 to 1.04 counts rms in 1 s against 0.7 (.noise estimate), above
+noise_counts (stretch)     0.77 to 1.03 counts rms in 1 s against 0.7 (.noise estimate), above
                            1 count at ss_hot_rclow alone. Three attempts are recorded.
 chop check                 the test sources move the chopped system count by -5 (op-amp) and
                            +2 (comparator) against 1 (Chop check, section 4).
 period_jitter (stretch)    7.0 to 15.3 ps against 6 ps (.noise estimate), missed at every corner.
-tdc_gain (stretch)         -1.52 to -0.13 % against +-0.7 %, worst at ff_cold.
-interpolator residue       -125 to -17 counts at an exact odd ratio without jitter or drift
+tdc_gain (stretch)         -0.98 to -0.43 % against +-0.7 %, worst at tt.
+interpolator residue       19 to 118 counts at an exact odd ratio without jitter or drift
                            (Model, section 4).
 comparator offset          zero codes 22 to 33 under mismatch, none clipped, but the gain
                            error reaches -1.08 % against +-1 % (Interpolator, section 4).

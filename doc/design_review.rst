@@ -515,10 +515,10 @@ and the redrawn core met the following faults.
        and gates nothing. short_current and short_osc are rows.
    * - 38
      - The limit's sense device xms kept the first-cut length while the
-       mirror input moved to 8 um fingers 4 um long, so the ceiling would
+       mirror input moved to fingers 4 um long, so the ceiling would
        follow a different model bin (finding 24 of the plan review).
      - minor
-     - xms is two fingers of the mirror's 8 um by 4 um unit, one tenth of
+     - xms is one 16 um by 4 um finger of the mirror, one tenth of
        the input, and the fault patch vtoi_limit_sense.patch follows it.
      - short_current at every corner, and the fault vtoi_limit_sense,
        which must fail sensitivity.
@@ -528,8 +528,8 @@ and the redrawn core met the following faults.
        (5 and 6 um, and 6 um fingers 6 um long) lowered the schematic count
        at ss_hot_rclow by 3 to 4 % only, and a shorter one raised it.
      - minor
-     - None. The mirror stays at 8 um by 4 um, and the count's noise
-       estimate stands at 0.77 to 1.04 counts rms in signoff/pending.
+     - None. The mirror stays at 4 um length, and the count's noise
+       estimate stands at 0.77 to 1.03 counts rms in signoff/pending.
      - The noise bench's shares at every corner.
    * - 40
      - Comparator loads at four times their area (16/1 um) lowered the

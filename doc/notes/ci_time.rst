@@ -98,13 +98,23 @@ planted faults caught. Its core bench took 2.0 minutes a corner, but the
 system run at ff_cold took 29.3 minutes, the rows ended at 31.0 minutes
 and the faults took 3.3 minutes after them. The runs on this machine slow
 each other down: three freq decks side by side took 21 to 23 s each
-against 13 s alone. The time stays over the 30 minutes aimed at.
+against 13 s alone.
+
+Since every run of the whole oscillator pays for each device of the
+extracted core, the core was drawn again with fewer, wider fingers: the
+mirror as one row of 16 um fingers, the cascodes as one 4 um finger a leg,
+and the comparator pairs and tails in 10 um fingers. The extraction fell
+from 335 to 242 devices. The clean-clone run of commit 60c7ee9 on an
+otherwise idle machine took 26.6 minutes with SIGNOFF PASS for both
+configurations and all four planted faults caught. Its system run at
+ff_cold took 18.3 minutes, the rows ended at 22.1 minutes and the faults
+took 2.6 minutes after them. The sum of its run times was 198 minutes.
 
 4 Table
 -------
 
 The following table gives every run of the clean-clone sign-off of commit
-523963f: its
+60c7ee9: its
 start after the first run, its wall time and its transient time points
 (a dash where the run printed none).
 

@@ -20,12 +20,18 @@ The spine of chop keeps 6 um from the ramp exits, because chop moves while a
 ramp runs. Beside the exits it coupled 5.3 fF into capa and 4.5 fF into
 capb, and it now couples 0.9 fF and 0.1 fF.
 
-The mirror's 48 fingers of 8 um by 4 um are split into two rows of 24. Each
-row is made of islands of two fingers on one source, one finger of a leg on
-each side, in the order IABIRIABIRIABIQIBAIRIBAI (I input, A and B timing
-legs, R ramp leg, Q bias leg). The upper row is the mirror image of the lower
-one, so every leg has the same count in both rows and its centroid at the
-centre of the pair of rows. A shorted dummy finger closes each end of a row.
+The mirror's 48 fingers of 8 um by 4 um were first split into two rows of
+24, the upper row the mirror image of the lower one. The sign-off runs then
+showed that every run of the whole oscillator paid for each extracted
+device (doc/notes/ci_time.rst), and the core is now drawn with fewer, wider
+fingers: the mirror as one row of 24 fingers of 16 um by 4 um in islands of
+two fingers on one source, in the order IABIRIABIRIABIQIBAIRIBAI (I input,
+A and B timing legs, R ramp leg, Q bias leg) with a dummy at each end, the
+cascodes as one 4 um finger a leg in the same order, and the comparator
+pairs and tails in 10 um fingers (the output loads in 12 um). The input and
+the timing legs have their centroids within a tenth of a finger of the
+centre, the ramp leg within a finger, and the bias leg within three. The
+extraction fell from 335 to 242 devices.
 
 2 Result
 --------

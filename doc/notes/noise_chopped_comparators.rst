@@ -21,31 +21,30 @@ the remainder of the group. They are now listed, and the remainder falls from
 ---------
 
 The figures below are .noise estimates of the noise bench on the extracted
-core, from the clean-clone sign-off run of commit 523963f (the design of
-bf28515). The table gives the shares at vref_g in nV/rtHz.
+core, from the clean-clone sign-off run of commit 60c7ee9. The table gives the shares at vref_g in nV/rtHz.
 
 ==================================  ======  =======  ======  ============  =======
 Share, nV/rtHz at vref_g            tt      ss_cold  ss_hot  ss_hot_rclow  ff_cold
 ==================================  ======  =======  ======  ============  =======
-Comparators, chopped                11.4    10.1     15.8    15.1          9.1
-Comparators, all at 8.6 kHz         50.5    39.2     58.0    56.6          45.5
+Comparators, chopped                11.3    10.1     15.6    14.9          9.1
+Comparators, all at 8.6 kHz         50.3    39.2     57.5    56.1          45.4
 Op-amp, follower and bias           9.1     9.8      11.5    9.9           6.9
 Mirror input                        15.7    15.9     16.4    16.4          15.2
-Mirror timing legs                  14.0    14.3     15.0    14.6          13.3
+Mirror timing legs                  14.0    14.3     14.9    14.5          13.3
 vref_g source, 1 kOhm               4.1     3.6      4.7     4.7           3.6
-vth source, 1 kOhm                  3.7     3.2      4.3     4.2           3.2
+vth source, 1 kOhm                  3.7     3.2      4.2     4.1           3.2
 Gauge, 4 kOhm                       8.2     7.2      9.4     9.4           7.2
-Sum                                 27.4    27.0     31.6    30.6          24.7
-Counts rms in 1 s                   0.86    0.77     0.90    1.04          0.87
-f0, MHz                             19.7    18.0     17.8    21.4          22.0
+Sum                                 27.4    27.0     31.5    30.4          24.7
+Counts rms in 1 s                   0.85    0.77     0.88    1.03          0.87
+f0, MHz                             19.6    18.0     17.6    21.3          22.0
 White period jitter, ps rms         9.4     7.8      15.3    12.4          7.0
 ==================================  ======  =======  ======  ============  =======
 
 At ss_hot_rclow the largest comparator devices are the loads xmn2 and xmn1
-(8.9 and 7.8 nV/rtHz) and the pair (5.4 each), then the output device xmcs1
-(4.3) and the input switches (2.0 each). Of each chopped device the
-unchopped tail of every half gives a part, 7.5 % of its 8.6 kHz density at
-that corner, and the rest is its density near 335 kHz. The white period
+(8.7 and 7.6 nV/rtHz) and the pair (5.3 each), then the output device xmcs1
+(4.2) and the input switches (1.9 each). Of each chopped device the
+unchopped tail of every half gives a part, 6.7 % of its 8.6 kHz density at
+that corner, and the rest is its density near 330 kHz. The white period
 jitter grew with the input switches and the second output device, and
 still misses its 6 ps.
 
@@ -56,7 +55,7 @@ The count's estimate exceeds 1 count rms at ss_hot_rclow alone, where the
 oscillator runs fastest of the slow corners. Three changes were tried.
 
 1. Chopped comparators with the mirror at four times its first gate area,
-   8 um fingers 4 um long (built). 0.77 to 1.04 counts, extracted core,
+   fingers 4 um long (built). 0.77 to 1.03 counts, extracted core,
    table above. The unchopped comparators with the first mirror gave 1.57
    to 2.36 counts.
 2. Comparator loads xmn1 and xmn2 at 16/1 um instead of 8/0.5 um, with the
@@ -69,7 +68,7 @@ oscillator runs fastest of the slow corners. Three changes were tried.
    mirror input and legs are now mostly channel thermal noise, which more
    gate area does not lower. Not kept.
 
-The best figure is 1.04 counts rms at ss_hot_rclow. A chop pair of fewer
+The best figure is 1.03 counts rms at ss_hot_rclow. A chop pair of fewer
 edges (M = 16) would move the chopped devices to twice the frequency and
 shorten the unchopped tail, which is estimated at about 4 % off the sum and
 was not tried.

@@ -15,7 +15,7 @@ count.
 
 ```
 make demo     # set-up, then the whole circuit at typical, about 8 minutes; prints the count
-make check    # set-up, tests and sign-off, about 35 minutes on 8 cores
+make check    # set-up, tests and sign-off, about 27 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
@@ -47,7 +47,7 @@ model's prediction of the same record beside it.
 | fesga_bias | ip/fesga_bias.spice | constant-gm reference with start-up, power-down |
 | fesga_opamp | ip/fesga_opamp.spice | two-stage Miller op-amp, first stage chopped whole (inputs, pair drains, load diode side) |
 | fesga_vtoi | ip/fesga_vtoi.spice | op-amp, NMOS follower, follower current limit |
-| fesga_mirror | ip/fesga_mirror.spice | wide-swing cascoded mirror, 8 um by 4 um units: capacitors, comparator tails, iramp |
+| fesga_mirror | ip/fesga_mirror.spice | wide-swing cascoded mirror, 16 um by 4 um fingers: capacitors, comparator tails, iramp |
 | fesga_timing | ip/fesga_timing.spice | two cap_mim_m3_1 timing capacitors, discharge switches |
 | fesga_comp | ip/fesga_comp.spice | two-stage continuous-time comparator, first stage chopped whole, output device picked by a source switch |
 | fesga_retime | ip/fesga_retime.spice | chop state of one comparator, latched while its capacitor is discharged |
@@ -67,23 +67,23 @@ these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 523963f, 35.4 minutes on 8 cores, SIGNOFF PASS |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 60c7ee9, 26.6 minutes on 8 cores, SIGNOFF PASS |
 | core_delay in both chop states, area, drc, lvs, pex, lef, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, the first core before any chopping, with no wiring load on the core; not run again with the final core |
 
 | Row | Limit | Extracted, worst corner | Extracted range | Schematic range | Status |
 |---|---|---|---|---|---|
-| freq_4k | 17 to 23 MHz | 17.79 MHz, ss_hot (mean of both chop states) | 17.79 to 22.06 MHz | 19.25 to 24.34 MHz (first core) | met extracted |
-| slope | at least 0.85 | 0.954, ss_hot_rclow | 0.954 to 0.973 | 0.971 to 1.009 (first core) | met |
+| freq_4k | 17 to 23 MHz | 17.64 MHz, ss_hot (mean of both chop states) | 17.64 to 22.04 MHz | 19.25 to 24.34 MHz (first core) | met extracted |
+| slope | at least 0.85 | 0.957, ss_hot_rclow | 0.957 to 0.969 | 0.971 to 1.009 (first core) | met |
 | vtoi_pm | at least 55 deg | 81.8 deg, ss_hot_rclow rgauge=4400, worse chop state | 81.8 to 100.4 deg | same, schematic row | met |
 | startup | at most 1000 ns | 358 ns, ss_cold | 189 to 358 ns | 104 to 317 ns (first core) | met |
-| power | at most 1.5 mW, tt | 1.448 mW | | 1.087 mW (first core, before the interpolator's preamplifier and any chopping) | met |
-| freq_sigma (stretch) | at most 1.5 % | 0.27 %, 30 samples at tt | | | met |
-| system_tt | 26 to 48 counts | 36 counts (chop M = 2) | | 38 counts (before the layout) | met |
-| system_corners | 26 to 48 counts | 32 counts, ss_hot | 32 to 40 counts | | met |
-| model_agreement | at most 15 % | +9.4 %, ss_hot (model against the system count) | +5.6 to +9.4 % | | met |
-| sensitivity | at least 2000 counts | 2516 counts, ss_cold (model_sine) | 2516 to 3087 counts | | met |
-| offset | within +-2 counts | 1 count, tt (model) | 0 to 1 counts | | met |
+| power | at most 1.5 mW, tt | 1.428 mW | | 1.087 mW (first core, before the interpolator's preamplifier and any chopping) | met |
+| freq_sigma (stretch) | at most 1.5 % | 0.26 %, 30 samples at tt | | | met |
+| system_tt | 26 to 48 counts | 35 counts (chop M = 2) | | 38 counts (before the layout) | met |
+| system_corners | 26 to 48 counts | 32 counts, ss_hot | 32 to 41 counts | | met |
+| model_agreement | at most 15 % | +8.6 %, tt (model against the system count) | +4.9 to +8.6 % | | met |
+| sensitivity | at least 2000 counts | 2502 counts, ss_hot (model_sine) | 2502 to 3087 counts | | met |
+| offset | within +-2 counts | 1 count, tt (model) | -1 to 1 counts | | met |
 | logic_bench, logic_reset | 0 | 0 failures in 35 cases, 0 unknown outputs (Icarus) | | | met |
 | flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | setup 7.403 ns, hold 0.100 ns, 0 violations (OpenROAD, slow and fast) | | | met |
 
@@ -91,22 +91,22 @@ The project adds the following rows of its own.
 
 | Row | Limit | Worst corner | Range | Status |
 |---|---|---|---|---|
-| core_delay, core_delay_chop0, core_delay_chop1 (core alone) | at most 3.0 ns in each chop state | 2.76 ns, ss_cold, state 0 | 2.11 to 2.76 ns | met |
-| short_current | 130 to 200 uA | 132.5 uA, ss_hot | 132.5 to 179.9 uA | met |
-| short_osc | at most 40 MHz | 38.6 MHz, ff_cold | 23.3 to 38.6 MHz | met |
+| core_delay, core_delay_chop0, core_delay_chop1 (core alone) | at most 3.0 ns in each chop state | 2.75 ns, ss_cold, state 1 | 2.14 to 2.75 ns | met |
+| short_current | 130 to 200 uA | 132.6 uA, ss_hot | 132.6 to 179.3 uA | met |
+| short_osc | at most 40 MHz | 38.4 MHz, ff_cold | 23.2 to 38.4 MHz | met |
 | mirror_headroom | at least 50 mV | 111 mV, ss_cold | 111 to 133 mV | met |
 | tail_headroom | at least 50 mV | 284 mV, ss_cold | 284 to 678 mV | met |
-| noise_counts (stretch, estimate) | at most 0.7 counts rms | 1.04 counts, ss_hot_rclow | 0.77 to 1.04 counts | missed, listed |
+| noise_counts (stretch, estimate) | at most 0.7 counts rms | 1.03 counts, ss_hot_rclow | 0.77 to 1.03 counts | missed, listed |
 | period_jitter (stretch, estimate) | at most 6 ps | 15.3 ps, ss_hot | 7.0 to 15.3 ps | missed, listed |
-| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.52 %, ff_cold | -1.52 to -0.13 % | missed, listed |
+| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -0.98 %, tt | -0.98 to -0.43 % | missed, listed |
 
 The first stages of the op-amp and of both core comparators are chopped.
 The comparators' share of the noise estimate fell from 39.7 to 58.2 nV/rtHz
-at vref_g to 9.1 to 15.8, and the mirror at four times its gate area
-(8 um by 4 um units) brought its input and timing legs from 26 and 23 to
-24 nV/rtHz to 14 to 16 (sign-off runs of 6f67fb3 and 523963f). The count's
-noise estimate is 0.77 to 1.04 counts rms in 1 s, a resolution of 0.28 to
-0.35 uT rms at the model's 2.52 to 3.09 counts/uT, against 1.57 to 2.36
+at vref_g to 9.1 to 15.6, and the mirror at four times its gate area
+(16 um by 4 um fingers) brought its input and timing legs from 26 and 23 to
+24 nV/rtHz to 14 to 16 (sign-off runs of 6f67fb3 and 60c7ee9). The count's
+noise estimate is 0.77 to 1.03 counts rms in 1 s, a resolution of 0.28 to
+0.35 uT rms at the model's 2.50 to 3.09 counts/uT, against 1.57 to 2.36
 counts before. The mirror, now mostly channel thermal noise, the chopped
 comparators and the gauge itself lead, and 1 count is exceeded at
 ss_hot_rclow alone (three attempts in doc/notes/noise_chopped_comparators.rst).
@@ -118,39 +118,36 @@ covers only four of about ten edges in each 500 ns half of the system
 record. On a record with 5 us halves it moves the count by -1 and +1
 (commits cb1bbe9 and bf28515, listed in signoff/pending).
 
-The sign-off run of commit 523963f took 35.4 minutes on 8 cores, over the
-30 minutes aimed at, and ended with SIGNOFF PASS for both configurations,
-with all four planted faults caught in the same run. The extracted core's
-extra devices cost about 15 % a time point in every run of the whole
-oscillator (doc/notes/ci_time.rst), and the item stands in signoff/pending
-as ci-time. Its runs are given in the following table,
-one row a bench (doc/ci_time.py, the whole table in doc/notes/ci_time.rst).
-The flow uses two cores, the drawn core's configuration runs on two cores
+The sign-off run of commit 60c7ee9 took 26.6 minutes on 8 cores and ended
+with SIGNOFF PASS for both configurations, with all four planted faults
+caught in the same run. Its runs are given in the following table, one row
+a bench (doc/ci_time.py, the whole table in doc/notes/ci_time.rst). The
+flow uses two cores, the drawn core's configuration runs on two cores
 beside the whole circuit, and the system, model and model_sine runs run
 two ngspice processes at a time for part of their length.
 
 | Bench | Runs | Start, min | Longest, min | Sum, min | Points |
 |---|---|---|---|---|---|
 | fesga_core/drc | 1 | 0.0 | 0.2 | 0.2 | - |
-| fesga/spec/system | 5 | 0.0 | 29.3 | 112.0 | 641258 |
-| fesga/spec/model_sine | 5 | 0.0 | 4.2 | 18.7 | 87157 |
-| fesga_core/spec/core | 5 | 0.0 | 2.0 | 8.7 | 114196 |
-| fesga/spec/model | 5 | 4.3 | 12.2 | 45.9 | 359539 |
-| fesga_core/faults/layout_ramp_leg_via | 1 | 4.9 | 0.1 | 0.1 | - |
-| fesga/spec/flow | 1 | 15.2 | 10.8 | 10.8 | - |
-| fesga/spec/logic | 1 | 18.2 | 1.2 | 1.2 | - |
-| fesga/spec/freq | 35 | 19.4 | 1.3 | 19.3 | 151235 |
-| fesga/spec/slope | 5 | 21.7 | 1.7 | 6.2 | 42803 |
-| fesga/spec/vtoi_loop | 15 | 22.9 | 0.5 | 6.1 | 30924 |
-| fesga/spec/startup | 5 | 24.4 | 0.7 | 2.4 | 22287 |
-| fesga/spec/noise | 5 | 27.5 | 1.9 | 7.6 | 22988 |
-| fesga/spec/comp | 5 | 27.9 | 1.8 | 7.7 | 60583 |
-| fesga/spec/vtoi_short | 5 | 29.3 | 1.3 | 5.3 | 56747 |
-| fesga/faults/ctrl_result_scale | 2 | 31.0 | 0.8 | 1.5 | - |
-| fesga/faults/vtoi_limit_sense | 6 | 31.0 | 3.3 | 8.7 | 79480 |
-| fesga/faults/opamp_compensation | 16 | 31.0 | 2.2 | 6.3 | 30917 |
+| fesga/spec/system | 5 | 0.0 | 18.3 | 82.7 | 648183 |
+| fesga/spec/model_sine | 5 | 0.0 | 4.2 | 16.2 | 87991 |
+| fesga_core/spec/core | 5 | 0.0 | 1.6 | 7.1 | 114093 |
+| fesga_core/faults/layout_ramp_leg_via | 1 | 4.2 | 0.1 | 0.1 | - |
+| fesga/spec/model | 5 | 4.3 | 6.7 | 31.1 | 362528 |
+| fesga/spec/flow | 1 | 12.2 | 9.4 | 9.4 | - |
+| fesga/spec/logic | 1 | 15.2 | 1.1 | 1.1 | - |
+| fesga/spec/freq | 35 | 16.2 | 0.6 | 13.7 | 153620 |
+| fesga/spec/slope | 5 | 16.7 | 1.0 | 4.2 | 43184 |
+| fesga/spec/vtoi_loop | 15 | 17.5 | 0.4 | 4.5 | 30876 |
+| fesga/spec/startup | 5 | 18.5 | 0.5 | 1.9 | 22544 |
+| fesga/spec/noise | 5 | 20.4 | 0.8 | 3.5 | 23384 |
+| fesga/spec/comp | 5 | 20.6 | 1.1 | 4.8 | 60582 |
+| fesga/spec/vtoi_short | 5 | 21.2 | 0.9 | 4.0 | 57638 |
+| fesga/faults/vtoi_limit_sense | 6 | 22.6 | 2.6 | 7.1 | 80303 |
+| fesga/faults/opamp_compensation | 16 | 22.6 | 2.0 | 5.6 | 30880 |
+| fesga/faults/ctrl_result_scale | 2 | 22.6 | 0.9 | 1.7 | - |
 
-The drawn core measures 35998 um^2 (131.5 x 273.8 um). Its drc (KLayout
+The drawn core measures 35659 um^2 (131.5 x 271.2 um). Its drc (KLayout
 and Magic), lvs, pex and lef pass, and the planted fault
 tests/faults/layout_ramp_leg_via.patch (one via2 of the ramp leg left out)
 makes lvs fail in the same run. tests/faults/opamp_compensation.patch
@@ -158,9 +155,9 @@ makes lvs fail in the same run. tests/faults/opamp_compensation.patch
 tests/faults/ctrl_result_scale.patch (the result shifted by one bit too
 few) makes logic_bench fail, and tests/faults/vtoi_limit_sense.patch (the
 current limit's sense device with twice its fingers) makes sensitivity fail
-with count_sine at -164 to 1231, in the faults check of signoff/fesga.toml.
-The model gives 2516 to 3087 counts for the reference field of 1 mT and a
-zero-field count of 0 to 1 under the 10 C ramp (model_sine and model
+with count_sine at -900 to 851, in the faults check of signoff/fesga.toml.
+The model gives 2502 to 3087 counts for the reference field of 1 mT and a
+zero-field count of -1 to 1 under the 10 C ramp (model_sine and model
 benches). The interpolator comparator's offset sigma is 5.2 mV, and under
 mismatch every zero code lies between 22 and 33, with a calibrated gain
 error of -1.08 to +0.61 % against +-1 % (ten fixed-seed samples at tt,
@@ -173,8 +170,8 @@ the logic and flow, the crossing runs and the layout.
 ## Layout
 
 layout/fesga_core.py draws the oscillator core with klayout.db: the timing
-capacitors as a common-centroid MIM array with dummies, the mirror in two
-interdigitated rows with one common centroid, interdigitated comparator
+capacitors as a common-centroid MIM array with dummies, the mirror as one
+interdigitated row of wide fingers in centroid order, interdigitated comparator
 pairs and loads with their chopper switches beside them, the retime cells
 beside the latch, and guard rings. `make layout` writes
 build/gds/fesga_core.gds and the LEF abstract build/lef/fesga_core.lef
