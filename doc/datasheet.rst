@@ -174,6 +174,8 @@ In that run every bench simulates the core, with its chopped comparators,
 from its extracted layout (Magic, capacitance only), and the bias, chopped
 op-amp, V-to-I converter and interpolator from their schematics. The run
 ended after 26.6 minutes with SIGNOFF PASS for fesga_core and for fesga.
+A clean-clone run of commit 92244a1, which changed only documents, took
+26.3 minutes with the same verdicts and every figure equal.
 The model's figures come from the model, model_sine and system benches of
 the sign-off run, which run their own blocks at each corner.
 
@@ -268,13 +270,14 @@ freq, state 1 - state 0, %             0.076      0.073      0.065      0.084   
 =====================================  =========  =========  =========  ============  =========
 
 The two states differ by the layout of the switches alone. The freq bench
-reads them 0.065 to 0.084 % apart, 17 to 20 ps of each half period, and
-the core bench alone 17 to 27 ps apart in t_d. The difference cancels in the count with the pattern
-(chop_multiple_count, Model). The first cut of the chopped comparator
-switched the gate of one output device between the drains through
-nfet_01v8 pass switches, which at ss_cold carried it only 40 mV above the
-trip level, and the extracted t_d reached 4.53 ns there
-(doc/notes/comparator_chopping.rst, doc/notes/core_layout_chopped_delay.rst).
+reads them 0.065 to 0.084 % apart, 17 to 20 ps of each half period, and the
+core bench alone 17 to 27 ps apart in t_d. The difference cancels in the
+count with the pattern (chop_multiple_count, Model). The first cut of the
+chopped comparator switched the gate of one output device between the drains
+through nfet_01v8 pass switches, which at ss_cold carried it only 40 mV
+above the trip level, and the extracted t_d reached 4.53 ns there
+(doc/notes/comparator_chopping.rst,
+doc/notes/core_layout_chopped_delay.rst).
 
 Noise
 -----
@@ -326,14 +329,15 @@ Sum, counts rms in 1 s                 1.95      1.57      1.99      2.36       
 White period jitter, ps rms            7.8       6.0       12.4      10.0          5.7
 =====================================  ========  ========  ========  ============  ========
 
-Chopping takes the comparators to 20 to 27 % of their unchopped share, and the mirror at four times its gate area lowers its input and legs
-by about 40 %. The count's noise estimate falls from 1.57 to 2.36 to 0.77
-to 1.03 counts rms in 1 s, which at the model's sensitivity is a resolution
-of 0.28 to 0.35 uT rms (Model, below). The budget is 20 nV/rtHz,
-0.7 counts rms and 6 ps, and 1 count is exceeded at ss_hot_rclow alone,
-where the oscillator runs fastest of the slow corners. The mirror input and
-legs, now mostly channel thermal noise, the chopped comparators and the
-gauge itself lead. Three attempts to go further are recorded in
+Chopping takes the comparators to 20 to 27 % of their unchopped share, and
+the mirror at four times its gate area lowers its input and legs by about 40
+%. The count's noise estimate falls from 1.57 to 2.36 to 0.77 to 1.03 counts
+rms in 1 s, which at the model's sensitivity is a resolution of 0.28 to 0.35
+uT rms (Model, below). The budget is 20 nV/rtHz, 0.7 counts rms and 6 ps,
+and 1 count is exceeded at ss_hot_rclow alone, where the oscillator runs
+fastest of the slow corners. The mirror input and legs, now mostly channel
+thermal noise, the chopped comparators and the gauge itself lead. Three
+attempts to go further are recorded in
 doc/notes/noise_chopped_comparators.rst. The white period jitter grew with
 the comparators' input switches and second output device, and misses its
 budget at every corner. Offset and noise are separate figures: the offset

@@ -109,6 +109,8 @@ otherwise idle machine took 26.6 minutes with SIGNOFF PASS for both
 configurations and all four planted faults caught. Its system run at
 ff_cold took 18.3 minutes, the rows ended at 22.1 minutes and the faults
 took 2.6 minutes after them. The sum of its run times was 198 minutes.
+The clean-clone run of commit 92244a1, which changed only documents, took
+26.3 minutes with the same verdicts and figures.
 
 4 Table
 -------

@@ -67,7 +67,7 @@ these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 60c7ee9, 26.6 minutes on 8 cores, SIGNOFF PASS |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 60c7ee9, 26.6 minutes on 8 cores, SIGNOFF PASS; commit 92244a1, documents only, gave every figure equal in 26.3 minutes |
 | core_delay in both chop states, area, drc, lvs, pex, lef, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, the first core before any chopping, with no wiring load on the core; not run again with the final core |
 
