@@ -336,12 +336,15 @@ rms in 1 s, which at the model's sensitivity is a resolution of 0.28 to 0.35
 uT rms (Model, below). The budget is 20 nV/rtHz, 0.7 counts rms and 6 ps,
 and 1 count is exceeded at ss_hot_rclow alone, where the oscillator runs
 fastest of the slow corners. The mirror input and legs, now mostly channel
-thermal noise, the chopped comparators and the gauge itself lead. Three
-attempts to go further are recorded in
-doc/notes/noise_chopped_comparators.rst. The white period jitter grew with
-the comparators' input switches and second output device, and misses its
-budget at every corner. Offset and noise are separate figures: the offset
-row is the model's zero-field count (Model, below).
+thermal noise, and the chopped comparators lead, ahead of the op-amp group
+and the gauge. Three attempts to go further are recorded in
+doc/notes/noise_chopped_comparators.rst. The white period jitter grew from
+5.7 to 12.4 ps to 7.0 to 15.3 ps and misses its budget at every corner. The
+ramp slope is unchanged, so the rise comes from the comparator's white floor
+and bandwidth, where the input switches, the second output device and the
+tail bias all changed, and which of them sets it is not traced. Offset and
+noise are separate figures: the offset row is the model's zero-field count
+(Model, below).
 
 Interpolator
 ------------

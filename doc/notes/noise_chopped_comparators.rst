@@ -45,8 +45,11 @@ At ss_hot_rclow the largest comparator devices are the loads xmn2 and xmn1
 (4.2) and the input switches (1.9 each). Of each chopped device the
 unchopped tail of every half gives a part, 6.7 % of its 8.6 kHz density at
 that corner, and the rest is its density near 330 kHz. The white period
-jitter grew with the input switches and the second output device, and
-still misses its 6 ps.
+jitter grew from 5.7 to 12.4 ps (run of 6f67fb3) and still misses its 6 ps.
+The ramp slope is unchanged, so the rise comes from the standalone
+comparator's white floor and noise bandwidth, where the input switches, the
+second output device and the tail bias from the larger mirror all changed.
+Which of them sets it is not traced.
 
 3 Attempts
 ----------

@@ -107,9 +107,10 @@ at vref_g to 9.1 to 15.6, and the mirror at four times its gate area
 24 nV/rtHz to 14 to 16 (sign-off runs of 6f67fb3 and 60c7ee9). The count's
 noise estimate is 0.77 to 1.03 counts rms in 1 s, a resolution of 0.28 to
 0.35 uT rms at the model's 2.50 to 3.09 counts/uT, against 1.57 to 2.36
-counts before. The mirror, now mostly channel thermal noise, the chopped
-comparators and the gauge itself lead, and 1 count is exceeded at
-ss_hot_rclow alone (three attempts in doc/notes/noise_chopped_comparators.rst).
+counts before. The mirror, now mostly channel thermal noise, and the
+chopped comparators lead, ahead of the op-amp group and the gauge. 1 count
+is exceeded at ss_hot_rclow alone (three attempts in
+doc/notes/noise_chopped_comparators.rst).
 `make chop-check` places a 10 mV square in phase with up_down between an
 input chopper and one gate, of the op-amp (`GROUP=opamp`) or of comparator
 A (`GROUP=comp`). It moves the system count by -9 and +5 without chopping
