@@ -18,11 +18,12 @@ import measure  # noqa: E402
 ROOT = Path.cwd()
 PARENTS = ["ip/fesga_vtoi.spice", "ip/fesga_osc.spice", "benches/gauge.spice"]
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__dfxtp_1"]
-SOURCES = ["rtl/fesga_ctrl.sv", "rtl/fesga_ctrl_cosim.sv"]
+SOURCES = ["rtl/fesga_clock_gate.sv", "rtl/fesga_ctrl.sv", "rtl/fesga_ctrl_cosim.sv"]
 
 # d_cosim takes its port lists most significant bit first
 DIN = ["spare", "dec2", "dec1", "dec0", "enable", "act_clk", "rst_n", "clk"]
-DOUT = (["chop"] + [f"tdc_d{c}_{j}" for c in (2, 1, 0) for j in range(7, -1, -1)]
+DOUT = (["tdc_pwr2", "tdc_pwr1", "tdc_pwr0", "chop"]
+        + [f"tdc_d{c}_{j}" for c in (2, 1, 0) for j in range(7, -1, -1)]
         + ["tdc_clr2", "tdc_clr1", "tdc_clr0", "tdc_arm2", "tdc_arm1", "tdc_arm0",
            "tdc_cal", "tdc_meas", "tdc_sync", "osc_dead", "overflow", "done", "valid",
            "up_down", "vf"]
@@ -30,6 +31,7 @@ DOUT = (["chop"] + [f"tdc_d{c}_{j}" for c in (2, 1, 0) for j in range(7, -1, -1)
 TDC_PINS = (["tdc_sync", "tdc_meas", "tdc_cal", "tdc_arm0", "tdc_arm1", "tdc_arm2",
              "tdc_clr0", "tdc_clr1", "tdc_clr2"]
             + [f"tdc_d{c}_{j}" for c in range(3) for j in range(8)])
+POWER_PINS = ["tdc_pwr0", "tdc_pwr1", "tdc_pwr2"]
 
 
 @dataclass
@@ -114,7 +116,8 @@ def deck(env, timing, rel_points, saved, rgauge=4000.0):
     tmax = float(os.environ.get("SIGNOFF_TMAX", TMAX))
     t = timing
     tdc_nets = " ".join(f"p_{name}" for name in TDC_PINS)
-    ties = "\n".join(f"r_{name} a_{name} p_{name} 500" for name in ["chop"] + TDC_PINS)
+    power_nets = " ".join(f"p_{name}" for name in POWER_PINS)
+    ties = "\n".join(f"r_{name} a_{name} p_{name} 500" for name in ["chop"] + TDC_PINS + POWER_PINS)
     saves = " ".join(f"v({name})" for name in saved)
     outputs = " ".join("o_" + name for name in DOUT)
     analog = " ".join("a_" + name for name in DOUT)
@@ -151,7 +154,7 @@ ract act_source act_clk 200
 vrel rel 0 pwl({pwl(rel_points)})
 xgauge g_force g_sense 0 rel gauge rnom={rgauge:g}
 
-xosc vdd 0 en p_chop vref_g vth g_force g_sense osc_out act_clk {tdc_nets} dec0 dec1 dec2 fesga_osc
+xosc vdd 0 en p_chop vref_g vth g_force g_sense osc_out act_clk {tdc_nets} dec0 dec1 dec2 {power_nets} fesga_osc
 
 * clock load of the controller
 xclkbuf osc_out 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_2

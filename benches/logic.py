@@ -14,8 +14,8 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 CASES = ROOT / "tests" / "cases" / "ctrl_cases.csv"
-BENCH = [ROOT / "rtl" / "fesga_ctrl.sv", ROOT / "tb" / "fesga_tdc_model.sv",
-         ROOT / "tb" / "tb_fesga_ctrl.sv"]
+BENCH = [ROOT / "rtl" / "fesga_clock_gate.sv", ROOT / "rtl" / "fesga_ctrl.sv",
+         ROOT / "tb" / "fesga_tdc_model.sv", ROOT / "tb" / "tb_fesga_ctrl.sv"]
 TOP = "tb_fesga_ctrl"
 RESET_CASE = "reset"
 CASE_MINUTES = 10

@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 
 * Block benches that do not run the controller hold every converter channel
-* discharged and steer the ramp current to its dump.
+* discharged and unpowered and steer the ramp current to its dump.
 
 .subckt osc_idle vdd vss en chop vref_g vth g_force g_sense osc_out act_clk
 rtie_lo vss lo 1k
@@ -14,5 +14,5 @@ xosc vdd vss en chop vref_g vth g_force g_sense osc_out act_clk
 + lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo
-+ dec0 dec1 dec2 fesga_osc
++ dec0 dec1 dec2 lo lo lo fesga_osc
 .ends osc_idle

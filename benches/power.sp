@@ -34,7 +34,8 @@ xgauge g_force g_sense 0 rel gauge rnom=4000
 
 * ---------------------------------------------------------------- oscillator
 * Interpolator lines as between two boundaries of a counting window:
-* channel 0 armed for the next ramp, no channel converting, act_clk low.
+* channel 0 armed and powered for the next ramp, the others unpowered, no
+* channel converting, act_clk low.
 rtie_lo 0 lo 1k
 rtie_hi vlogic hi 1k
 xdut   vdd 0 en chop vref_g vth g_force g_sense osc_out act_clk
@@ -42,7 +43,7 @@ xdut   vdd 0 en chop vref_g vth g_force g_sense osc_out act_clk
 + lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo
-+ dec0 dec1 dec2 fesga_osc
++ dec0 dec1 dec2 hi lo lo fesga_osc
 
 * ---------------------------------------------------------------- clock root of the controller
 xroot  osc_out 0 0 vlogic vlogic clk_root sky130_fd_sc_hd__clkbuf_4

@@ -11,7 +11,7 @@ FESGA_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export PLATFORM           = sky130hd
 export DESIGN_NAME        = fesga_ctrl
 export DESIGN_NICKNAME    = fesga_ctrl
-export VERILOG_FILES      = $(FESGA_ROOT)/rtl/fesga_ctrl.sv
+export VERILOG_FILES      = $(FESGA_ROOT)/rtl/fesga_clock_gate.sv $(FESGA_ROOT)/rtl/fesga_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FESGA_FLOW)/fesga_ctrl.sdc
 export FESGA_SDC          = $(FESGA_FLOW)/fesga_ctrl.sdc
@@ -32,6 +32,15 @@ export CORE_MARGIN      = 2
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
+
+# ---------------------------------------------------------------- clock tree
+# Most registers sit behind clock gates, so the free-running part of the tree
+# sets the controller's power. Small buffers, no dummy loads and no latency
+# balancing against the gated branches keep it short, and the hold repair
+# takes the skew that is left.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -no_insertion_delay -root_buf sky130_fd_sc_hd__clkbuf_4 \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
 export POST_CTS_TCL           = $(FESGA_FLOW)/post_cts.tcl
 
 # ---------------------------------------------------------------- legalisation

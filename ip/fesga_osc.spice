@@ -13,7 +13,7 @@
 + tdc_d0_0 tdc_d0_1 tdc_d0_2 tdc_d0_3 tdc_d0_4 tdc_d0_5 tdc_d0_6 tdc_d0_7
 + tdc_d1_0 tdc_d1_1 tdc_d1_2 tdc_d1_3 tdc_d1_4 tdc_d1_5 tdc_d1_6 tdc_d1_7
 + tdc_d2_0 tdc_d2_1 tdc_d2_2 tdc_d2_3 tdc_d2_4 tdc_d2_5 tdc_d2_6 tdc_d2_7
-+ tdc_dec0 tdc_dec1 tdc_dec2
++ tdc_dec0 tdc_dec1 tdc_dec2 tdc_pwr0 tdc_pwr1 tdc_pwr2
 
 xbias vdd vss en nbias fesga_bias
 xvtoi vdd vss en chop nbias vref_g g_sense g_force idrain fesga_vtoi
@@ -23,6 +23,6 @@ xtdc  vdd vss en iramp osc_out act_clk
 + tdc_d0_0 tdc_d0_1 tdc_d0_2 tdc_d0_3 tdc_d0_4 tdc_d0_5 tdc_d0_6 tdc_d0_7
 + tdc_d1_0 tdc_d1_1 tdc_d1_2 tdc_d1_3 tdc_d1_4 tdc_d1_5 tdc_d1_6 tdc_d1_7
 + tdc_d2_0 tdc_d2_1 tdc_d2_2 tdc_d2_3 tdc_d2_4 tdc_d2_5 tdc_d2_6 tdc_d2_7
-+ tdc_dec0 tdc_dec1 tdc_dec2 fesga_tdc
++ tdc_dec0 tdc_dec1 tdc_dec2 tdc_pwr0 tdc_pwr1 tdc_pwr2 fesga_tdc
 
 .ends fesga_osc

@@ -46,11 +46,12 @@ xpc y c n2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=
 * evaluates while clk is low. The preamplifier divides the latch offset by
 * its gain. Its outputs fall as its inputs rise, so they reach the latch
 * crossed. The reference input is vss, so the channel needs no reference
-* voltage.
-.subckt fesga_tdc_comp inp inn clk dec vdd vss
+* voltage. The preamplifier draws current only while pwrb is low.
+.subckt fesga_tdc_comp inp inn clk dec pwrb vdd vss
 
 * preamplifier
-xrt   vdd  ptail vss        sky130_fd_pr__res_high_po   w=0.35 l=75                                      $ about 10 uA for the pair at tt
+xpw   rtop pwrb  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ under 2 kOhm on, against about 70 kOhm of xrt
+xrt   rtop ptail vss        sky130_fd_pr__res_high_po   w=0.35 l=75                                      $ about 10 uA for the pair at tt
 xpa1  a1   inp   ptail ptail sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um2 holds pair mismatch near 3 mV
 xpa2  a2   inn   ptail ptail sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpa1
 xrl1  a1   vss   vss        sky130_fd_pr__res_high_po   w=0.35 l=60                                      $ sets gain and a latch input near 0.3 V
@@ -83,7 +84,7 @@ xs2   o2   dec   decb  vdd   vss fesga_tdc_nor2
 * reference. The pedestal capacitor lifts the plate by 28 codes when clr
 * falls, which keeps four sigma of the comparator offset inside the range
 * while a full period still fits below code 255.
-.subckt fesga_tdc_channel vdd vss iramp ron clr clk dec d0 d1 d2 d3 d4 d5 d6 d7
+.subckt fesga_tdc_channel vdd vss iramp ron clr clk dec pwrb d0 d1 d2 d3 d4 d5 d6 d7
 
 * ramp steering and clear
 xsteer top  ron iramp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,7 +114,7 @@ xb5 d5 b5 vdd vss fesga_tdc_inv wn=0.84 wp=1.68
 xb6 d6 b6 vdd vss fesga_tdc_inv wn=1.68 wp=3.36
 xb7 d7 b7 vdd vss fesga_tdc_inv wn=1.68 wp=3.36              $ 0.7 pF settles within 2 ns
 
-xcomp top vss clk dec vdd vss fesga_tdc_comp
+xcomp top vss clk dec pwrb vdd vss fesga_tdc_comp
 .ends fesga_tdc_channel
 
 * ---------------------------------------------------------------- interpolator
@@ -122,7 +123,7 @@ xcomp top vss clk dec vdd vss fesga_tdc_comp
 + tdc_d0_0 tdc_d0_1 tdc_d0_2 tdc_d0_3 tdc_d0_4 tdc_d0_5 tdc_d0_6 tdc_d0_7
 + tdc_d1_0 tdc_d1_1 tdc_d1_2 tdc_d1_3 tdc_d1_4 tdc_d1_5 tdc_d1_6 tdc_d1_7
 + tdc_d2_0 tdc_d2_1 tdc_d2_2 tdc_d2_3 tdc_d2_4 tdc_d2_5 tdc_d2_6 tdc_d2_7
-+ tdc_dec0 tdc_dec1 tdc_dec2
++ tdc_dec0 tdc_dec1 tdc_dec2 tdc_pwr0 tdc_pwr1 tdc_pwr2
 
 * ramp window
 * The measurement ramp runs from the raw falling act_clk edge until the first
@@ -147,15 +148,25 @@ xr2 ron2b ron2 vdd vss fesga_tdc_inv wn=0.84 wp=1.68
 xdmp ron0 ron1 ron2 dump vdd vss fesga_tdc_nor3
 xdump iramp dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* comparator clock, held in reset while en is low
+* channel power, off while en is low
+xpn0 tdc_pwr0 en pwrb0 vdd vss fesga_tdc_nand2
+xpn1 tdc_pwr1 en pwrb1 vdd vss fesga_tdc_nand2
+xpn2 tdc_pwr2 en pwrb2 vdd vss fesga_tdc_nand2
+xpi0 pwrb0 pwr0 vdd vss fesga_tdc_inv
+xpi1 pwrb1 pwr1 vdd vss fesga_tdc_inv
+xpi2 pwrb2 pwr2 vdd vss fesga_tdc_inv
+
+* comparator clocks, held in reset while the channel is off
 xoscb osc_out oscb vdd vss fesga_tdc_inv
-xck   oscb en clk vdd vss fesga_tdc_nand2
+xck0  oscb pwr0 clk0 vdd vss fesga_tdc_nand2
+xck1  oscb pwr1 clk1 vdd vss fesga_tdc_nand2
+xck2  oscb pwr2 clk2 vdd vss fesga_tdc_nand2
 
 * channels
-xch0 vdd vss iramp ron0 tdc_clr0 clk tdc_dec0
+xch0 vdd vss iramp ron0 tdc_clr0 clk0 tdc_dec0 pwrb0
 + tdc_d0_0 tdc_d0_1 tdc_d0_2 tdc_d0_3 tdc_d0_4 tdc_d0_5 tdc_d0_6 tdc_d0_7 fesga_tdc_channel
-xch1 vdd vss iramp ron1 tdc_clr1 clk tdc_dec1
+xch1 vdd vss iramp ron1 tdc_clr1 clk1 tdc_dec1 pwrb1
 + tdc_d1_0 tdc_d1_1 tdc_d1_2 tdc_d1_3 tdc_d1_4 tdc_d1_5 tdc_d1_6 tdc_d1_7 fesga_tdc_channel
-xch2 vdd vss iramp ron2 tdc_clr2 clk tdc_dec2
+xch2 vdd vss iramp ron2 tdc_clr2 clk2 tdc_dec2 pwrb2
 + tdc_d2_0 tdc_d2_1 tdc_d2_2 tdc_d2_3 tdc_d2_4 tdc_d2_5 tdc_d2_6 tdc_d2_7 fesga_tdc_channel
 .ends fesga_tdc

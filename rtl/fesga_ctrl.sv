@@ -19,6 +19,7 @@ module fesga_ctrl #(
   output logic [2:0]         tdc_arm,
   output logic [2:0]         tdc_clr,
   output logic [23:0]        tdc_dac,
+  output logic [2:0]         tdc_pwr,
   output logic               vf,
   output logic               up_down,
   output logic               chop,
@@ -95,11 +96,9 @@ module fesga_ctrl #(
     if (!reset_clk_n) begin
       {act_sync3, act_sync2, act_sync1}          <= 3'b000;
       {enable_last, enable_sync2, enable_sync1} <= 3'b000;
-      act_filled                                 <= 3'b000;
     end else begin
       {act_sync3, act_sync2, act_sync1}          <= {act_sync2, act_sync1, act_clk};
       {enable_last, enable_sync2, enable_sync1} <= {enable_sync2, enable_sync1, enable};
-      act_filled                                 <= {act_filled[1:0], 1'b1};
     end
 
   assign tdc_sync = act_sync1;
@@ -113,14 +112,40 @@ module fesga_ctrl #(
   assign enable_rise =  enable_sync2 & ~enable_last;
 
   // --------------------------------------------------------------------------
+  // Clock gates
+  // --------------------------------------------------------------------------
+
+  // Every register group below is written so that it also works on the free
+  // clock. Its gate opens on every cycle in which one of its registers can
+  // change, so the gates save power and change no cycle. Only the
+  // synchronisers, the low bits of the edge and watchdog counters, the chop
+  // count and the oscillator watch's echo run on clk.
+  logic clk_boundary, clk_half, clk_idle, clk_pairs;
+  logic clk_channels, clk_divider, clk_sequence;
+  logic boundary_enable, half_enable, idle_enable, pairs_enable;
+  logic channels_enable, divider_enable, sequence_enable;
+
+  fesga_clock_gate gate_boundary (.clk(clk), .enable(boundary_enable), .gated(clk_boundary));
+  fesga_clock_gate gate_half     (.clk(clk), .enable(half_enable),     .gated(clk_half));
+  fesga_clock_gate gate_idle     (.clk(clk), .enable(idle_enable),     .gated(clk_idle));
+  fesga_clock_gate gate_pairs    (.clk(clk), .enable(pairs_enable),    .gated(clk_pairs));
+  fesga_clock_gate gate_channels (.clk(clk), .enable(channels_enable), .gated(clk_channels));
+  fesga_clock_gate gate_divider  (.clk(clk), .enable(divider_enable),  .gated(clk_divider));
+  fesga_clock_gate gate_sequence (.clk(clk), .enable(sequence_enable), .gated(clk_sequence));
+
+  // --------------------------------------------------------------------------
   // Drive and quadrature
   // --------------------------------------------------------------------------
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  assign boundary_enable = act_rise | act_fall | ~act_filled[2];
+
+  always_ff @(posedge clk_boundary or negedge reset_clk_n)
     if (!reset_clk_n) begin
-      vf      <= 1'b0;
-      up_down <= 1'b0;
+      act_filled <= 3'b000;
+      vf         <= 1'b0;
+      up_down    <= 1'b0;
     end else begin
+      act_filled <= {act_filled[1:0], 1'b1};
       if (act_rise) vf      <= ~vf;
       if (act_fall) up_down <= vf;
     end
@@ -133,16 +158,29 @@ module fesga_ctrl #(
   logic [HALF_WIDTH-1:0] half_ended;
   logic [HALF_WIDTH-1:0] half_last;
   logic [1:0]            falls_seen;
+  logic [3:0]            half_low;
+  logic [HALF_WIDTH-5:0] half_high;
+  logic                  half_carry;
 
+  assign half_edges = {half_high, half_low};
   assign half_ended = half_edges + 1'b1;
+  assign half_carry = (half_low == 4'hf);
 
+  // The low bits count every edge and the high bits take only their carries.
   always_ff @(posedge clk or negedge reset_clk_n)
-    if (!reset_clk_n)  half_edges <= '0;
-    else if (act_fall) half_edges <= '0;
-    else               half_edges <= half_edges + 1'b1;
+    if (!reset_clk_n)  half_low <= '0;
+    else if (act_fall) half_low <= '0;
+    else               half_low <= half_low + 1'b1;
+
+  assign half_enable = act_fall | half_carry;
+
+  always_ff @(posedge clk_half or negedge reset_clk_n)
+    if (!reset_clk_n)    half_high <= '0;
+    else if (act_fall)   half_high <= '0;
+    else if (half_carry) half_high <= half_high + 1'b1;
 
   // Halves are kept from reset on, whether a window is open or not.
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(posedge clk_boundary or negedge reset_clk_n)
     if (!reset_clk_n) begin
       half_last  <= '0;
       falls_seen <= 2'd0;
@@ -158,7 +196,10 @@ module fesga_ctrl #(
   logic [2:0] start_convert, start_clear, hold_clear;
   logic [2:0] convert_done;
   logic [2:0] channel_busy;
+  logic [2:0] channel_active;
   logic [7:0] channel_code [3];
+
+  assign channels_enable = |channel_active;
 
   for (genvar c = 0; c < 3; c++) begin : g_channel
     logic [2:0] bit_index;
@@ -173,7 +214,11 @@ module fesga_ctrl #(
     assign tdc_dac[8*c +: 8] = dac;
     assign channel_busy[c]   = tdc_clr[c] | converting;
 
-    always_ff @(posedge clk or negedge reset_clk_n)
+    // A channel held clear with its timer run out waits for a start.
+    assign channel_active[c] = start_clear[c] | start_convert[c] | converting | convert_done[c]
+                             | (tdc_clr[c] & ((clear_timer != 0) | ~hold_clear[c]));
+
+    always_ff @(posedge clk_channels or negedge reset_clk_n)
       if (!reset_clk_n) begin
         tdc_clr[c]      <= 1'b1;
         clear_timer     <= 2'(CLEAR_CLOCKS - 1);
@@ -233,6 +278,9 @@ module fesga_ctrl #(
   logic [2:0] gain_waiting;        // one-period conversions still running
   logic [2:0] dividing;
 
+  // The dividers run only during the calibration.
+  assign divider_enable = |(convert_done & gain_waiting) | (|dividing);
+
   // one sequential divider a channel for 2^20 / G
   for (genvar c = 0; c < 3; c++) begin : g_divider
     logic signed [8:0]      gain_measured;
@@ -255,7 +303,7 @@ module fesga_ctrl #(
 
     // With G of at least 64 the top six quotient bits are zero, so the
     // division starts with the remainder 2^5 that those steps would leave.
-    always_ff @(posedge clk or negedge reset_clk_n)
+    always_ff @(posedge clk_divider or negedge reset_clk_n)
       if (!reset_clk_n) begin
         dividing[c]   <= 1'b0;
         step_count    <= '0;
@@ -309,14 +357,48 @@ module fesga_ctrl #(
                         && act_fall && channel_busy[pointer_next];
   assign window_abort = watchdog_fire || collision;
 
+  logic       idle_restart;
+  logic [3:0] idle_low;
+  logic [7:0] idle_high;
+
+  assign idle_clocks  = {idle_high, idle_low};
+  assign idle_restart = !window_open || act_rise || act_fall;
+
   always_ff @(posedge clk or negedge reset_clk_n)
-    if (!reset_clk_n)                              idle_clocks <= '0;
-    else if (!window_open || act_rise || act_fall) idle_clocks <= '0;
-    else                                           idle_clocks <= idle_clocks + 1'b1;
+    if (!reset_clk_n)      idle_low <= '0;
+    else if (idle_restart) idle_low <= '0;
+    else                   idle_low <= idle_low + 1'b1;
+
+  assign idle_enable = idle_restart ? (idle_high != '0) : (idle_low == 4'hf);
+
+  always_ff @(posedge clk_idle or negedge reset_clk_n)
+    if (!reset_clk_n)            idle_high <= '0;
+    else if (idle_restart)       idle_high <= '0;
+    else if (idle_low == 4'hf)   idle_high <= idle_high + 1'b1;
 
   logic final_latched;
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  // Outside COUNT every comparator preamplifier is powered. In COUNT a channel
+  // is powered from its arming, a whole half before its ramp, until its clear
+  // after the conversion has ended, and tdc_pwr follows one clock later. The
+  // pedestal therefore lands on the top plate with the preamplifier's input
+  // pair biased, as in the calibration.
+  logic [2:0] channel_power;
+
+  assign channel_power = (state == COUNT) ? (tdc_arm | start_convert | channel_busy) : 3'b111;
+
+  // The sequencer, the boundary pipeline and the accumulator act on act_clk
+  // falls, finished conversions and the pulses that follow them. In COUNT and
+  // IDLE nothing else moves them.
+  logic stage0_valid, stage1_valid, stage2_valid;
+
+  assign sequence_enable = (state != IDLE && state != COUNT) || enable_rise || act_fall
+                           || window_abort || (|convert_done) || (|start_convert)
+                           || (|start_clear) || stage0_valid || stage1_valid
+                           || stage2_valid || valid || final_latched
+                           || (tdc_pwr != channel_power);
+
+  always_ff @(posedge clk_sequence or negedge reset_clk_n)
     if (!reset_clk_n) begin
       state         <= IDLE;
       calibrating   <= 2'd0;
@@ -325,6 +407,7 @@ module fesga_ctrl #(
       tdc_meas      <= 1'b0;
       tdc_cal       <= 1'b0;
       tdc_arm       <= 3'b000;
+      tdc_pwr       <= 3'b111;
       start_convert <= 3'b000;
       start_clear   <= 3'b000;
       hold_clear    <= 3'b111;
@@ -341,6 +424,7 @@ module fesga_ctrl #(
     end else begin
       start_convert <= 3'b000;
       start_clear   <= 3'b000;
+      tdc_pwr       <= channel_power;
 
       if (window_abort) begin
         state       <= IDLE;
@@ -507,36 +591,49 @@ module fesga_ctrl #(
   logic [HALF_WIDTH-1:0] window_pairs;
   logic [HALF_WIDTH-1:0] pairs_left;
 
+  logic pair_ends;
+
   assign boundary_clock = act_fall && (state == FIRST_WAIT || state == COUNT);
+  assign pair_ends      = (pairs_left != '0) && (chop_count == CHOP_WIDTH'(CHOP_EDGES - 1)) && chop;
 
   // Every boundary clock restarts the pattern from state 0, so every half
   // runs the same pattern and ends in state 0 even when it drifts short.
   always_ff @(posedge clk or negedge reset_clk_n)
     if (!reset_clk_n) begin
-      chop         <= 1'b0;
-      chop_count   <= '0;
-      window_pairs <= '0;
-      pairs_left   <= '0;
+      chop       <= 1'b0;
+      chop_count <= '0;
     end else if (window_abort) begin
       chop       <= 1'b0;
-      pairs_left <= '0;
     end else if (boundary_clock) begin
       chop       <= 1'b0;
       chop_count <= '0;
+    end else if (pairs_left != '0) begin
+      if (chop_count == CHOP_WIDTH'(CHOP_EDGES - 1)) begin
+        chop       <= ~chop;
+        chop_count <= '0;
+      end else begin
+        chop_count <= chop_count + 1'b1;
+      end
+    end
+
+  // The pair count moves at boundaries and once a chop pair.
+  assign pairs_enable = window_abort | boundary_clock | pair_ends;
+
+  always_ff @(posedge clk_pairs or negedge reset_clk_n)
+    if (!reset_clk_n) begin
+      window_pairs <= '0;
+      pairs_left   <= '0;
+    end else if (window_abort) begin
+      pairs_left <= '0;
+    end else if (boundary_clock) begin
       if (state == FIRST_WAIT) begin
         window_pairs <= pairs_fit;
         pairs_left   <= pairs_fit;
       end else begin
         pairs_left   <= boundary_final ? '0 : window_pairs;
       end
-    end else if (pairs_left != '0) begin
-      if (chop_count == CHOP_WIDTH'(CHOP_EDGES - 1)) begin
-        chop       <= ~chop;
-        chop_count <= '0;
-        if (chop) pairs_left <= pairs_left - 1'b1;
-      end else begin
-        chop_count <= chop_count + 1'b1;
-      end
+    end else if (pair_ends) begin
+      pairs_left <= pairs_left - 1'b1;
     end
 
   // --------------------------------------------------------------------------
@@ -557,14 +654,13 @@ module fesga_ctrl #(
   end
 
   // code less pedestal
-  logic                   stage0_valid;
   logic [1:0]             stage0_tag;
   logic                   stage0_final;
   logic [HALF_WIDTH-1:0]  stage0_edges;
   logic signed [8:0]      code_delta;
   logic [RECIP_WIDTH-1:0] stage0_reciprocal;
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(posedge clk_sequence or negedge reset_clk_n)
     if (!reset_clk_n) begin
       stage0_valid      <= 1'b0;
       stage0_tag        <= TAG_START;
@@ -584,13 +680,12 @@ module fesga_ctrl #(
     end
 
   // fraction times reciprocal gain
-  logic                          stage1_valid;
   logic [1:0]                    stage1_tag;
   logic                          stage1_final;
   logic [HALF_WIDTH-1:0]         stage1_edges;
   logic signed [RECIP_WIDTH+9:0] product;
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(posedge clk_sequence or negedge reset_clk_n)
     if (!reset_clk_n) begin
       stage1_valid <= 1'b0;
       stage1_tag   <= TAG_START;
@@ -613,7 +708,6 @@ module fesga_ctrl #(
   logic signed [RECIP_WIDTH+9:0]  product_scaled;
   logic signed [PHASE_WIDTH-1:0]  phase;
   logic signed [PHASE_WIDTH-1:0]  phase_last;
-  logic                           stage2_valid;
   logic [1:0]                     stage2_tag;
   logic                           stage2_final;
   logic signed [CYCLE_WIDTH-1:0]  cycles;
@@ -627,7 +721,7 @@ module fesga_ctrl #(
                : (product_scaled < PHASE_LOW)  ? PHASE_WIDTH'(PHASE_LOW)
                : PHASE_WIDTH'(product_scaled);
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(posedge clk_sequence or negedge reset_clk_n)
     if (!reset_clk_n) begin
       stage2_valid <= 1'b0;
       stage2_tag   <= TAG_START;
@@ -655,7 +749,7 @@ module fesga_ctrl #(
   assign closing_sum = accumulator + cycles_wide;
   assign rounded     = (closing_sum + (ACC_WIDTH'(1) <<< FRACTION)) >>> (FRACTION + 1);
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(posedge clk_sequence or negedge reset_clk_n)
     if (!reset_clk_n) begin
       accumulator   <= '0;
       result        <= '0;

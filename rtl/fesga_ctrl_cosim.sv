@@ -32,14 +32,15 @@
 //   dout    30:28     tdc_clr[2:0]
 //   dout    54:31     tdc_dac[23:0]
 //   dout    55        chop
+//   dout    58:56     tdc_pwr[2:0]
 //
-// dout_high holds dout[55:32] and dout_low holds dout[31:0].
+// dout_high holds dout[58:32] and dout_low holds dout[31:0].
 
 module fesga_ctrl_cosim #(
   parameter int CHOP_EDGES = 32
 ) (
   input  logic [7:0]  din,
-  output logic [23:0] dout_high,
+  output logic [26:0] dout_high,
   output logic [31:0] dout_low
 );
 
@@ -48,6 +49,7 @@ module fesga_ctrl_cosim #(
   logic        tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]  tdc_arm, tdc_clr;
   logic [23:0] tdc_dac;
+  logic [2:0]  tdc_pwr;
 
   fesga_ctrl #(.CHOP_EDGES(CHOP_EDGES)) ctrl (
     .clk      (din[0]),
@@ -61,6 +63,7 @@ module fesga_ctrl_cosim #(
     .tdc_arm  (tdc_arm),
     .tdc_clr  (tdc_clr),
     .tdc_dac  (tdc_dac),
+    .tdc_pwr  (tdc_pwr),
     .vf       (vf),
     .up_down  (up_down),
     .chop     (chop),
@@ -71,10 +74,10 @@ module fesga_ctrl_cosim #(
     .osc_dead (osc_dead)
   );
 
-  logic [55:0] dout;
+  logic [58:0] dout;
 
   assign {dout_high, dout_low} = dout;
-  assign dout = {chop, tdc_dac, tdc_clr, tdc_arm, tdc_cal, tdc_meas, tdc_sync,
+  assign dout = {tdc_pwr, chop, tdc_dac, tdc_clr, tdc_arm, tdc_cal, tdc_meas, tdc_sync,
                  osc_dead, overflow, done, valid, up_down, vf, result};
 
 endmodule

@@ -13,6 +13,7 @@ module fesga_tdc_model #(
   parameter real PEDESTAL_1   = 25.62,
   parameter real PEDESTAL_2   = 31.05,
   parameter real STOP_DELAY   = 0.3,
+  parameter real POWER_SETTLE = 100.0,
   parameter int  REPORT_LIMIT = 10
 ) (
   input  logic        clk,
@@ -23,6 +24,7 @@ module fesga_tdc_model #(
   input  logic [2:0]  tdc_arm,
   input  logic [2:0]  tdc_clr,
   input  logic [23:0] tdc_dac,
+  input  logic [2:0]  tdc_pwr,
   input  real         period,
   input  logic        frozen,
   output logic [2:0]  tdc_dec,
@@ -122,6 +124,15 @@ module fesga_tdc_model #(
     assign ramp_on = tdc_arm[c] & (window | tdc_cal);
     assign dac     = tdc_dac[8*c +: 8];
 
+    // The preamplifier must have settled before the ramp and every decision.
+    real power_rise = 0.0;
+
+    always @(posedge tdc_pwr[c]) power_rise = $realtime;
+
+    function automatic logic settled();
+      return tdc_pwr[c] === 1'b1 && $realtime - power_rise >= POWER_SETTLE;
+    endfunction
+
     initial begin
       value      = 0.0;
       ramping    = 1'b0;
@@ -137,6 +148,7 @@ module fesga_tdc_model #(
       if (converted)               violation($sformatf("channel %0d ramped without a clear", c));
       if (dac != 8'h00)            violation($sformatf("channel %0d ramped with its DAC set", c));
       if ($countones(tdc_arm) > 1) violation("more than one channel armed");
+      if (!settled())              violation($sformatf("channel %0d ramped unpowered or unsettled", c));
     end
 
     always @(negedge ramp_on)
@@ -158,6 +170,8 @@ module fesga_tdc_model #(
       if ((tdc_clr[c] === 1'b1 || ramp_on === 1'b1) && dac != 8'h00)
         violation($sformatf("channel %0d DAC set during clear or ramp", c));
       if (dac != 8'h00) converted = 1'b1;
+      if (dac != 8'h00 && !settled())
+        violation($sformatf("channel %0d decided unpowered or unsettled", c));
       tdc_dec[c] <= (value - real'(dac)) > 0.0;
     end
   end

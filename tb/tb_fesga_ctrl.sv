@@ -36,6 +36,7 @@ module tb_fesga_ctrl #(
   logic        tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]  tdc_arm, tdc_clr;
   logic [23:0] tdc_dac;
+  logic [2:0]  tdc_pwr;
   logic        vf, up_down, chop, valid, done, overflow, osc_dead;
   logic signed [15:0] result;
   real         period;
@@ -151,7 +152,7 @@ module tb_fesga_ctrl #(
 
   function automatic logic outputs_unknown();
     // Reduction XOR is unknown exactly when some bit is x or z
-    return (^{tdc_sync, tdc_meas, tdc_cal, tdc_arm, tdc_clr, tdc_dac,
+    return (^{tdc_sync, tdc_meas, tdc_cal, tdc_arm, tdc_clr, tdc_dac, tdc_pwr,
               vf, up_down, chop, result, valid, done, overflow, osc_dead}) === 1'bx;
   endfunction
 

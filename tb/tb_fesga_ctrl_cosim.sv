@@ -11,11 +11,11 @@ module tb_fesga_ctrl_cosim;
   parameter int CHOP_EDGES = 1;
 
   logic [7:0]  din = 8'h00;
-  logic [55:0] dout;
+  logic [58:0] dout;
 
   fesga_ctrl_cosim #(.CHOP_EDGES(CHOP_EDGES)) wrapper (
     .din       (din),
-    .dout_high (dout[55:32]),
+    .dout_high (dout[58:32]),
     .dout_low  (dout[31:0])
   );
 
@@ -23,6 +23,7 @@ module tb_fesga_ctrl_cosim;
   logic               tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]         tdc_arm, tdc_clr;
   logic [23:0]        tdc_dac;
+  logic [2:0]         tdc_pwr;
   logic               vf, up_down, chop, valid, done, overflow, osc_dead;
   logic signed [15:0] result;
 
@@ -38,6 +39,7 @@ module tb_fesga_ctrl_cosim;
     .tdc_arm  (tdc_arm),
     .tdc_clr  (tdc_clr),
     .tdc_dac  (tdc_dac),
+    .tdc_pwr  (tdc_pwr),
     .vf       (vf),
     .up_down  (up_down),
     .chop     (chop),
@@ -69,6 +71,7 @@ module tb_fesga_ctrl_cosim;
     if (dout[30:28] !== tdc_clr)  mismatches++;
     if (dout[54:31] !== tdc_dac)  mismatches++;
     if (dout[55]    !== chop)     mismatches++;
+    if (dout[58:56] !== tdc_pwr)  mismatches++;
   end
 
   // a bit that never moves would pass the map

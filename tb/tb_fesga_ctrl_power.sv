@@ -29,6 +29,7 @@ module tb_fesga_ctrl_power;
   logic        tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]  tdc_arm, tdc_clr;
   logic [23:0] tdc_dac;
+  logic [2:0]  tdc_pwr;
   logic        vf, up_down, chop, valid, done, overflow, osc_dead;
   logic signed [15:0] result;
   real         period;
@@ -133,8 +134,8 @@ module tb_fesga_ctrl_power;
 
   always @(negedge clk)
     if (trace != 0)
-      $fdisplay(trace, "%0t %b %b %b %b %b %h %b %b %b %h %b %b %b %b", $realtime,
-                tdc_sync, tdc_meas, tdc_cal, tdc_arm, tdc_clr, tdc_dac,
+      $fdisplay(trace, "%0t %b %b %b %b %b %h %b %b %b %b %h %b %b %b %b", $realtime,
+                tdc_sync, tdc_meas, tdc_cal, tdc_arm, tdc_clr, tdc_dac, tdc_pwr,
                 vf, up_down, chop, result, valid, done, overflow, osc_dead);
 
 endmodule

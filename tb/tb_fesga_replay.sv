@@ -35,6 +35,7 @@ module tb_fesga_replay #(
   logic        tdc_sync, tdc_meas, tdc_cal;
   logic [2:0]  tdc_arm, tdc_clr;
   logic [23:0] tdc_dac;
+  logic [2:0]  tdc_pwr;
   logic        vf, up_down, chop, valid, done, overflow, osc_dead;
   logic signed [15:0] result;
   real         period;

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 
-CONTROLLER = [ROOT / "rtl" / "fesga_ctrl.sv"]
+CONTROLLER = [ROOT / "rtl" / "fesga_clock_gate.sv", ROOT / "rtl" / "fesga_ctrl.sv"]
 BENCH = CONTROLLER + [ROOT / "tb" / "fesga_tdc_model.sv", ROOT / "tb" / "tb_fesga_ctrl.sv"]
 WRAPPER = [ROOT / "rtl" / "fesga_ctrl_cosim.sv"] + CONTROLLER
 WRAPPER_BENCH = WRAPPER + [ROOT / "tb" / "tb_fesga_ctrl_cosim.sv"]
@@ -102,3 +102,41 @@ def test_wrapper_bit_map(tmp_path):
     assert int(found["samples"]) > 0
     assert int(found["mismatches"]) == 0
     assert int(found["chop_toggles"]) > 0
+
+
+# ----------------------------------------------------------------------------
+# Clock gates
+# ----------------------------------------------------------------------------
+
+POWER_BENCH = [ROOT / "tb" / "fesga_tdc_model.sv", ROOT / "tb" / "tb_fesga_ctrl_power.sv"]
+GATE_OPEN = ROOT / "tests" / "cases" / "fesga_clock_gate_open.sv"
+
+
+@pytest.fixture(scope="module")
+def power_images(tmp_path_factory):
+    """The power bench around the gated controller and around one with every gate open."""
+    folder = tmp_path_factory.mktemp("gates")
+    gated = compile_bench(CONTROLLER + POWER_BENCH, folder / "gated.vvp")
+    opened = compile_bench([GATE_OPEN, ROOT / "rtl" / "fesga_ctrl.sv"] + POWER_BENCH,
+                           folder / "open.vvp")
+    return folder, gated, opened
+
+
+# product timing, the system bench's 500 ns halves at 17 and 40 MHz, and halves
+# too short for the converters, which close the window with an abort
+@pytest.mark.parametrize("arguments", [
+    ["+clock_ns=51.07", "+periods=2"],
+    ["+clock_ns=58.82", "+actuation_ns=500", "+periods=20"],
+    ["+clock_ns=25.0", "+actuation_ns=500", "+periods=20"],
+    ["+clock_ns=58.82", "+actuation_ns=250", "+periods=6"],
+], ids=["product", "system_17mhz", "system_40mhz", "too_fast"])
+def test_gates_change_no_output(power_images, arguments):
+    """Every output at every clock is the same with the gates open."""
+    folder, gated, opened = power_images
+    traces = []
+    for name, image in (("gated", gated), ("open", opened)):
+        trace = folder / f"{name}_{arguments[1][1:].replace('=', '_')}.txt"
+        simulate(image, arguments + [f"+trace={trace}", f"+dump={folder / 'unused.vcd'}"])
+        traces.append(trace.read_text().splitlines())
+    assert len(traces[0]) > 100
+    assert traces[0] == traces[1]

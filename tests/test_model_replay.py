@@ -17,8 +17,8 @@ import figures
 import replay
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "fesga_ctrl.sv", ROOT / "tb" / "fesga_tdc_model.sv",
-           ROOT / "tb" / "tb_fesga_replay.sv"]
+SOURCES = [ROOT / "rtl" / "fesga_clock_gate.sv", ROOT / "rtl" / "fesga_ctrl.sv",
+           ROOT / "tb" / "fesga_tdc_model.sv", ROOT / "tb" / "tb_fesga_replay.sv"]
 INTERPOLATOR = ROOT / "tb" / "fesga_tdc_model.sv"
 RECORD = ROOT / "tests" / "cases" / "model_params_tt.json"
 
