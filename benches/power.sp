@@ -15,7 +15,8 @@ vdd    vdd    0   {vdd}
 vlogic vlogic 0   {vdd}
 
 * ---------------------------------------------------------------- inputs
-ven    en_src 0   pulse(0 {vdd} 20n 1n 1n 10u 20u)
+* en falls at 0.8 us, and the last 0.1 us gives the power-down current.
+ven    en_src 0   pulse(0 {vdd} 20n 1n 1n 780n 2u)
 xen    en_src 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 vchop  chop_src 0 0
 xchop  chop_src 0 0 vlogic vlogic chop sky130_fd_sc_hd__buf_2
@@ -55,7 +56,7 @@ set wr_vecnames
 save osc_out vdd#branch vref#branch vths#branch
 option klu
 option trtol=1
-tran 20p 0.8u 0 1n
+tran 20p 1u 0 1n
 rusage tranpoints trantime
 
 let isupply = -vdd#branch

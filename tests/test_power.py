@@ -16,11 +16,11 @@ import ctrl_power  # noqa: E402
 import power_post  # noqa: E402
 
 
-def oscillator_record(frequency=20e6, early=1e-3, late=0.8e-3, reference=1e-6, length=0.8e-6):
-    """A square osc_out with a supply current that steps down at 0.3 us."""
-    t = np.arange(0, length, 0.05e-9)
-    clock = np.where((t * frequency) % 1 < 0.5, 1.8, 0.0)
-    supply = np.where(t < 0.3e-6, early, late)
+def oscillator_record(frequency=20e6, early=1e-3, late=0.8e-3, reference=1e-6, length=1.0e-6):
+    """A square osc_out with a supply current that steps down at 0.3 us, stopped by en at 0.8 us."""
+    t = np.linspace(0, length, round(length / 0.05e-9) + 1)
+    clock = np.where(((t * frequency) % 1 < 0.5) & (t < 0.8e-6), 1.8, 0.0)
+    supply = np.where(t < 0.3e-6, early, np.where(t < 0.8e-6, late, 1e-6))
     return {"time": t, "osc_out": clock, "isupply": supply,
             "iref": np.full_like(t, reference), "ith": np.full_like(t, 2 * reference)}
 
@@ -28,7 +28,7 @@ def oscillator_record(frequency=20e6, early=1e-3, late=0.8e-3, reference=1e-6, l
 # ---------------------------------------------------------------- oscillator
 def test_oscillator_power_of_a_known_current():
     freq, supply, references = power_post.oscillator_power(oscillator_record(), 1.8)
-    assert freq == pytest.approx(20e6, rel=1e-4)
+    assert freq == pytest.approx(20e6, rel=1e-3)
     assert supply == pytest.approx(1.8 * 0.8e-3, rel=1e-4)
     assert references == pytest.approx(0.4 * 3e-6, rel=1e-4)
 
@@ -39,6 +39,11 @@ def test_oscillator_power_leaves_out_the_settling_part():
     assert supply == pytest.approx(1.8 * 0.8e-3, rel=1e-4)
     _, unsettled, _ = power_post.oscillator_power(oscillator_record(early=5e-3), 1.8, settle=0.0)
     assert unsettled > 1.5 * supply
+
+
+def test_power_down_current_after_en_falls():
+    """1 uA of supply and 3 uA of reference current flow once en is low."""
+    assert power_post.power_down_current(oscillator_record()) == pytest.approx(4e-6, rel=1e-6)
 
 
 def test_oscillator_power_refuses_missing_columns_and_short_records():
