@@ -6,11 +6,12 @@
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import flow
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -29,33 +30,12 @@ ACTUATION_NS = 1e9 / 17.2e3
 PERIODS = 4
 STEP_MINUTES = 10
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-class PowerError(Exception):
-    pass
+# The flow bench's own report parsing serves here too.
+PowerError = flow.FlowError
+figures = flow.figures
 
 
 # ---------------------------------------------------------------- parsing
-def figures(text, names):
-    """Values of the lines "name = number" for each of names, each printed exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        if match.group(1) in found:
-            raise PowerError(f"{match.group(1)} is printed twice")
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise PowerError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PowerError("not printed: " + ", ".join(missing))
-    return found
-
-
 def verdict(text):
     """The bench's verdict line, which must read PASS exactly once."""
     verdicts = [line.split("=", 1)[1].strip() for line in text.splitlines()
