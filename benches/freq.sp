@@ -1,7 +1,7 @@
 fesga freq bench, oscillator at a 4.000 kOhm gauge
 * ----------------------------------------------------------------------------
 * freq.sp
-* Oscillator frequency, power and follower margin
+* Oscillator frequency and follower margin
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/gauge.spice
@@ -43,7 +43,7 @@ rd2    d2 q1  1k
 .control
 set wr_singlescale
 set wr_vecnames
-save osc_out chop vdd#branch
+save osc_out chop
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]
 + @m.xdut.xosc.xvtoi.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 option klu
@@ -52,8 +52,7 @@ tran 20p 1.2u 0 1n
 rusage tranpoints trantime
 
 * ---------------------------------------------------------------- waveforms
-let isupply = -vdd#branch
-wrdata freq.txt osc_out chop isupply
+wrdata freq.txt osc_out chop
 
 * ---------------------------------------------------------------- follower margin
 * The margin is the worst over the second half of the record. The mirror

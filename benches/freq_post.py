@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # freq_post.py
-# Frequency and supply power of the freq bench
+# Frequency of the freq bench
 # ----------------------------------------------------------------------------
 
 import os
@@ -20,13 +20,7 @@ clock = record["osc_out"]
 freq_state0, freq_state1 = measure.state_frequencies(time, clock, record["chop"], vdd / 2)
 freq = 0.5 * (freq_state0 + freq_state1)
 
-# ---------------------------------------------------------------- power over whole periods
-edges = measure.crossings(time, clock, vdd / 2, "rise")
-edges = edges[edges >= 0.5e-6]
-power = measure.average_power(time, record["isupply"], vdd, edges[0], edges[-1])
-
 print(f"freq_mhz = {freq / 1e6:.4f}")
 print(f"freq_state0_mhz = {freq_state0 / 1e6:.4f}")
 print(f"freq_state1_mhz = {freq_state1 / 1e6:.4f}")
 print(f"chop_step_pct = {100 * (freq_state1 - freq_state0) / freq:.4f}")
-print(f"power_mw = {power * 1e3:.4f}")
