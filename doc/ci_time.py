@@ -16,11 +16,16 @@ def runs(root):
     signoff writes each command line (*.cmd) as the command starts, so the
     earliest one dates the start and the newest file the end. The cells
     folders hold signoff's own extraction of the drawn core, a second or
-    so each, and are left out.
+    so each, and are left out. A planted fault's folder holds the command
+    that runs its bench on the patched copy and waits for it, so only the
+    runs below it count.
     """
     found = []
-    for folder in sorted({path.parent for path in root.rglob("*.cmd")}):
-        if "cells" in folder.relative_to(root).parts:
+    folders = sorted({path.parent for path in root.rglob("*.cmd")})
+    waiting = {folder for folder in folders
+               if any(folder in other.parents for other in folders)}
+    for folder in folders:
+        if "cells" in folder.relative_to(root).parts or folder in waiting:
             continue
         files = [path for path in folder.iterdir() if path.is_file()]
         start = min(path.stat().st_mtime for path in files if path.suffix == ".cmd")

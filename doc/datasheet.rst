@@ -48,6 +48,18 @@ every channel converts a zero-length and a one-period ramp, and the difference
 calibrates its gain. The controller adds the interpolated phase times the
 boundary's change of weight to the count.
 
+fesga_ctrl keeps most of its registers behind seven latch-based clock
+gates, each of which opens only on the cycles in which one of its
+registers can change. The synchronisers, the four low bits of the edge
+counter and of the watchdog, the chop count and the oscillator watch's echo,
+24 flip-flops, see every oscillator edge, and the high counter bits are
+clocked by the carries of the low ones. The interpolator's comparator
+preamplifiers draw current only while tdc_pwr powers their channel. Every
+channel is powered outside the counting state, and in it a channel is
+powered from its arming, a whole half before its ramp, until the clear after
+its conversion, so its pedestal and its ramp meet the preamplifier biased
+as in the calibration.
+
 The op-amp's first stage is chopped whole. A switch network gives its input
 pair either (g_sense, vref_g) or the reverse, takes the load gates from the
 drain on the g_sense side and the second-stage drive from the other drain,
@@ -92,7 +104,7 @@ Pin        Direction  Description
 =========  =========  ==================================================
 vdd        supply     1.62 to 1.98 V
 vss        ground     also the gauge return
-en         input      1 runs the oscillator, 0 powers every branch down
+en         input      1 runs the oscillator, 0 stops it and powers every branch down
 chop       input      chop state of the op-amp and both comparators, 0 while en is low
 vref_g     input      0.4 V gauge reference, high impedance
 vth        input      0.4 V comparator threshold, high impedance
@@ -100,7 +112,7 @@ g_force    output     follower source, drives the gauge top
 g_sense    input      Kelvin sense of the gauge top
 osc_out    output     full-swing oscillator output, clocks fesga_ctrl
 act_clk    input      actuation clock, starts the interpolator ramps
-tdc_*      both       interpolator lines to and from fesga_ctrl
+tdc_*      both       interpolator lines to and from fesga_ctrl, tdc_pwr0 to tdc_pwr2 power the channels
 =========  =========  ==================================================
 
 fesga_ctrl has the following pins. act_clk and enable are asynchronous to clk.
@@ -120,6 +132,7 @@ tdc_cal         output     one-clock calibration ramp
 tdc_arm[2:0]    output     channel that takes the next ramp
 tdc_clr[2:0]    output     discharge of each channel
 tdc_dac[23:0]   output     SAR bits, eight for each channel
+tdc_pwr[2:0]    output     comparator preamplifier power of each channel
 vf              output     actuation drive at the resonance
 up_down         output     vf delayed by a quarter period, 1 counts up
 chop            output     chopper state for fesga_osc, 0 outside the pattern
@@ -168,32 +181,31 @@ first order, so a divider from one reference is preferred to two sources.
 =========
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
-clean clone of commit 60c7ee9, which runs ``signoff run`` on
+clean clone of commit 369765b, which runs ``signoff run`` on
 signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
 In that run every bench simulates the core, with its chopped comparators,
 from its extracted layout (Magic, capacitance only), and the bias, chopped
 op-amp, V-to-I converter and interpolator from their schematics. The run
-ended after 26.6 minutes with SIGNOFF PASS for fesga_core and for fesga.
-A clean-clone run of commit 92244a1, which changed only documents, took
-26.3 minutes with the same verdicts and every figure equal.
+ended with SIGNOFF PASS for fesga_core and for fesga.
 The model's figures come from the model, model_sine and system benches of
 the sign-off run, which run their own blocks at each corner.
 
 The following table gives the rows at each corner from the sign-off run.
+The power row is judged at tt alone (Power, below).
 
 =====================================  =========  =========  =========  ============  =========
 Row                                    tt         ss_cold    ss_hot     ss_hot_rclow  ff_cold
 =====================================  =========  =========  =========  ============  =========
 freq_4k, MHz                           19.62      17.96      17.64      21.26         22.03
-slope                                  0.959      0.959      0.969      0.957         0.957
+slope                                  0.961      0.961      0.974      0.960         0.956
 startup, ns                            225        358        255        215           189
 vtoi_pm worst, deg                     95.4       93.8       92.3       81.8          99.5
-power, mW                              1.428
-system count                           35         33         32         38            41
+power (osc and ctrl), mW               1.455
+system count                           36         33         32         38            40
 system prediction                      38.0       35.0       34.0       41.0          43.0
-model error, %                         8.6        6.1        6.2        7.9           4.9
-count_sine                             2755       2521       2502       2978          3087
-count_ramp                             1          1          1          1             -1
+model error, %                         5.6        6.1        6.2        7.9           7.5
+count_sine                             2759       2525       2515       2986          3084
+count_ramp                             0          0          1          1             1
 short_current, uA                      154.9      149.4      132.6      177.6         179.3
 short_osc, MHz                         29.8       26.3       23.2       36.7          38.4
 core_delay, state 0/1, ns              2.46/2.48  2.73/2.75  2.66/2.68  2.73/2.75     2.14/2.16
@@ -220,6 +232,47 @@ in the slower chop state (section 4, Comparator chopping), and
 mirror_headroom the mirror input's saturation margin of the comp bench's
 standalone mirror.
 
+Power
+-----
+
+The power row is the supply power of the whole IP while it counts,
+fesga_osc and fesga_ctrl together, at tt. The power bench (benches/power.sp
+with benches/power_post.py) runs fesga_osc with the 4.000 kOhm gauge, both
+references through 1 kOhm, en and chop through sky130_fd_sc_hd__buf_2 and
+osc_out loaded by the controller's clkbuf_4 root and 50 fF. The interpolator
+lines stand as between two boundaries of a counting window, with channel 0
+armed and powered and no conversion running, and chop is held at 0. The
+oscillator's power is the mean from vdd and both references over whole
+periods from 0.4 to 0.8 us. flow/ctrl_power.py then takes the flow's own
+synthesis, placement and clock tree of fesga_ctrl, runs the synthesised
+netlist in Icarus through a counting window at the oscillator's frequency
+(act_clk at 17.2 kHz, four periods after the first latched result) and
+reads OpenROAD's power of the placed design from that activity. The
+controller's figure is an estimate. The figures of the sign-off run are
+given in the following table.
+
+=========================================  ==========
+Part, tt                                   Power
+=========================================  ==========
+fesga_osc, vdd and both references         1.391 mW
+fesga_ctrl, flip-flops (estimate)          0.026 mW
+fesga_ctrl, clock tree and gates           0.026 mW
+fesga_ctrl, logic                          0.011 mW
+power row, fesga_osc and fesga_ctrl        1.455 mW
+fesga_osc with en low, current             1.05 uA
+=========================================  ==========
+
+The same activity on the routed layout of the sign-off run's flow, with
+its extracted parasitics, gives 0.0625 mW for fesga_ctrl against the
+placement estimate of 0.0638 mW (``python3 flow/ctrl_power.py --routed``,
+run by hand). In the counting window 24 of the controller's flip-flops and
+its seven clock gates see every oscillator edge, and the other registers
+only the edges on which they change (Design, section 1). Outside the
+counting window all three interpolator preamplifiers are powered. The current with en low is taken 0.1 to
+0.2 us after en falls, with tdc_pwr0 still high. Before the clock gates the
+same bench gave 2.495 mW at tt, 1.066 mW of it in fesga_ctrl
+(doc/notes/ctrl_clock_power.rst).
+
 Op-amp chopping
 ---------------
 
@@ -237,7 +290,7 @@ pm at 3600 Ohm, state 0/1, deg         95.9/95.9  94.1/94.1  92.8/92.6  82.6/82.
 pm at 4000 Ohm, state 0/1, deg         95.7/95.7  94.0/94.0  92.5/92.5  82.2/82.2     99.9/99.9
 pm at 4400 Ohm, state 0/1, deg         95.4/95.4  93.8/93.8  92.3/92.3  81.8/81.8     99.5/99.5
 unity gain at 4000 Ohm, MHz            8.4        4.7        5.4        7.5           14.7
-chop settling, worst gauge, ns         13.6       16.2       15.7       15.7          9.7
+chop settling, worst gauge, ns         13.6       16.0       15.7       15.7          9.6
 =====================================  =========  =========  =========  ============  ===========
 
 Both states are mirror images without mismatch, so the settling covers only
@@ -246,7 +299,7 @@ and 4 kOhm (``--samples 3 --at rgauge=4000``, the op-amp of commit
 228a83a) gave a state difference of -1.50 to +1.55 mV
 and a settling time of 46 to 55 ns, within the 200 ns aimed at. The op-amp
 moves the frequency by less than 0.01 % between its states, and the
-0.07 to 0.08 % that the freq bench reads now comes from the comparators
+0.07 to 0.10 % that the freq bench reads now comes from the comparators
 (Comparator chopping, below).
 
 Comparator chopping
@@ -266,11 +319,11 @@ t_comp, state 0/1, ns                  2.21/2.22  2.31/2.31  2.56/2.57  2.46/2.4
 t_d, state 0, ns                       2.46       2.73       2.66       2.73          2.14
 t_d, state 1, ns                       2.48       2.75       2.68       2.75          2.16
 t_d, state 1 - state 0, ps             17         23         19         27            18
-freq, state 1 - state 0, %             0.076      0.073      0.065      0.084         0.074
+freq, state 1 - state 0, %             0.073      0.076      0.067      0.098         0.074
 =====================================  =========  =========  =========  ============  =========
 
 The two states differ by the layout of the switches alone. The freq bench
-reads them 0.065 to 0.084 % apart, 17 to 20 ps of each half period, and the
+reads them 0.067 to 0.098 % apart, 17 to 23 ps of each half period, and the
 core bench alone 17 to 27 ps apart in t_d. The difference cancels in the
 count with the pattern (chop_multiple_count, Model). The first cut of the
 chopped comparator switched the gate of one output device between the drains
@@ -360,15 +413,15 @@ run are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-codes per period, channel 0            156.2     151.8     154.7     201.9         159.2
-codes per period, channel 1            156.5     151.7     154.3     201.7         159.5
-codes per period, channel 2            155.0     152.2     154.3     201.8         159.4
-zero codes, channels 0/1/2             27/27/27  27/27/27  27/27/27  27/27/27      28/28/28
-calibrated gain against fit, worst %   -0.98     -0.79     -0.43     -0.44         -0.92
-largest residual, codes                0.51      0.34      0.43      0.29          0.40
+codes per period, channel 0            156.6     151.2     154.4     201.4         160.3
+codes per period, channel 1            155.0     151.2     154.2     201.5         158.8
+codes per period, channel 2            156.2     151.8     154.5     200.9         160.5
+zero codes, channels 0/1/2             27/27/27  27/27/27  27/27/27  27/27/27      26/26/26
+calibrated gain against fit, worst %   -1.02     -0.51     -0.34     +0.55         +0.75
+largest residual, codes                0.45      0.40      0.41      0.41          0.29
 =====================================  ========  ========  ========  ============  ========
 
-The zero codes of 27 to 28 hold four sigma of the comparator offset above
+The zero codes of 26 to 27 hold four sigma of the comparator offset above
 code 0, and the largest calibration code, 229 at ss_hot_rclow, stays 26
 codes below 255.
 
@@ -402,7 +455,10 @@ quantisation on top of a charge step of about -0.9 codes that every ramp
 carries from the handover between the dump switch and the ramp switch. A
 smaller dump switch removed the step in a scratch deck but gave wrong
 conversions at ss_hot, and was not kept (doc/notes/tdc_comparator_offset.rst,
-three attempts). The item stands in signoff/pending.
+three attempts). The mismatch run has not been repeated since each
+preamplifier gained its power switch (a 2/0.15 um pfet_01v8 in series with
+its tail resistor, under 2 kOhm against about 70 kOhm) and each comparator
+its own clock gate. The item stands in signoff/pending.
 
 Model
 -----
@@ -455,24 +511,24 @@ resolution is that noise in uT.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-f0 at 4.000 kOhm, MHz                  19.621    17.960    17.639    21.262        22.035
-chop state difference, %               -0.0379   -0.0364   -0.0323   -0.0422       -0.0371
+f0 at 4.000 kOhm, MHz                  19.622    17.961    17.639    21.260        22.035
+chop state difference, %               -0.0365   -0.0381   -0.0334   -0.0488       -0.0370
 chop pairs a half, M = 32              17        15        15        18            19
-slope of the fit                       0.9594    0.9588    0.9691    0.9569        0.9571
-frequency against temperature, ppm/K   -178.3    -162.1    47.4      6.0           -273.2
+slope of the fit                       0.9608    0.9605    0.9741    0.9597        0.9564
+frequency against temperature, ppm/K   -177.0    -165.7    45.0      7.4           -272.4
 gauge_tc of res_high_po, ppm/K         508       354       704       704           354
-ideal count, 2/pi S f0 0.023 %         2756      2522      2503      2979          3088
-count_sine, counts                     2755      2521      2502      2978          3087
-move by the tt interpolator, counts    0         -1        0         -1            0
-sensitivity, counts/uT                 2.75      2.52      2.50      2.98          3.09
-count_ramp, counts                     1         1         1         1             -1
+ideal count, 2/pi S f0 0.023 %         2761      2526      2516      2987          3086
+count_sine, counts                     2759      2525      2515      2986          3084
+move by the tt interpolator, counts    1         -1        0         0             0
+sensitivity, counts/uT                 2.76      2.53      2.52      2.99          3.08
+count_ramp, counts                     0         0         1         1             1
 white period jitter, ps (estimate)     9.4       7.8       15.3      12.4          7.0
 count_noise_rms_estimate, counts       0.85      0.77      0.88      1.03          0.87
-resolution, uT rms (estimate)          0.31      0.31      0.35      0.35          0.28
+resolution, uT rms (estimate)          0.31      0.31      0.35      0.34          0.28
 odd ratio f0 / f_res                   2281      2089      2051      2473          2563
-odd_ratio_quiet_count                  19        67        109       34            118
-odd_ratio_count                        0         -9        -7        -5            14
-odd_ratio_drift_count                  1         0         1         0             0
+odd_ratio_quiet_count                  67        -28       0         6             -16
+odd_ratio_count                        -3        -3        -7        1             -1
+odd_ratio_drift_count                  -1        0         1         1             1
 chop_multiple_count, e measured        0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
 chop_multiple_count, e = 1 %           0/0/0     0/0/0     0/0/0     0/0/0         0/0/0
 =====================================  ========  ========  ========  ============  ========
@@ -492,9 +548,9 @@ against the latched count are given in the following table.
 =====================================  ========  ========  ========  ============  ========
 Figure                                 tt        ss_cold   ss_hot    ss_hot_rclow  ff_cold
 =====================================  ========  ========  ========  ============  ========
-count, transistors and logic           35        33        32        38            41
+count, transistors and logic           36        33        32        38            40
 model_count                            38.0      35.0      34.0      41.0          43.0
-model_error_pct                        8.6       6.1       6.2       7.9           4.9
+model_error_pct                        5.6       6.1       6.2       7.9           7.5
 chop pairs in every half, M = 2        1         1         1         1             1
 =====================================  ========  ========  ========  ============  ========
 
@@ -510,25 +566,32 @@ every counted half, no toggle outside a window, and no ramp or calibration
 in state 1. Half counts of 1152 to 1154 and 1184 edges (M = 32) read a
 zero-field result of 0. The reset
 case asserts reset at start, while idle and inside a window, and finds
-0 unknown outputs. flow/flow.py runs the stock OpenROAD flow on
+0 unknown outputs. tests/test_ctrl.py compares every output at every
+clock of tb/tb_fesga_ctrl_power.sv with a build whose clock gates are held
+open (tests/cases/fesga_clock_gate_open.sv), at product timing, on the
+system bench's halves at 17 and 40 MHz, and with halves too short for the
+converters. flow/flow.py runs the stock OpenROAD flow on
 sky130_fd_sc_hd at a 25 ns clock on clk with act_clk as a 500 ns clock of its
 own, then times the routed layout with its extracted parasitics at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, each alone, with a
-5 % derate. The results are given in the following table.
+5 % derate. The clock tree is built from clkbuf_2 and clkbuf_4 cells with
+no dummy loads and no latency balancing against the gated branches, which
+keeps the free-running part of the tree small (Power, above). The results
+are given in the following table.
 
 =====================================  ====================
 Figure                                 Value
 =====================================  ====================
-setup slack, slow corner, ns           7.403
-setup slack, fast corner, ns           11.483
-hold slack, slow corner, ns            0.264
-hold slack, fast corner, ns            0.100
+setup slack, slow corner, ns           6.259
+setup slack, fast corner, ns           11.313
+hold slack, slow corner, ns            0.570
+hold slack, fast corner, ns            0.118
 detailed router violations             0
-cells                                  4426
-cell area, um^2                        43296
-core area, um^2                        88375
-die area, um^2                         91654
-flow run time, minutes                 8.7
+cells                                  4561
+cell area, um^2                        43106
+core area, um^2                        90011
+die area, um^2                         93257
+flow run time, minutes                 15.5
 =====================================  ====================
 
 Planted faults
@@ -542,17 +605,17 @@ the following table.
 ===================================  ===============================  =========================================
 Fault                                Check                            Result
 ===================================  ===============================  =========================================
-opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm -25 deg at ss_hot_rclow
+opamp_compensation.patch             vtoi_pm, signoff/fesga.toml      caught, vtoi_pm -25.1 deg at ss_hot_rclow
 ctrl_result_scale.patch              logic_bench, signoff/fesga.toml  caught, 12 failed cases at tt
 layout_ramp_leg_via.patch            lvs, signoff/fesga_core.toml     caught by lvs
-vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -900 to 851
+vtoi_limit_sense.patch               sensitivity, signoff/fesga.toml  caught, count_sine -906 to 845
 ===================================  ===============================  =========================================
 
 vtoi_limit_sense.patch gives the current limit's sense device twice its
 fingers, so the ceiling falls below the gauge current at 4 kOhm. The limit
 then holds the follower, and the oscillator runs at 11.8 to 21.1 MHz with a
-frequency that barely follows the gauge, so count_sine falls to -900 to
-851 against at least 2000. Its row, sensitivity, comes from the model_sine
+frequency that barely follows the gauge, so count_sine falls to -906 to
+845 against at least 2000. Its row, sensitivity, comes from the model_sine
 bench, which reruns three oscillator runs and the noise deck at each corner
 under the patch, and the faults took 2.6 minutes after the rows in
 the sign-off run.
@@ -728,8 +791,8 @@ the same run.
 The picture is written by doc/layout_plot.py from the GDS.
 
 fesga_ctrl is placed and routed by flow/flow.py (Logic and flow, section 4)
-in 88375 um^2 of core (91654 um^2 of die) with 4426 cells of
-43296 um^2. Its layout is the flow's own and is not part of the drawn core.
+in 90011 um^2 of core (93257 um^2 of die) with 4561 cells of
+43106 um^2. Its layout is the flow's own and is not part of the drawn core.
 
 7 Not yet met
 =============
@@ -747,8 +810,8 @@ noise_counts (stretch)     0.77 to 1.03 counts rms in 1 s against 0.7 (.noise es
 chop check                 the test sources move the chopped system count by -5 (op-amp) and
                            +2 (comparator) against 1 (Chop check, section 4).
 period_jitter (stretch)    7.0 to 15.3 ps against 6 ps (.noise estimate), missed at every corner.
-tdc_gain (stretch)         -0.98 to -0.43 % against +-0.7 %, worst at tt.
-interpolator residue       19 to 118 counts at an exact odd ratio without jitter or drift
+tdc_gain (stretch)         -1.02 to +0.75 % against +-0.7 %, missed at tt and ff_cold.
+interpolator residue       -28 to +67 counts at an exact odd ratio without jitter or drift
                            (Model, section 4).
 comparator offset          zero codes 22 to 33 under mismatch, none clipped, but the gain
                            error reaches -1.08 % against +-1 % (Interpolator, section 4).

@@ -20,7 +20,8 @@ and 29 and 30 come from the review of the sign-off cost and the chopping
 plan. Findings 31 to 35 come from the review of the plan for chopping
 restarted at every boundary (FESGA design review of the plan, findings 18
 to 22). Findings 36 to 40 were met in the runs of the chopped comparators,
-the larger mirror and the redrawn core. Each finding was worked through a concrete case. The tables give the
+the larger mirror and the redrawn core, and 41 in the power bench of the
+whole IP. Each finding was worked through a concrete case. The tables give the
 failing case, its severity, the fix now in the design, and the run or test
 that covers it in this project. Where the cover does not exist yet, the row says so and the item
 stands in signoff/pending.
@@ -539,3 +540,24 @@ and the redrawn core met the following faults.
      - minor
      - None. The loads stay at 8/0.5 um.
      - doc/notes/noise_chopped_comparators.rst.
+
+1.9 Power of the whole IP
+-------------------------
+
+The power bench of the whole IP met the following fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 41
+     - fesga_ctrl's 642 ungated flip-flops and clkbuf_16 tree took 2.495 mW
+       at tt.
+     - serious
+     - Clock gates, a small tree, channel-powered preamplifiers.
+     - power row, doc/notes/ctrl_clock_power.rst.

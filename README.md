@@ -53,9 +53,9 @@ model's prediction of the same record beside it.
 | fesga_retime | ip/fesga_retime.spice | chop state of one comparator, latched while its capacitor is discharged |
 | fesga_latch | ip/fesga_latch.spice | NAND latch with en, switch drivers, output buffer |
 | fesga_core | ip/fesga_core.spice | mirror, timing, two comparators with their retime cells, latch |
-| fesga_tdc | ip/fesga_tdc.spice | three ramp channels with SAR conversion and own comparators |
+| fesga_tdc | ip/fesga_tdc.spice | three ramp channels with SAR conversion and own comparators, each powered by the controller |
 | fesga_osc | ip/fesga_osc.spice | bias, V-to-I, core and interpolator |
-| fesga_ctrl | rtl/fesga_ctrl.sv | synchronisers, quadrature, weighted counter, interpolator sequencing, chop pattern |
+| fesga_ctrl | rtl/fesga_ctrl.sv, rtl/fesga_clock_gate.sv | synchronisers, quadrature, weighted counter, interpolator sequencing and power, chop pattern, clock gates |
 
 ## Results
 
@@ -67,25 +67,25 @@ these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 60c7ee9, 26.6 minutes on 8 cores, SIGNOFF PASS; commit 92244a1, documents only, gave every figure equal in 26.3 minutes |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 369765b on 8 cores, SIGNOFF PASS |
 | core_delay in both chop states, area, drc, lvs, pex, lef, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, the first core before any chopping, with no wiring load on the core; not run again with the final core |
 
 | Row | Limit | Extracted, worst corner | Extracted range | Schematic range | Status |
 |---|---|---|---|---|---|
 | freq_4k | 17 to 23 MHz | 17.64 MHz, ss_hot (mean of both chop states) | 17.64 to 22.04 MHz | 19.25 to 24.34 MHz (first core) | met extracted |
-| slope | at least 0.85 | 0.957, ss_hot_rclow | 0.957 to 0.969 | 0.971 to 1.009 (first core) | met |
+| slope | at least 0.85 | 0.956, ff_cold | 0.956 to 0.974 | 0.971 to 1.009 (first core) | met |
 | vtoi_pm | at least 55 deg | 81.8 deg, ss_hot_rclow rgauge=4400, worse chop state | 81.8 to 100.4 deg | same, schematic row | met |
 | startup | at most 1000 ns | 358 ns, ss_cold | 189 to 358 ns | 104 to 317 ns (first core) | met |
-| power | at most 1.5 mW, tt | 1.428 mW | | 1.087 mW (first core, before the interpolator's preamplifier and any chopping) | met |
+| power (fesga_osc and fesga_ctrl) | at most 1.5 mW, tt | 1.455 mW: fesga_osc 1.391 mW, fesga_ctrl 0.064 mW (estimate from its placed netlist and a gate-level counting window) | | | met |
 | freq_sigma (stretch) | at most 1.5 % | 0.26 %, 30 samples at tt | | | met |
-| system_tt | 26 to 48 counts | 35 counts (chop M = 2) | | 38 counts (before the layout) | met |
-| system_corners | 26 to 48 counts | 32 counts, ss_hot | 32 to 41 counts | | met |
-| model_agreement | at most 15 % | +8.6 %, tt (model against the system count) | +4.9 to +8.6 % | | met |
-| sensitivity | at least 2000 counts | 2502 counts, ss_hot (model_sine) | 2502 to 3087 counts | | met |
-| offset | within +-2 counts | 1 count, tt (model) | -1 to 1 counts | | met |
+| system_tt | 26 to 48 counts | 36 counts (chop M = 2) | | 38 counts (before the layout) | met |
+| system_corners | 26 to 48 counts | 32 counts, ss_hot | 32 to 40 counts | | met |
+| model_agreement | at most 15 % | +7.9 %, ss_hot_rclow (model against the system count) | +5.6 to +7.9 % | | met |
+| sensitivity | at least 2000 counts | 2515 counts, ss_hot (model_sine) | 2515 to 3084 counts | | met |
+| offset | within +-2 counts | 1 count, ss_hot (model) | 0 to 1 counts | | met |
 | logic_bench, logic_reset | 0 | 0 failures in 35 cases, 0 unknown outputs (Icarus) | | | met |
-| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | setup 7.403 ns, hold 0.100 ns, 0 violations (OpenROAD, slow and fast) | | | met |
+| flow_setup, flow_hold, flow_route | 0 ns slack, 0 violations | setup 6.259 ns, hold 0.118 ns, 0 violations (OpenROAD, slow and fast) | | | met |
 
 The project adds the following rows of its own.
 
@@ -98,15 +98,23 @@ The project adds the following rows of its own.
 | tail_headroom | at least 50 mV | 284 mV, ss_cold | 284 to 678 mV | met |
 | noise_counts (stretch, estimate) | at most 0.7 counts rms | 1.03 counts, ss_hot_rclow | 0.77 to 1.03 counts | missed, listed |
 | period_jitter (stretch, estimate) | at most 6 ps | 15.3 ps, ss_hot | 7.0 to 15.3 ps | missed, listed |
-| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -0.98 %, tt | -0.98 to -0.43 % | missed, listed |
+| tdc_gain (stretch, model bench sweep) | within +-0.7 % | -1.02 %, tt | -1.02 to +0.75 % | missed at tt and ff_cold, listed |
+
+The power row covers the whole IP, fesga_osc and fesga_ctrl together.
+fesga_ctrl keeps most of its registers behind seven clock gates, so 24
+flip-flops see every oscillator edge, and its clock tree is built of small
+buffers. The interpolator's comparator preamplifiers draw current only while
+their channel is in use, and with en low fesga_osc draws 1.05 uA at tt.
+Before these changes the same bench gave 2.495 mW, 1.066 mW of it in
+fesga_ctrl (doc/notes/ctrl_clock_power.rst).
 
 The first stages of the op-amp and of both core comparators are chopped.
 The comparators' share of the noise estimate fell from 39.7 to 58.2 nV/rtHz
 at vref_g to 9.1 to 15.6, and the mirror at four times its gate area
 (16 um by 4 um fingers) brought its input and timing legs from 26 and 23 to
-24 nV/rtHz to 14 to 16 (sign-off runs of 6f67fb3 and 60c7ee9). The count's
+24 nV/rtHz to 14 to 16 (sign-off runs of 6f67fb3 and 369765b). The count's
 noise estimate is 0.77 to 1.03 counts rms in 1 s, a resolution of 0.28 to
-0.35 uT rms at the model's 2.50 to 3.09 counts/uT, against 1.57 to 2.36
+0.35 uT rms at the model's 2.52 to 3.08 counts/uT, against 1.57 to 2.36
 counts before. The mirror, now mostly channel thermal noise, and the
 chopped comparators lead, ahead of the op-amp group and the gauge. 1 count
 is exceeded at ss_hot_rclow alone (three attempts in
@@ -156,14 +164,14 @@ makes lvs fail in the same run. tests/faults/opamp_compensation.patch
 tests/faults/ctrl_result_scale.patch (the result shifted by one bit too
 few) makes logic_bench fail, and tests/faults/vtoi_limit_sense.patch (the
 current limit's sense device with twice its fingers) makes sensitivity fail
-with count_sine at -900 to 851, in the faults check of signoff/fesga.toml.
-The model gives 2502 to 3087 counts for the reference field of 1 mT and a
-zero-field count of -1 to 1 under the 10 C ramp (model_sine and model
+with count_sine at -906 to 845, in the faults check of signoff/fesga.toml.
+The model gives 2515 to 3084 counts for the reference field of 1 mT and a
+zero-field count of 0 to 1 under the 10 C ramp (model_sine and model
 benches). The interpolator comparator's offset sigma is 5.2 mV, and under
 mismatch every zero code lies between 22 and 33, with a calibrated gain
 error of -1.08 to +0.61 % against +-1 % (ten fixed-seed samples at tt,
 interpolator of 4b5149d, listed in signoff/pending). fesga_ctrl routes in
-88375 um^2 of core with 4426 cells (flow/flow.py, same run). The datasheet,
+90011 um^2 of core with 4561 cells (flow/flow.py, same run). The datasheet,
 doc/datasheet.rst, gives every figure at each corner, the model, the noise
 shares before and after, the interpolator's transfer and its mismatch run,
 the logic and flow, the crossing runs and the layout.
@@ -187,7 +195,7 @@ obstruction), which signoff's lef check judges, and
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | fesga_ctrl and its d_cosim wrapper |
 | layout/ | klayout.db script of the drawn core |
-| flow/ | OpenROAD flow script of fesga_ctrl, its configuration and constraints |
+| flow/ | OpenROAD flow script of fesga_ctrl, its configuration and constraints, and its power estimate |
 | benches/ | ngspice decks, the command benches of the whole circuit, the model's block runs, the interpolator and the logic, and the crossing and mismatch configurations |
 | model/ | the Python model (oscillator fit, interpolator, replay of fesga_ctrl, figures) and the bench measurements |
 | tb/ | Icarus benches of the controller, its replay against the model, and a behavioural interpolator |
