@@ -104,7 +104,7 @@ Pin        Direction  Description
 =========  =========  ==================================================
 vdd        supply     1.62 to 1.98 V
 vss        ground     also the gauge return
-en         input      1 runs the oscillator, 0 stops it and powers every branch down
+en         input      1 runs the oscillator, 0 stops it and powers every branch down, 1.05 uA at tt (section 4, Power)
 chop       input      chop state of the op-amp and both comparators, 0 while en is low
 vref_g     input      0.4 V gauge reference, high impedance
 vth        input      0.4 V comparator threshold, high impedance
