@@ -101,9 +101,8 @@ def freq_text(env, rgauge, temp, name):
     follow the temperature of the run.
     """
     text = replace_once(FREQ_DECK.read_text(), "rnom=4000", f"rnom={rgauge:g}")
-    text = replace_once(text, "wrdata freq.txt osc_out chop isupply",
-                        f"wrdata {name}.txt osc_out chop isupply probe")
-    text = replace_once(text, "save osc_out chop vdd#branch", "save osc_out chop vdd#branch probe")
+    text = replace_once(text, "wrdata freq.txt osc_out chop", f"wrdata {name}.txt osc_out chop probe")
+    text = replace_once(text, "save osc_out chop", "save osc_out chop probe")
     probe = (f"iprobe 0 probe 1u\n"
              f"xprobe probe 0 0 sky130_fd_pr__res_high_po w=1 l={PROBE_LENGTH}\n\n.control")
     text = replace_once(text, "\n.control", "\n" + probe)

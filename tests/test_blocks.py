@@ -53,6 +53,16 @@ def test_replace_once_refuses_zero_or_two_matches():
         blocks.replace_once("rnom=4000 rnom=4000", "rnom=4000", "rnom=3960")
 
 
+def test_freq_text_finds_its_anchors_in_the_freq_deck():
+    """The block runs edit benches/freq.sp as it stands."""
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}
+    name = blocks.run_name(3960, 27)
+    text = blocks.freq_text(env, 3960, 27, name)
+    assert f"wrdata {name}.txt osc_out chop probe" in text
+    assert "xgauge g_force g_sense 0 rel gauge rnom=3960" in text
+    assert "xprobe probe 0 0 sky130_fd_pr__res_high_po" in text
+
+
 def test_run_names_differ_in_sign_of_temperature():
     assert blocks.run_name(4000, -35) != blocks.run_name(4000, 35)
     assert "-" not in blocks.run_name(4000, -35)
