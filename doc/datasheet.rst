@@ -182,7 +182,8 @@ first order, so a divider from one reference is preferred to two sources.
 
 Every figure below names its run. The sign-off run is ``bash .ci/run`` on a
 clean clone of commit 369765b, which runs ``signoff run`` on
-signoff/fesga.toml and signoff/fesga_core.toml on 8 cores.
+signoff/fesga.toml and signoff/fesga_core.toml on 8 cores. The clean-clone
+run of commit 4913afd gave every figure equal.
 In that run every bench simulates the core, with its chopped comparators,
 from its extracted layout (Magic, capacitance only), and the bias, chopped
 op-amp, V-to-I converter and interpolator from their schematics. The run
@@ -591,7 +592,7 @@ cells                                  4561
 cell area, um^2                        43106
 core area, um^2                        90011
 die area, um^2                         93257
-flow run time, minutes                 15.5
+flow run time, minutes                 15.5 (15.2 at 4913afd)
 =====================================  ====================
 
 Planted faults
@@ -617,16 +618,19 @@ then holds the follower, and the oscillator runs at 11.8 to 21.1 MHz with a
 frequency that barely follows the gauge, so count_sine falls to -906 to
 845 against at least 2000. Its row, sensitivity, comes from the model_sine
 bench, which reruns three oscillator runs and the noise deck at each corner
-under the patch, and the faults took 2.6 minutes after the rows in
-the sign-off run.
+under the patch, and the faults took 3.4 minutes after the rows in
+the run of 4913afd.
 
 Sign-off run time
 -----------------
 
-The sign-off run took 26.6 minutes on 8 cores, within the 30 minutes aimed
-at, with all four planted faults caught in the same run. Its runs are given
-in the following table, one row a bench, with the start of the first run,
-the longest run, the summed wall time and the transient time points. The
+The clean-clone run of commit 4913afd took 41.1 minutes on 8 cores, over the
+30 minutes aimed at, with all four planted faults caught in the same run. It
+ran on a machine on which every bench took 1.2 to 2.1 times as long as on
+the machine of the run of 60c7ee9 (26.6 minutes) for the same time points,
+and its runs sum to 296.8 minutes (doc/notes/ci_time.rst). Its runs are
+given in the following table, one row a bench, with the start of the first
+run, the longest run, the summed wall time and the transient time points. The
 flow uses two cores, the drawn core's configuration two, and every other
 run one. Every run of the whole oscillator pays for each device of the
 extracted core, so the core is drawn with fewer, wider fingers, 242
@@ -750,7 +754,7 @@ each corner, .noise estimates.
 .. image:: noise_shares.png
 
 All five were written by ``python3 doc/plots.py`` from the spec folder of
-the sign-off run of commit 60c7ee9 (extracted core, and the model for the
+the sign-off run of commit 369765b (extracted core, and the model for the
 third and fourth). The noise shares take the chopped op-amp and comparators.
 
 6 Layout
@@ -816,4 +820,6 @@ interpolator residue       -28 to +67 counts at an exact odd ratio without jitte
 comparator offset          zero codes 22 to 33 under mismatch, none clipped, but the gain
                            error reaches -1.08 % against +-1 % (Interpolator, section 4).
 MIM overlap                the extracted frequency may read about 4 % low (section 4).
+sign-off run time          41.1 minutes and 296.8 summed minutes on a slower machine, against 30 and
+                           200 (Sign-off run time, section 4).
 =========================  ==================================================================

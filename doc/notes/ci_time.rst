@@ -110,13 +110,33 @@ configurations and all four planted faults caught. Its system run at
 ff_cold took 18.3 minutes, the rows ended at 22.1 minutes and the faults
 took 2.6 minutes after them. The sum of its run times was 198 minutes.
 The clean-clone run of commit 92244a1, which changed only documents, took
-26.3 minutes with the same verdicts and figures.
+26.3 minutes with the same verdicts and figures. doc/ci_time.py counted each
+planted fault's own folder as a run beside the runs below it, although its
+command only waits for them, so the sums of these runs hold about 5.5
+minutes twice. The script now counts only the runs below it, and the run of
+60c7ee9 then sums to about 193 minutes.
+
+The power row added the power bench, one run at tt of about 40 s of
+transient and about 75 s of the flow's synthesis, placement and clock tree
+on one core. The clean-clone runs of commits 369765b and 4913afd ended with
+SIGNOFF PASS for both configurations, all four planted faults caught and
+every figure equal, in 44 and 41 minutes. They ran on a slower machine: a
+freq deck at tt alone took 29 s there for the 4358 time points that took
+13 s on the machine of 60c7ee9, and under the full load of the sign-off
+every bench took 1.2 to 2.1 times as long as the same bench of 60c7ee9 with
+the same time points. The run of 4913afd sums to 296.8 minutes, over the
+200 aimed at. Without the power bench the same runs sum to 294.6 minutes
+against 193 for the same work at 60c7ee9, so on that machine the sign-off
+with the power bench would sum to about 195 minutes. That figure is
+derived from the two runs, not measured. Its system run at ff_cold took
+28.5 minutes, the rows ended at 35.5 minutes and the faults took 3.4
+minutes after them.
 
 4 Table
 -------
 
 The following table gives every run of the clean-clone sign-off of commit
-60c7ee9: its
+4913afd: its
 start after the first run, its wall time and its transient time points
 (a dash where the run printed none).
 

@@ -15,7 +15,7 @@ count.
 
 ```
 make demo     # set-up, then the whole circuit at typical, about 8 minutes; prints the count
-make check    # set-up, tests and sign-off, about 27 minutes on 8 cores
+make check    # set-up, tests and sign-off, 27 to 41 minutes on 8 cores
 ```
 
 Both need the `signoff` command on PATH, which is the project's sign-off.
@@ -67,7 +67,7 @@ these runs:
 
 | Figures | Run |
 |---|---|
-| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 369765b on 8 cores, SIGNOFF PASS |
+| every row of signoff/fesga.toml | `bash .ci/run` on a clean clone of commit 369765b on 8 cores, SIGNOFF PASS; commit 4913afd gave every figure equal |
 | core_delay in both chop states, area, drc, lvs, pex, lef, layout fault | the same run, signoff/fesga_core.toml, SIGNOFF PASS |
 | schematic range | `signoff sim signoff/fesga.toml freq slope startup comp --schematic --samples 0` at commit 3232d05, the first core before any chopping, with no wiring load on the core; not run again with the final core |
 
@@ -127,34 +127,38 @@ covers only four of about ten edges in each 500 ns half of the system
 record. On a record with 5 us halves it moves the count by -1 and +1
 (commits cb1bbe9 and bf28515, listed in signoff/pending).
 
-The sign-off run of commit 60c7ee9 took 26.6 minutes on 8 cores and ended
+The clean-clone run of commit 4913afd took 41.1 minutes on 8 cores and ended
 with SIGNOFF PASS for both configurations, with all four planted faults
-caught in the same run. Its runs are given in the following table, one row
-a bench (doc/ci_time.py, the whole table in doc/notes/ci_time.rst). The
-flow uses two cores, the drawn core's configuration runs on two cores
-beside the whole circuit, and the system, model and model_sine runs run
-two ngspice processes at a time for part of their length.
+caught in the same run. It ran on a machine on which every bench took 1.2
+to 2.1 times as long as in the 26.6-minute run of 60c7ee9 for the same
+time points, so its runs sum to 296.8 minutes against the 200 aimed at,
+and the same work on the machine of 60c7ee9 sums to about 195 minutes
+(derived, doc/notes/ci_time.rst). Its runs are given in the following
+table, one row a bench (doc/ci_time.py). The flow uses two cores, the drawn
+core's configuration runs on two cores beside the whole circuit, and the
+system, model and model_sine runs run two ngspice processes at a time for
+part of their length.
 
 | Bench | Runs | Start, min | Longest, min | Sum, min | Points |
 |---|---|---|---|---|---|
 | fesga_core/drc | 1 | 0.0 | 0.2 | 0.2 | - |
-| fesga/spec/system | 5 | 0.0 | 18.3 | 82.7 | 648183 |
-| fesga/spec/model_sine | 5 | 0.0 | 4.2 | 16.2 | 87991 |
-| fesga_core/spec/core | 5 | 0.0 | 1.6 | 7.1 | 114093 |
-| fesga_core/faults/layout_ramp_leg_via | 1 | 4.2 | 0.1 | 0.1 | - |
-| fesga/spec/model | 5 | 4.3 | 6.7 | 31.1 | 362528 |
-| fesga/spec/flow | 1 | 12.2 | 9.4 | 9.4 | - |
-| fesga/spec/logic | 1 | 15.2 | 1.1 | 1.1 | - |
-| fesga/spec/freq | 35 | 16.2 | 0.6 | 13.7 | 153620 |
-| fesga/spec/slope | 5 | 16.7 | 1.0 | 4.2 | 43184 |
-| fesga/spec/vtoi_loop | 15 | 17.5 | 0.4 | 4.5 | 30876 |
-| fesga/spec/startup | 5 | 18.5 | 0.5 | 1.9 | 22544 |
-| fesga/spec/noise | 5 | 20.4 | 0.8 | 3.5 | 23384 |
-| fesga/spec/comp | 5 | 20.6 | 1.1 | 4.8 | 60582 |
-| fesga/spec/vtoi_short | 5 | 21.2 | 0.9 | 4.0 | 57638 |
-| fesga/faults/vtoi_limit_sense | 6 | 22.6 | 2.6 | 7.1 | 80303 |
-| fesga/faults/opamp_compensation | 16 | 22.6 | 2.0 | 5.6 | 30880 |
-| fesga/faults/ctrl_result_scale | 2 | 22.6 | 0.9 | 1.7 | - |
+| fesga/spec/system | 5 | 0.0 | 28.5 | 121.6 | 644280 |
+| fesga/spec/model_sine | 5 | 0.0 | 4.6 | 18.8 | 83143 |
+| fesga_core/spec/core | 5 | 0.2 | 2.3 | 8.7 | 114093 |
+| fesga/spec/model | 5 | 4.6 | 11.8 | 49.7 | 355053 |
+| fesga/spec/flow | 1 | 16.3 | 15.3 | 15.3 | - |
+| fesga/spec/logic | 1 | 21.4 | 1.3 | 1.3 | - |
+| fesga/spec/freq | 35 | 22.7 | 0.9 | 23.4 | 145996 |
+| fesga/spec/slope | 5 | 24.4 | 1.6 | 6.7 | 40898 |
+| fesga/spec/vtoi_loop | 15 | 25.7 | 0.8 | 9.2 | 30871 |
+| fesga/spec/startup | 5 | 27.5 | 0.8 | 3.6 | 21244 |
+| fesga/spec/power | 1 | 28.0 | 2.2 | 2.2 | 3028 |
+| fesga/spec/noise | 5 | 31.3 | 1.6 | 7.1 | 21922 |
+| fesga/spec/comp | 5 | 31.7 | 2.1 | 9.9 | 60524 |
+| fesga/spec/vtoi_short | 5 | 32.7 | 1.8 | 7.6 | 54235 |
+| fesga/faults/ctrl_result_scale | 1 | 35.5 | 0.9 | 0.9 | - |
+| fesga/faults/opamp_compensation | 15 | 35.5 | 0.4 | 5.1 | 30870 |
+| fesga/faults/vtoi_limit_sense | 5 | 35.5 | 1.3 | 5.7 | 75815 |
 
 The drawn core measures 35659 um^2 (131.5 x 271.2 um). Its drc (KLayout
 and Magic), lvs, pex and lef pass, and the planted fault
