@@ -32,6 +32,7 @@ export CORE_MARGIN      = 2
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FESGA_FLOW)/post_cts.tcl
 
 # ---------------------------------------------------------------- clock tree
 # Most registers sit behind clock gates, so the free-running part of the tree
@@ -41,7 +42,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
                   -no_insertion_delay -root_buf sky130_fd_sc_hd__clkbuf_4 \
                   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
-export POST_CTS_TCL           = $(FESGA_FLOW)/post_cts.tcl
 
 # ---------------------------------------------------------------- legalisation
 # conb_1 beside some cells breaks npc.2 in the GDS, so it is padded by one
